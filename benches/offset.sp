@@ -1,0 +1,45 @@
+* jerra systematic offset against input common mode
+* ---------------------------------------------------------------------------
+* offset.sp   servo-held offset sweep from -0.1 V to VDD+0.1 V
+* ---------------------------------------------------------------------------
+.include ip/jerra.spice
+
+* supplies and load
+vdd   vdd  0    {vdd}
+vmid  mid  0    {vdd/2}
+vpd   pdin 0    0
+rpd   pdin pd   100
+cload out  0    10p
+rload out  mid  10k
+
+* bench servo
+* The servo sets the differential input that holds out at mid-supply, so
+* the differential input is the offset at each common mode.
+vcm   cm   0    0
+rinn  cm   inn  1k
+eserv dp   cm   mid out 10
+rinp  dp   inp  1k
+
+xdut  vdd 0 inp inn out pd jerra
+
+.dc vcm -0.1 {vdd+0.1} 0.01
+
+.control
+save v(inp) v(inn) v(out) v(xdut.xin.tailp) v(xdut.fn1) v(xdut.fn2)
+run
+let vos_mv = 1e3*(v(inp) - v(inn))
+let vsd_p  = v(xdut.xin.tailp) - v(xdut.fn1)
+meas dc vos_lo  find vos_mv at=-0.1
+meas dc vsd_lo  find vsd_p at=-0.1
+meas dc fn_lo   find v(xdut.fn1) at=-0.1
+let vmin_mv = vecmin(vos_mv)
+let vmax_mv = vecmax(vos_mv)
+let shift_mv = vmax_mv - vmin_mv
+let vos_mid = vos_mv[floor(length(vos_mv)/2)]
+echo "vos_min_mv = $&vmin_mv"
+echo "vos_max_mv = $&vmax_mv"
+echo "pair_p_vsd_v = $&vsd_lo"
+echo "fn_at_low_v = $&fn_lo"
+echo "shift_mv = $&shift_mv"
+.endc
+.end

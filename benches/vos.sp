@@ -1,0 +1,29 @@
+* jerra input offset, one mismatch sample
+* ---------------------------------------------------------------------------
+* vos.sp   follower offset at mid-supply after release from power-down
+* ---------------------------------------------------------------------------
+.include ip/jerra.spice
+
+* supplies and load
+vdd   vdd  0    {vdd}
+vmid  mid  0    {vdd/2}
+vpd   pdin 0    pwl(0 {vdd} 1u {vdd} 1.005u 0)
+rpd   pdin pd   100
+cload out  0    10p
+rload out  mid  10k
+
+* follower at mid-supply
+vcm   cm   0    {vdd/2}
+rinp  cm   inp  1k
+
+xdut  vdd 0 inp out out pd jerra
+
+.control
+save v(inp) v(out)
+tran 10n 8u
+meas tran vout avg v(out) from=7u to=8u
+meas tran vin  avg v(inp) from=7u to=8u
+let vos_mv = 1e3*(vout - vin)
+echo "vos_mv = $&vos_mv"
+.endc
+.end

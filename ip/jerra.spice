@@ -1,0 +1,19 @@
+* ---------------------------------------------------------------------------
+* jerra.spice   Jerra rail-to-rail op amp, top level
+* ---------------------------------------------------------------------------
+
+.subckt jerra vdd vss inp inn out pd
+
+xpd    vdd vss pd pdx pdx_b                                 jerra_powerdown
+xbias  vdd vss pdx pdx_b vbp vbpc vbn vbnc                  jerra_bias
+xin    vdd vss inp inn vbp vbn pdx pdx_b fp1 fp2 fn1 fn2    jerra_input
+xsum   vdd vss fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn jerra_summing
+xout   vdd vss gp gn gp gn out pdx pdx_b                    jerra_output
+
+* wire loads, estimated
+cw1 vbp  vss 20f
+cw2 vbpc vss 20f
+cw3 vbn  vss 20f
+cw4 vbnc vss 20f
+
+.ends jerra

@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* jerra_output.spice   class-AB output and Miller compensation
+* ---------------------------------------------------------------------------
+
+.subckt jerra_output vdd vss gp gn cp cn out pdx pdx_b
+
+* output pair
+xmpo   out   gp     vdd   vdd sg13_hv_pmos w=245u l=0.4u ng=35 as=47.6p ad=47.6p ps=265.6u pd=265.6u  $ 350 uA at gm/ID 10, 35 times the replica
+xmno   out   gn     vss   vss sg13_hv_nmos w=70u  l=0.45u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 350 uA at gm/ID 10, 35 times the replica
+
+* Miller compensation with zero resistors
+xcc1   cp1   out    cap_cmim w=32.7u l=32.7u                     $ 1.6 pF at 1.5 fF/um2
+xrz1   cp    cp1    vss rppd w=2u l=4u                           $ 520 Ohm, about 1/gm of MPO
+xcc2   cn1   out    cap_cmim w=32.7u l=32.7u
+xrz2   cn    cn1    vss rppd w=2u l=4u
+
+* power-down clamps
+xmpcl  gp    pdx_b  vdd   vdd sg13_hv_pmos w=4u   l=0.5u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ gp to vdd
+xmncl  gn    pdx    vss   vss sg13_hv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ gn to vss
+
+* wire loads, estimated
+cw1 out vss 50f
+cw2 cp1 vss 10f
+cw3 cn1 vss 10f
+
+.ends jerra_output
