@@ -133,13 +133,12 @@ def settle_time(time, values, final, band, t0):
     return max(t0, crossing(time, excess, 0.0, index)), True
 
 
-def check_reference(time, values, band, label):
+def reference_settled(time, values, band):
     # The finals are only as good as the reference run's own settling, so its
     # last tenth must already sit inside each band.
     tail = time >= time[-1] - REF_TAIL * (time[-1] - time[0])
     drift = np.max(np.abs(values[tail] - values[-1]))
-    if drift > band:
-        raise MeasureError(f"reference {label} still moves by {drift:.4g} near its end")
+    return drift <= band, drift
 
 
 def wakeup(wake, ref, names, wake_path=WAKE_FILE, ref_path=WAKE_REF_FILE,
@@ -167,11 +166,17 @@ def wakeup(wake, ref, names, wake_path=WAKE_FILE, ref_path=WAKE_REF_FILE,
         raise MeasureError(f"record ends {(time[-1] - t0) * 1e6:.4g} us after the release, "
                            f"under {min_record_us:.4g} us")
 
+    # An awake reference that still drifts has no final value, so the
+    # amplifier counts as not awake by the end of the released record.
     settled, unsettled = {}, []
     for signal in ("out", "idd", "gp", "gn"):
         reference = column(ref, names[signal], ref_path)
-        check_reference(ref_time, reference, bands[signal], names[signal])
         values = column(wake, names[signal], wake_path)
+        steady, drift = reference_settled(ref_time, reference, bands[signal])
+        if not steady:
+            settled[signal] = time[-1]
+            unsettled.append(f"{names[signal]} of the awake reference still moves by {drift:.4g}")
+            continue
         settled[signal], inside = settle_time(time, values, finals[signal], bands[signal], t0)
         if not inside:
             unsettled.append(f"{names[signal]} ends at {values[-1]:.6g}, "

@@ -62,22 +62,27 @@ let t_last = vecmax(time * unsettled)
 * ================================================================ figures
 * t_start_us counts from the end of the ramp and reads 0 when the bias is
 * already settled there, t_ramp_us from its start. A start-up still
-* unsettled at the end of the run prints neither.
+* unsettled at the end of the run reads the whole 15 us after the ramp,
+* which fails the row instead of leaving it unmeasured.
 let i_inj_final_na = inj_end * 1e9
 let i_core_ua      = core_end * 1e6
 echo "i_inj_final_na = $&i_inj_final_na"
 echo "i_core_ua = $&i_core_ua"
 if t_last ge 24.5u
   echo "startup: bias not settled or injector still on at the end of the run"
+  let unsettled = 1
+  let t_last = 25u
 else
-  let t_ramp_us  = t_last * 1e6
-  let t_start_us = (t_last - 10u) * 1e6
-  if t_start_us lt 0
-    let t_start_us = 0
-  end
-  echo "t_ramp_us = $&t_ramp_us"
-  echo "t_start_us = $&t_start_us"
+  let unsettled = 0
 end
+let t_ramp_us  = t_last * 1e6
+let t_start_us = (t_last - 10u) * 1e6
+if t_start_us lt 0
+  let t_start_us = 0
+end
+echo "unsettled = $&unsettled"
+echo "t_ramp_us = $&t_ramp_us"
+echo "t_start_us = $&t_start_us"
 .endc
 
 .end

@@ -6,32 +6,32 @@
 
 * tail and steering, all in the vdd well
 xmpt   tailp vbp    vdd   vdd sg13_hv_pmos w=60u  l=2u   ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u  $ 10 PU units, 50 uA, L=2u for output resistance
-xmps   steer vsteer tailp vdd sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u  $ as one pair half, so the handover centres on vsteer
+xmps   steer vsteer tailp vdd sg13_hv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u  $ as one pair half, so the handover centres near vsteer
 
 * pmos pair
-xmp1   fn1   inn    tailp vdd sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u  $ gm/ID 18 at 25 uA, 80 um2 for 0.5 mV sigma VT
-xmp2   fn2   inp    tailp vdd sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmp1   fn1   inn    tailp vdd sg13_hv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u  $ gm/ID 20 at 25 uA, 120 um2 for 0.4 mV sigma VT
+xmp2   fn2   inp    tailp vdd sg13_hv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * steering mirror
 xmn3   steer steer  vss   vss sg13_hv_nmos w=80u  l=2u   ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  $ gm/ID 11 at 50 uA, VDS,sat 0.18 V under the nmos pair
-xmn4   tailn steer  vss   vss sg13_hv_nmos w=90u  l=2u   ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u  $ 9:8, the nmos pair's gm/ID is 11% lower at ss_cold
+xmn4   tailn steer  vss   vss sg13_hv_nmos w=75u  l=2u   ng=15 as=15p ad=15p ps=86u pd=86u  $ 15:16 matches the two sides' unity-gain frequency
 
 * nmos pair
-xmn1   fp1   inn    tailn vss sg13_hv_nmos w=60u  l=1u   ng=6  as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ gm/ID 18 at 25 uA, 60 um2 for 0.9 mV sigma VT
-xmn2   fp2   inp    tailn vss sg13_hv_nmos w=60u  l=1u   ng=6  as=14.4p ad=11.4p ps=82.88u pd=62.28u
+xmn1   fp1   inn    tailn vss sg13_hv_nmos w=120u l=1u   ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  $ gm/ID 20 at 25 uA, 120 um2 for 0.6 mV sigma VT
+xmn2   fp2   inp    tailn vss sg13_hv_nmos w=120u l=1u   ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
 
 * steered-current return to the top folding nodes
 * Half the steered tail is fed back into fp1 and fp2, so the summing branches
 * keep their current when the nmos pair draws from the top folding nodes.
-xmn4c  ret   steer  vss   vss sg13_hv_nmos w=90u  l=2u   ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u  $ copy of the nmos pair's tail
+xmn4c  ret   steer  vss   vss sg13_hv_nmos w=75u  l=2u   ng=15 as=15p ad=15p ps=86u pd=86u  $ copy of the nmos pair's tail
 xmpd   ret   ret    vdd   vdd sg13_hv_pmos w=50u  l=1u   ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  $ gm/ID 8 at 50 uA, 0.25 V VSD,sat into fp
 xmpr1  fp1   ret    vdd   vdd sg13_hv_pmos w=25u  l=1u   ng=5  as=5.5p ad=5.5p ps=32.2u pd=32.2u  $ half each
 xmpr2  fp2   ret    vdd   vdd sg13_hv_pmos w=25u  l=1u   ng=5  as=5.5p ad=5.5p ps=32.2u pd=32.2u
 
 * vsteer reference
-* A strongly inverted pmos diode in the vdd well sits about 1.4 V below vdd,
+* A strongly inverted pmos diode in the vdd well sits about 1.6 V below vdd,
 * tracking the supply, the pmos threshold and its body effect.
-xmpv   vsteer vsteer vdd  vdd sg13_hv_pmos w=1.5u l=4u   ng=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ VSG 1.4 V at 5 uA
+xmpv   vsteer vsteer vdd  vdd sg13_hv_pmos w=1.5u l=4u   ng=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ VSG 1.6 V at 5 uA, handover near VDD-1.6 V
 xmnv   vsteer vbn   sv    vss sg13_hv_nmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one NU unit, 5 uA
 xmnvs  sv    pdx_b  vss   vss sg13_hv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ opens the branch in power-down
 

@@ -10,9 +10,9 @@ xmno   out   gn     vss   vss sg13_hv_nmos w=70u  l=0.45u ng=35 as=13.6p ad=13.6
 
 * Miller compensation with zero resistors
 xcc1   cp1   out    cap_cmim w=32.7u l=32.7u                     $ 1.6 pF at 1.5 fF/um2
-xrz1   cp    cp1    vss rppd w=2u l=4u                           $ 520 Ohm, about 1/gm of MPO
+xrz1   cp    cp1    vss rppd w=2u l=8u                           $ 1 kOhm, zero in the left half-plane near 130 MHz
 xcc2   cn1   out    cap_cmim w=32.7u l=32.7u
-xrz2   cn    cn1    vss rppd w=2u l=4u
+xrz2   cn    cn1    vss rppd w=2u l=8u
 
 * power-down clamps
 xmpcl  gp    pdx_b  vdd   vdd sg13_hv_pmos w=4u   l=0.5u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ gp to vdd
