@@ -9,7 +9,7 @@ BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
 
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tables typical test unit signoff clean
+.PHONY: all tables typical crossings test unit signoff clean
 
 all: tables typical
 
@@ -17,10 +17,26 @@ all: tables typical
 tables:
 	$(PYTHON) sizing/gmid.py build
 
-# every bench once at the typical corner
+# every bench once at the typical corner, then the rows they judge
 typical:
+	@rm -rf build/signoff/jerra.sim.*
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	@echo
+	@head -n 2 $$(ls build/signoff/jerra.sim.*/spec/table.md | head -n 1)
+	@tail -q -n +3 build/signoff/jerra.sim.*/spec/table.md
+
+# crossing corners, outside CI
+CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSS_BENCHES  := ac offset wakeup follower startup \
+                  block_bias block_input block_summing block_output
+
+crossings:
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSS_BENCHES); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+	    done; \
 	done
 
 test: unit signoff

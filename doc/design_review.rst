@@ -1,0 +1,154 @@
+=====================
+Jerra design review
+=====================
+
+1 Plan review
+=============
+
+The plan was reviewed before design work by hand calculation only. Each
+finding below is stated as the failing case, with its severity, the fix that
+the design carries and the run whose printed figure covers it. Run A is
+``signoff run signoff/jerra.toml`` on the schematic netlists of 2026-12-25.
+The benches named are in benches/, and each prints the figure quoted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Tail MPT in a well tied to the pair's common source. Its p+ source at
+       vdd forward-biases the well by up to 2 V at vicm 0.3 V, so the junction
+       sets the tail current and its parasitic PNP draws supply current.
+     - critical
+     - MPT, MPS and the PMOS pair share one n-well tied to vdd; every PMOS
+       body in jerra_input is vdd.
+     - Run A, idd at vicm 0.3 V (idd_vicm_low_ma 0.496 mA at tt) and ac at
+       vicm 0.3 V (phase margin 73.6 deg or more). LVS waits for the drawn
+       input core.
+   * - R2
+     - No drain room for the PMOS pair at vicm -0.1 V with a source-tied
+       well at ff_hot, so the pair goes into triode and the offset shift row
+       fails.
+     - critical
+     - The vdd well lifts the common source, and the folding nodes fn1 and
+       fn2 are held near 0.36 V by the NMOS cascode bias.
+     - Run A, offset at ff_hot: pair_p_vsd_v 0.85 V with fn at 0.34 V at
+       vicm -0.1 V, shift 0.214 mV.
+   * - R3
+     - Phase margin at ff_hot with vicm at VDD-0.3 V, where the unity-gain
+       frequency is highest against the fixed load.
+     - critical
+     - Output quiescent current about 350 uA at tt (gm_out 7.7 mS), 1 kOhm
+       zero resistors that put the Miller zero in the left half-plane, and a
+       15:16 steering mirror that matches the two sides' unity-gain
+       frequency.
+     - Run A, ac at all three vicm and corners: worst 65.8 deg at ff_hot,
+       vicm VDD-0.3 V.
+   * - R4
+     - A wake-up bench that cannot fail, because the load holds the
+       follower's output at its final value in power-down.
+     - major
+     - The wake-up time is the latest of out within 0.1%, supply current
+       within 1% and gp and gn within 10 mV, each against an awake
+       reference run (see S1).
+     - Run A, wakeup prints t_out_us, t_idd_us, t_gp_us and t_gn_us (worst
+       0.222 us at ss_cold); fault dead_startup fails it.
+   * - R5
+     - A start-up keyed to the bias voltages either never fires or never
+       lets go over 2.7 V to 3.6 V.
+     - major
+     - A copy of the bias current discharges a weakly pulled-up sense node
+       that gates the injector; sense is held high in power-down.
+     - Run A, startup prints i_inj_final_na (0.003 nA or less against a core
+       branch of 1.9 uA to 3.5 uA) at every corner.
+   * - R6
+     - Power-down leakage read through the 10 kOhm load, which carries
+       150 uA whatever the macro does.
+     - major
+     - pdcur forces the out pin directly with no load and reads the forcing
+       source.
+     - Run A, pdcur: 6.83 nA worst at ff_hot.
+   * - R7
+     - Bias core in strong inversion while the pairs run in weak inversion,
+       spreading the unity-gain frequency by about 1.9 times.
+     - major
+     - Beta multiplier with K = 8 and its NMOS near weak inversion (gm/ID 21
+       and 28). The pairs were widened to gm/ID 20 (see design notes,
+       section 2).
+     - Run A, ac: 18.1 MHz at ss_cold to 30.8 MHz at ff_hot, a spread of
+       1.7 times. The residual is listed in design notes, section 2.
+   * - R8
+     - Offset sigma close to 3 mV with 40 um2 pairs and a fast mirror.
+     - major
+     - Both pairs 120 um2, long folding sources and mirror (L = 2 um).
+     - Run A, vos with 30 samples: sigma 1.37 mV (tt) to 1.60 mV (ff_hot).
+   * - R9
+     - Input noise at 100 kHz of 25 to 31 nV/rtHz from the folding stage
+       and the mirror's flicker noise.
+     - major (stretch row)
+     - Wide input pairs, so that every other device's noise is divided by a
+       larger gm1, and long current sources.
+     - Run A, noise: 18.5 nV/rtHz at tt, 16.4 to 18.5 over the corners.
+   * - R10
+     - A model that takes the unity-gain frequency as gm1 / (2 pi Cc) reads
+       about 13% high at ff_hot.
+     - major
+     - The model will take the crossover of its full transfer function.
+     - Not built yet; model_ugf stands in signoff/pending.
+   * - R11
+     - The summing branches lose half the tail current when the NMOS pair
+       takes over, which moves the class-AB current and the output
+       quiescent current.
+     - minor
+     - jerra_input returns half the steered tail into each top folding node
+       through an NMOS copy and a PMOS mirror, so the branch current holds.
+     - Run A, idd prints the output quiescent current at vicm 0.3 V,
+       mid-supply and VDD-0.3 V (275, 346 and 449 uA at tt, the last with
+       120 uA of load current at out = 2.7 V).
+
+2 Second review
+===============
+
+A second reading of the plan found two more cases, listed below in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The wake-up bench judged all three moments against the record's own
+       final values. With a start-up that wakes late or never, the output
+       is still held at mid-supply, the supply current is leakage and the
+       gates sit at their clamps at the end of the record, so every band is
+       met at once and the bench reads about 0 us.
+     - major
+     - The finals come from a separate follower run that never sees
+       power-down, with an operating-point hint on the bias core. A signal
+       still outside its band at the end of the record, or a reference that
+       still drifts, makes the figure the whole record after the release
+       (11 us), which fails the row. The start-up's sense node is held high
+       in power-down, so the injector fires at release.
+     - Fault dead_startup (tests/faults/dead_startup.patch) turns the
+       wakeup row from met to missed at every corner in run A (10.998 us,
+       t_out_us 0). tests/test_measure.py holds the known-answer cases.
+   * - S2
+     - The only sign-off configuration is of kind models on the schematic.
+       A drawn jerra_input that swaps fn1 and fn2, or loads the folding
+       nodes enough to take the phase margin below 55 deg, would pass.
+     - major
+     - A configuration of kind analog for jerra_input with the same corners
+       and limits, running the binding transistor benches on the whole
+       amplifier with the extracted jerra_input in place of its schematic.
+     - Not built yet: the drawn input core is listed as input_layout in
+       signoff/pending, with this rule.
