@@ -11,9 +11,11 @@ xsum   vdd vss fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn jerra_summing
 xout   vdd vss gp gn gp gn out pdx pdx_b                    jerra_output
 
 * wire loads, estimated
-cw1 vbp  vss 20f
-cw2 vbpc vss 20f
-cw3 vbn  vss 20f
-cw4 vbnc vss 20f
+cw1 vbp   vss 20f
+cw2 vbpc  vss 20f
+cw3 vbn   vss 20f
+cw4 vbnc  vss 20f
+cw5 pdx   vss 30f
+cw6 pdx_b vss 30f
 
 .ends jerra

@@ -79,6 +79,10 @@ The test target runs the unit tests and then the whole sign-off.
 
     make test
 
+The crossing corners (slow and fast at 85 C and 2.7 V, passives against transistors) are run outside CI by their own target, whose results are recorded in doc/design_notes.rst.
+
+    make crossings
+
 `make test` needs the sign-off command `signoff`, which is installed on the project's machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## 4 Tools
