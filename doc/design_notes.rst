@@ -125,7 +125,7 @@ row was missed there. The main figures are listed below.
      - 17.9
      - 71.9
      - 0.066
-     - 0.170
+     - 0.171
      - 0.103
      - 0.95
    * - ff, 85 C, 2.7 V, bcs
@@ -139,7 +139,7 @@ row was missed there. The main figures are listed below.
      - 25.1
      - 65.7
      - 0.053
-     - 0.153
+     - 0.154
      - 0.058
      - 1.12
    * - ff, 85 C, 3.6 V, wcs

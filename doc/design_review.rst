@@ -57,7 +57,7 @@ The benches named are in benches/, and each prints the figure quoted.
        within 1% and gp and gn within 10 mV, each against an awake
        reference run (see S1).
      - Run A, wakeup prints t_out_us, t_idd_us, t_gp_us and t_gn_us (worst
-       0.222 us at ss_cold); fault dead_startup fails it.
+       0.223 us at ss_cold); fault dead_startup fails it.
    * - R5
      - A start-up keyed to the bias voltages either never fires or never
        lets go over 2.7 V to 3.6 V.

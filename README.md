@@ -57,7 +57,7 @@ The rows of the specification and their figures are given in the next table.
 | Open-loop gain | at least 70 dB | 83.1 dB | ff_hot | met | A |
 | Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.214 mV | ff_hot | met | A |
 | Input offset sigma, 30 mismatch samples | at most 3 mV | 1.60 mV | ff_hot | met | A |
-| Wake-up to 0.1% in a follower | at most 2 us | 0.222 us | ss_cold | met | A |
+| Wake-up to 0.1% in a follower | at most 2 us | 0.223 us | ss_cold | met | A |
 | Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.659 mA | tt | met | A |
 | Model unity-gain frequency against the transistors | at most 10% | none | | pending, the model is not built yet | A |
 | Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.350 mV | ff_hot | met | A |
@@ -65,7 +65,7 @@ The rows of the specification and their figures are given in the next table.
 | Output leakage in power-down | at most 100 nA | 6.83 nA | ff_hot | met | A |
 | Bias start-up after a 10 us supply ramp | at most 5 us | 0 us | all corners | met | A |
 | Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | tt | met | A |
-| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0145 uA | ff_hot | met | A |
+| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0146 uA | ff_hot | met | A |
 
 The start-up figure counts from the end of the supply ramp. The bias is settled and the injector released before the ramp ends at every corner, which the bench reads as 0 us; the same bench prints the time from the start of the ramp (6.3 us to 9.4 us). Open items, with their reasons, are listed in signoff/pending.
 
