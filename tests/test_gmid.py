@@ -94,11 +94,11 @@ def test_parser_row_count():
 
 
 def test_log_with_error():
-    gmid.check_log((CASES / "ngspice_clean.log").read_text(), [1001])
+    gmid.check_log((CASES / "ngspice_clean.txt").read_text(), [1001])
     with pytest.raises(gmid.GmidError, match="no such vector"):
-        gmid.check_log((CASES / "ngspice_error.log").read_text(), [1001])
+        gmid.check_log((CASES / "ngspice_error.txt").read_text(), [1001])
     with pytest.raises(gmid.GmidError, match="rows"):
-        gmid.check_log((CASES / "ngspice_clean.log").read_text(), [1001] * 3)
+        gmid.check_log((CASES / "ngspice_clean.txt").read_text(), [1001] * 3)
 
 
 def test_wrong_kit(tmp_path, monkeypatch):
