@@ -257,23 +257,19 @@ def test_record_settling_away_from_reference_reads_the_whole_record():
     assert figures["t_wake_us"] == pytest.approx(WHOLE_US, abs=TOL_US)
 
 
-def test_unsettled_reference_reads_the_whole_record():
-    # ends on the right value, but still moves by 1.5% in its last tenth
+@pytest.mark.parametrize("start, unsettled, t_wake_us", [
+    (0.985, 1, WHOLE_US),      # moves by 1.5% in its last tenth, outside the 1% band
+    (0.992, 0, 1.5),           # moves by 0.8%, inside it
+])
+def test_reference_drift_against_its_band(start, unsettled, t_wake_us):
+    # ends on the right value either way
     ref = reference_record()
-    ref["i(vmeas)"] = FINALS["idd"] * np.interp(ref["time"], [0.0, 9e-6, 10e-6], [0.985, 0.985, 1.0])
+    ref["i(vmeas)"] = FINALS["idd"] * np.interp(ref["time"], [0.0, 9e-6, 10e-6], [start, start, 1.0])
     figures = measure.wakeup(wake_record(), ref, NAMES)
-    assert figures["unsettled"] == 1
-    assert figures["t_idd_us"] == pytest.approx(WHOLE_US, abs=TOL_US)
-    assert figures["t_wake_us"] == pytest.approx(WHOLE_US, abs=TOL_US)
-
-
-def test_reference_within_its_band_is_steady():
-    # moves by 0.8% of the supply current in its last tenth, inside the 1% band
-    ref = reference_record()
-    ref["i(vmeas)"] = FINALS["idd"] * np.interp(ref["time"], [0.0, 9e-6, 10e-6], [0.992, 0.992, 1.0])
-    figures = measure.wakeup(wake_record(), ref, NAMES)
-    assert figures["unsettled"] == 0
-    assert figures["t_wake_us"] == pytest.approx(1.5, abs=TOL_US)
+    assert figures["unsettled"] == unsettled
+    assert figures["t_wake_us"] == pytest.approx(t_wake_us, abs=TOL_US)
+    if unsettled:
+        assert figures["t_idd_us"] == pytest.approx(WHOLE_US, abs=TOL_US)
 
 
 @pytest.mark.parametrize("levels", [
