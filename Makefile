@@ -9,16 +9,27 @@ BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
 
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tables typical crossings test unit signoff clean
+.PHONY: all tables layout plots typical crossings test unit signoff clean
 
-all: tables typical
+all: tables layout typical
 
 # gm/ID tables
 tables:
 	$(PYTHON) sizing/gmid.py build
 
+# drawn input core, built from source
+layout: build/gds/jerra_input.gds
+
+build/gds/jerra_input.gds: layout/jerra_input.py
+	$(PYTHON) layout/jerra_input.py $@
+
+plots: doc/plots/jerra_input_layout.png
+
+doc/plots/jerra_input_layout.png: build/gds/jerra_input.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
 # every bench once at the typical corner, then the rows they judge
-typical:
+typical: layout
 	@rm -rf build/signoff/jerra.sim.*
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -32,7 +43,7 @@ CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSS_BENCHES  := ac offset wakeup follower startup \
                   block_bias block_input block_summing block_output
 
-crossings:
+crossings: layout
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(CROSS_BENCHES); do \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
@@ -44,8 +55,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: tables
-	signoff run $(CONFIG)
+# both configurations, even when the first one fails
+signoff: tables layout
+	@status=0; \
+	signoff run signoff/jerra_input.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -38,11 +38,4 @@ xmnvs  sv    pdx_b  vss   vss sg13_hv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p
 * steering node discharge in power-down
 xmnsd  steer pdx    vss   vss sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads, estimated
-cw1 tailp  vss 20f
-cw2 tailn  vss 15f
-cw3 steer  vss 10f
-cw4 vsteer vss 5f
-cw5 ret    vss 10f
-
 .ends jerra_input
