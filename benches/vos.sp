@@ -1,8 +1,9 @@
 * jerra input offset, one mismatch sample
 * ---------------------------------------------------------------------------
-* vos.sp   follower offset at mid-supply after release from power-down
+* vos.sp   follower offset at vicm after release from power-down
 * ---------------------------------------------------------------------------
 .include ip/jerra.spice
+.param vicm = {vdd/2}
 
 * supplies and load
 vdd   vdd  0    {vdd}
@@ -12,8 +13,8 @@ rpd   pdin pd   100
 cload out  0    10p
 rload out  mid  10k
 
-* follower at mid-supply
-vcm   cm   0    {vdd/2}
+* follower at vicm, mid-supply unless set
+vcm   cm   0    {vicm}
 rinp  cm   inp  1k
 
 xdut  vdd 0 inp out out pd jerra
