@@ -29,9 +29,9 @@ xmpr1  fp1   ret    vdd   vdd sg13_hv_pmos w=25u  l=1u   ng=5  as=5.5p ad=5.5p p
 xmpr2  fp2   ret    vdd   vdd sg13_hv_pmos w=25u  l=1u   ng=5  as=5.5p ad=5.5p ps=32.2u pd=32.2u
 
 * vsteer reference
-* A strongly inverted pmos diode in the vdd well sits about 1.6 V below vdd,
+* A strongly inverted pmos diode in the vdd well sits about 1.3 V below vdd,
 * tracking the supply, the pmos threshold and its body effect.
-xmpv   vsteer vsteer vdd  vdd sg13_hv_pmos w=1.5u l=4u   ng=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ VSG 1.6 V at 5 uA, handover near VDD-1.6 V
+xmpv   vsteer vsteer vdd  vdd sg13_hv_pmos w=3.5u l=4u   ng=1  as=1.19p ad=1.19p ps=7.68u pd=7.68u  $ VSG 1.3 V at 5 uA, handover near VDD-1.3 V
 xmnv   vsteer vbn   sv    vss sg13_hv_nmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one NU unit, 5 uA
 xmnvs  sv    pdx_b  vss   vss sg13_hv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ opens the branch in power-down
 
