@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/jerra.toml
 BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
-           block_input block_summing block_output block_bias block_powerdown
+           pmsweep block_input block_summing block_output block_bias block_powerdown
 
 export PYTHONDONTWRITEBYTECODE := 1
 
@@ -29,7 +29,7 @@ typical:
 
 # crossing corners, outside CI
 CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSS_BENCHES  := ac offset wakeup follower startup \
+CROSS_BENCHES  := ac offset wakeup follower startup pmsweep \
                   block_bias block_input block_summing block_output
 
 crossings:

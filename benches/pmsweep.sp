@@ -1,0 +1,103 @@
+* jerra phase margin over the input common-mode range
+* ---------------------------------------------------------------------------
+* pmsweep.sp   loop gain of the follower from 0.1 V to VDD-0.1 V
+* ---------------------------------------------------------------------------
+.include ip/jerra.spice
+
+* supplies and load
+vdd   vdd  0    {vdd}
+vmid  mid  0    {vdd/2}
+vpd   pdin 0    0
+rpd   pdin pd   100
+cload out  0    10p
+rload out  mid  10k
+
+* follower, broken for ac only
+* As in the ac bench, a series source between out and inn opens the loop,
+* so each operating point is the closed follower's own.
+vcm   cm   0    0.1
+rinp  cm   inp  1k
+vinj  inn  out  dc 0 ac 1
+
+xdut  vdd 0 inp inn out pd jerra
+
+.control
+save v(out) v(inn) v(inp) v(vdd)
+
+* ================================================================ steps
+op
+let vtop  = v(vdd)
+let steps = floor((vtop - 0.2)/0.1 + 0.5) + 1
+set steps = "$&steps"
+set index = 0
+set failed = 0
+set pm_min = 1000
+set pm_vicm = 0
+set ugf_max = 0
+set ugf_vicm = 0
+
+* ================================================================ sweep
+* A point fails when its operating point has lost the follower (out more
+* than 10 mV from inp) or when either measure fails. The sentinels below
+* catch a failed measure, which would otherwise keep its last value.
+repeat $steps
+  let vicm_set = 0.1 + 0.1*$index
+  set vicm_now = "$&vicm_set"
+  alter vcm dc = $vicm_now
+
+  op
+  let follow_err = abs(v(out) - v(inp))
+  let op_lost = follow_err gt 10m
+  set op_lost = "$&op_lost"
+
+  ac dec 40 10 1g
+  let loop  = -v(out)/v(inn)
+  let mag   = db(loop)
+  let phase = 180/pi*cph(loop)
+  let fu  = -1
+  let phu = 1000
+  meas ac fu  when mag=0
+  meas ac phu find phase at=fu
+  let meas_lost = (fu lt 10) or (fu gt 1g) or (phu gt 360) or (phu lt -360)
+  let pm  = 180 + phu
+  let ugf = fu/1e6
+
+  if $op_lost or meas_lost
+    echo "pmsweep: point at vicm $vicm_now V failed"
+    if $failed eq 0
+      set pm_vicm = $vicm_now
+    end
+    let failed_now = $failed + 1
+    set failed = "$&failed_now"
+    set pm_min = 0
+  else
+    if pm lt $pm_min
+      set pm_min = "$&pm"
+      set pm_vicm = $vicm_now
+    end
+    if ugf gt $ugf_max
+      set ugf_max = "$&ugf"
+      set ugf_vicm = $vicm_now
+    end
+  end
+
+  let next = $index + 1
+  set index = "$&next"
+end
+
+* ================================================================ figures
+* A failed point reads as 0 deg, so the sweep fails its row with a figure.
+let pm_min_deg      = $pm_min
+let pm_min_vicm_v   = $pm_vicm
+let ugf_max_mhz     = $ugf_max
+let ugf_max_vicm_v  = $ugf_vicm
+let failed_points   = $failed
+let sweep_points    = $steps
+echo "sweep_points = $&sweep_points"
+echo "failed_points = $&failed_points"
+echo "pm_min_deg = $&pm_min_deg"
+echo "pm_min_vicm_v = $&pm_min_vicm_v"
+echo "ugf_max_mhz = $&ugf_max_mhz"
+echo "ugf_max_vicm_v = $&ugf_max_vicm_v"
+.endc
+.end
