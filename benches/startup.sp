@@ -1,11 +1,12 @@
-Jerra bias start-up after a 10 us supply ramp
+Jerra bias start-up after a 10 us supply ramp and a 100 ns supply step
 * ---------------------------------------------------------------------------
-* startup.sp   bias start-up and injector release on a supply ramp
+* startup.sp   bias start-up and injector release on supply ramp and step
 * ---------------------------------------------------------------------------
 
 * ================================================================ supply
-* 0 to vdd in 10 us, with the bias awake all the way (pdx at vss, pdx_b at vdd)
-vdd    vdd 0 pwl(0 0 10u {vdd})
+* 0 to vdd in trise, with the bias awake all the way (pdx at vss, pdx_b at vdd)
+.param trise = 10u
+vdd    vdd 0 pwl(0 0 {trise} {vdd})
 
 xdut vdd 0 0 vdd vbp vbpc vbn vbnc jerra_bias
 
@@ -30,58 +31,107 @@ rlnu10 vdd    nload 10k
 .save @n.xdut.xmn7.nsg13_hv_nmos[ids] @n.xdut.xmn1.nsg13_hv_nmos[ids]
 
 .control
-tran 1n 25u 0 5n
-let i_inj  = abs(@n.xdut.xmn7.nsg13_hv_nmos[ids])
-let i_core = @n.xdut.xmn1.nsg13_hv_nmos[ids]
 
-* ================================================================ final state
-meas tran vdd_v    avg v(vdd)  from=24u to=25u
-meas tran vbp_v    avg v(vbp)  from=24u to=25u
-meas tran vbpc_v   avg v(vbpc) from=24u to=25u
-meas tran vbn_v    avg v(vbn)  from=24u to=25u
-meas tran vbnc_v   avg v(vbnc) from=24u to=25u
-meas tran inj_end  avg i_inj   from=24u to=25u
-meas tran core_end avg i_core  from=24u to=25u
+* ================================================================ cases
+* The 10 us ramp is slow enough for the bias to settle inside it, so the
+* 100 ns step is run as well to time the start-up itself. Both records end
+* 15 us after the supply has reached vdd.
+set index = 0
+foreach rise 10u 100n
+  let t_stop = $rise + 15u
+  let t_tail = t_stop - 1u
+  set t_stop = "$&t_stop"
+  set t_tail = "$&t_tail"
+  alterparam trise = $rise
+  reset
+  tran 1n $t_stop 0 5n
 
-* ================================================================ settling
-* Unsettled is any of: an output outside 2% of its final value (vbp and
-* vbpc as their distance from vdd), the injector at 1% or more of the
-* current of one core branch (MN1), or that branch below 0.25 uA. The last
-* condition catches a core that never starts, whose levels sit at the rails.
-let vsg_p  = vdd_v - vbp_v
-let vsg_pc = vdd_v - vbpc_v
-let out_p  = abs(v(vdd) - v(vbp)  - vsg_p)  gt 0.02 * vsg_p
-let out_pc = abs(v(vdd) - v(vbpc) - vsg_pc) gt 0.02 * vsg_pc
-let out_n  = abs(v(vbn)  - vbn_v)  gt 0.02 * vbn_v
-let out_nc = abs(v(vbnc) - vbnc_v) gt 0.02 * vbnc_v
-let firing = i_inj ge 0.01 * i_core
-let dead   = i_core lt 0.25u
-let unsettled = (out_p + out_pc + out_n + out_nc + firing + dead) gt 0
-let t_last = vecmax(time * unsettled)
+  let t_edge = $rise
+  let t_end  = $t_stop
+  let i_inj  = abs(@n.xdut.xmn7.nsg13_hv_nmos[ids])
+  let i_core = @n.xdut.xmn1.nsg13_hv_nmos[ids]
+
+  * final state, from the last microsecond
+  meas tran vdd_v    avg v(vdd)  from=$t_tail to=$t_stop
+  meas tran vbp_v    avg v(vbp)  from=$t_tail to=$t_stop
+  meas tran vbpc_v   avg v(vbpc) from=$t_tail to=$t_stop
+  meas tran vbn_v    avg v(vbn)  from=$t_tail to=$t_stop
+  meas tran vbnc_v   avg v(vbnc) from=$t_tail to=$t_stop
+  meas tran inj_end  avg i_inj   from=$t_tail to=$t_stop
+  meas tran core_end avg i_core  from=$t_tail to=$t_stop
+
+  * settling
+  * Unsettled is any of: an output outside 2% of its final value (vbp and
+  * vbpc as their distance from vdd), the injector at 1% or more of the
+  * current of one core branch (MN1), or that branch below 0.25 uA. The last
+  * condition catches a core that never starts, whose levels sit at the rails.
+  let vsg_p  = vdd_v - vbp_v
+  let vsg_pc = vdd_v - vbpc_v
+  let out_p  = abs(v(vdd) - v(vbp)  - vsg_p)  gt 0.02 * vsg_p
+  let out_pc = abs(v(vdd) - v(vbpc) - vsg_pc) gt 0.02 * vsg_pc
+  let out_n  = abs(v(vbn)  - vbn_v)  gt 0.02 * vbn_v
+  let out_nc = abs(v(vbnc) - vbnc_v) gt 0.02 * vbnc_v
+  let firing = i_inj ge 0.01 * i_core
+  let dead   = i_core lt 0.25u
+  let unsettled = (out_p + out_pc + out_n + out_nc + firing + dead) gt 0
+  let t_last = vecmax(time * unsettled)
+
+  * A start-up still unsettled in the last 0.5 us reads the whole record,
+  * which fails the row instead of leaving it unmeasured.
+  if t_last ge t_end - 0.5u
+    echo "startup: bias not settled or injector still on at the end of the $rise edge record"
+    let never  = 1
+    let t_last = t_end
+  else
+    let never = 0
+  end
+
+  * counted from the moment the supply reaches vdd, 0 if settled before it
+  let t_case = (t_last - t_edge) * 1e6
+  if t_case lt 0
+    let t_case = 0
+  end
+  let t_total = t_last * 1e6
+  let inj_na  = inj_end * 1e9
+  let core_ua = core_end * 1e6
+
+  if $index eq 0
+    set t_ramp = "$&t_case"
+    set t_ramp_total = "$&t_total"
+    set never_ramp = "$&never"
+    set inj_ramp = "$&inj_na"
+    set core_ramp = "$&core_ua"
+  else
+    set t_step = "$&t_case"
+    set t_step_total = "$&t_total"
+    set never_step = "$&never"
+    set inj_step = "$&inj_na"
+    set core_step = "$&core_ua"
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
 
 * ================================================================ figures
-* t_start_us counts from the end of the ramp and reads 0 when the bias is
-* already settled there, t_ramp_us from its start. A start-up still
-* unsettled at the end of the run reads the whole 15 us after the ramp,
-* which fails the row instead of leaving it unmeasured.
-let i_inj_final_na = inj_end * 1e9
-let i_core_ua      = core_end * 1e6
+* t_ramp_us and t_step_us count from the end of each supply edge, and
+* t_ramp_total_us from the start of the ramp. t_start_us is the later case.
+let t_ramp_us       = $t_ramp
+let t_ramp_total_us = $t_ramp_total
+let t_step_us       = $t_step
+let t_start_us      = max($t_ramp, $t_step)
+let unsettled       = max($never_ramp, $never_step)
+let i_inj_ramp_na   = $inj_ramp
+let i_inj_step_na   = $inj_step
+let i_inj_final_na  = max($inj_ramp, $inj_step)
+let i_core_ua       = min($core_ramp, $core_step)
+echo "i_inj_ramp_na = $&i_inj_ramp_na"
+echo "i_inj_step_na = $&i_inj_step_na"
 echo "i_inj_final_na = $&i_inj_final_na"
 echo "i_core_ua = $&i_core_ua"
-if t_last ge 24.5u
-  echo "startup: bias not settled or injector still on at the end of the run"
-  let unsettled = 1
-  let t_last = 25u
-else
-  let unsettled = 0
-end
-let t_ramp_us  = t_last * 1e6
-let t_start_us = (t_last - 10u) * 1e6
-if t_start_us lt 0
-  let t_start_us = 0
-end
 echo "unsettled = $&unsettled"
+echo "t_ramp_total_us = $&t_ramp_total_us"
 echo "t_ramp_us = $&t_ramp_us"
+echo "t_step_us = $&t_step_us"
 echo "t_start_us = $&t_start_us"
 .endc
 
