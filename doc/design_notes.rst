@@ -153,3 +153,267 @@ row was missed there. The main figures are listed below.
 The handover is the common mode at which the steering PMOS carries half the
 tail (block_input). At 2.7 V and 85 C it lies at 0.95 V, where the NMOS pair
 still works because its threshold is lower when hot.
+
+9 Start-up hidden inside the supply ramp
+========================================
+
+The start-up bench first timed the bias only after a 10 us supply ramp. The
+bias settled and the injector let go 6.3 us to 9.4 us into the ramp
+(startup, ff_hot and ss_cold), before the ramp ended, so t_start_us read
+0 us at every corner and never measured the start-up itself.
+
+The bench now also steps the supply from 0 to VDD in 100 ns, with the bias
+awake, the same loads and the same criteria: every output within 2% of its
+final value, the injector below 1% of the MN1 branch current, and that
+branch above 0.25 uA. Each case counts from the moment the supply reaches
+VDD, and t_start_us is the later of the two. A case still unsettled in the
+last 0.5 us of its record reads the whole 15 us, so a dead start-up fails the
+bias_startup row with a figure. The planted dead start-up reads 15 us in
+both cases at ss_cold.
+
+The figures below come from the startup bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp, from its start (us)
+     - Ramp, from its end (us)
+     - Step (us)
+     - t_start_us
+     - Injector at the end (nA)
+   * - tt
+     - 8.21
+     - 0
+     - 0.860
+     - 0.860
+     - 0.0020
+   * - ss_cold
+     - 9.42
+     - 0
+     - 1.226
+     - 1.226
+     - 0.0017
+   * - ff_hot
+     - 6.28
+     - 0
+     - 0.821
+     - 0.821
+     - 0.0029
+
+10 Handover placement and each pair's offset
+============================================
+
+The first cut placed the handover near VDD-1.6 V. Mid-supply then lay inside
+the steering transition at tt (PMOS pair 3.5 uA and NMOS pair 43.8 uA at
+1.5 V) and at ff_hot (46.3 uA and 19.3 uA at 1.8 V), and in the NMOS region
+at ss_cold (ac, mid-supply). Every row specified at mid-supply therefore
+measured the NMOS pair or a blend of both, and the PMOS pair's own offset
+sigma was not measured by any row.
+
+The offset bench now takes vicm as a parameter, with mid-supply as its
+default, and two rows of the project's own hold the offset sigma at 0.3 V
+(PMOS pair alone) and at VDD-0.3 V (NMOS pair alone) to 3 mV over 30
+mismatch samples at every corner. The PMOS pair's region has the larger
+offset at every corner, as the figures below show (vos, 30 samples, on the
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma at 0.3 V (mV)
+     - Sigma at VDD-0.3 V (mV)
+   * - tt
+     - 2.20
+     - 1.49
+   * - ss_cold
+     - 2.05
+     - 1.50
+   * - ff_hot
+     - 2.40
+     - 1.49
+
+The handover was then moved up so that mid-supply lies in the PMOS pair's
+region at tt. Only the VSTEER diode changed. MPV went from 1.5u/4u to
+3.5u/4u, which raises the handover by 0.33 V at tt (block_input). MNV and
+MNVS keep their sizes, so the branch still draws one NU unit, and no matched
+device of jerra_input changed.
+
+The limit on moving it up is the PMOS pair's headroom at ss_cold. The
+block_input bench finds each pair's working range with the steering gate
+forced, as the common modes where that pair alone keeps 95% of its
+mid-supply gm, and compares it with the transition, taken from 1% to 99% of
+the tail steered. The figures below come from block_input on the schematic,
+with the new MPV. The crossing corners were run through benches/crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Handover before (V)
+     - Handover now (V)
+     - Transition now (V)
+     - NMOS pair works above (V)
+     - PMOS pair works below (V)
+     - Steered at mid-supply now
+   * - tt
+     - 1.388
+     - 1.722
+     - 1.53 to 1.91
+     - 0.94
+     - 2.08
+     - 0.4%
+   * - ss_cold
+     - 1.209
+     - 1.456
+     - 1.31 to 1.61
+     - 0.94
+     - 1.75
+     - 4.4%
+   * - ff_hot
+     - 1.846
+     - 2.274
+     - 2.05 to 2.50
+     - 1.01
+     - 2.69
+     - 0.003%
+   * - ss, 85 C, 2.7 V, wcs
+     - 0.951
+     - 1.342
+     - 1.12 to 1.57
+     - 0.91
+     - 1.74
+     - 53%
+   * - ff, 85 C, 2.7 V, bcs
+     - 0.969
+     - 1.387
+     - 1.16 to 1.61
+     - 0.85
+     - 1.82
+     - 34%
+   * - ss, -40 C, 2.7 V, bcs
+     - 1.120
+     - 1.398
+     - 1.24 to 1.55
+     - 0.94
+     - 1.72
+     - 23%
+   * - ff, 85 C, 3.6 V, wcs
+     - 1.977
+     - 2.359
+     - 2.14 to 2.58
+     - 1.03
+     - 2.72
+     - 0%
+
+The transition now lies inside both working ranges at every corner. At
+least 0.138 V is left at the PMOS end (ff, 85 C, 3.6 V, wcs, and 0.140 V at
+ss_cold) and 0.204 V at the NMOS end (ss, 85 C, 2.7 V). Before the move the
+transition began up to 0.19 V below the NMOS pair's working range at 2.7 V
+and 85 C. At mid-supply the NMOS pair now carries 0.19 uA of 50 uA at tt, 1.4 uA of 35.5 uA at
+ss_cold and 2 nA at ff_hot (ac, mid-supply).
+
+The rows at mid-supply stay met at every corner and now measure the PMOS
+pair, as the next table shows (ac, offset, and vos with 30 samples, before
+and after the move, on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at mid-supply
+     - tt before
+     - tt now
+     - ss_cold before
+     - ss_cold now
+     - ff_hot before
+     - ff_hot now
+   * - Unity-gain frequency (MHz)
+     - 23.2
+     - 23.1
+     - 18.1
+     - 19.8
+     - 30.8
+     - 26.9
+   * - Phase margin (deg)
+     - 69.7
+     - 77.7
+     - 74.4
+     - 80.9
+     - 65.9
+     - 73.1
+   * - Open-loop gain (dB)
+     - 96.5
+     - 92.7
+     - 102.3
+     - 99.1
+     - 83.1
+     - 80.9
+   * - Offset sigma (mV)
+     - 1.37
+     - 2.02
+     - 1.48
+     - 1.82
+     - 1.60
+     - 2.18
+   * - Offset shift (mV)
+     - 0.066
+     - 0.066
+     - 0.031
+     - 0.031
+     - 0.214
+     - 0.213
+
+The offset sigma at mid-supply rises because it is now the PMOS pair's, and
+the NMOS pair's region keeps its own row at VDD-0.3 V. The supply current at
+tt and mid-supply reads 0.573 mA, against 0.659 mA before, because the
+steered current and its return branch are idle in the PMOS region. The NMOS
+region draws 0.769 mA at VDD-0.3 V, of which 120 uA flows into the load
+(idd_vicm_high_ma, tt).
+
+11 Phase margin inside the transition
+=====================================
+
+Inside the steering transition both pairs conduct, and their summed gm
+rises by about 15% (block_input), so the unity-gain frequency peaks and the
+phase margin dips between the three common modes of the phase margin row.
+Before the handover moved, the phase margin fell to 62.8 deg at ff_hot with
+vicm at 1.9 V, against 65.9 deg at mid-supply, while the unity-gain
+frequency reached 30.8 MHz (pmsweep, ff_hot).
+
+The pmsweep bench repeats the loop-gain measurement of the ac bench from
+0.1 V to VDD-0.1 V in 0.1 V steps. A point whose follower has lost its
+operating point (out more than 10 mV from inp) makes the sweep read 0 deg,
+which fails its row, and a failed measure voids the run. The row
+phase_margin_sweep holds the worst point to 55 deg at every corner. The figures below come from
+pmsweep on the schematic with the moved handover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst phase margin (deg)
+     - At vicm (V)
+     - Highest UGF (MHz)
+     - At vicm (V)
+   * - tt
+     - 69.1
+     - 1.8
+     - 26.2
+     - 1.7
+   * - ss_cold
+     - 73.6
+     - 1.5
+     - 21.0
+     - 1.4
+   * - ff_hot
+     - 63.0
+     - 2.3
+     - 31.0
+     - 2.3
+
+The sweep also shows the unity-gain frequency falling at its two ends, to
+14.6 MHz at ss_cold with vicm at VDD-0.1 V and 15.0 MHz at ff_hot with vicm
+at 0.1 V. There the output sits 0.1 V from a rail into 10 kOhm, below the
+saturation voltage of MPO or MNO, and the output stage loses gain. No row
+applies there, because the unity-gain frequency is specified at mid-supply.
