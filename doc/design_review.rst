@@ -152,3 +152,61 @@ form.
        amplifier with the extracted jerra_input in place of its schematic.
      - Not built yet: the drawn input core is listed as input_layout in
        signoff/pending, with this rule.
+
+3 Bench repairs
+===============
+
+The first circuit's runs on the schematic at tt, ss_cold and ff_hot showed
+three cases that the benches could not fail on. They are listed below in the
+same form, and each covering figure comes from ``signoff sim`` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The start-up row was read after a 10 us supply ramp, and the bias
+       settles inside the ramp (6.3 us to 9.4 us after it starts), so
+       t_start_us read 0 us at every corner and a slow start-up could not
+       fail it.
+     - major
+     - startup also steps the supply from 0 to VDD in 100 ns with the same
+       loads and criteria, and t_start_us is the later of the two cases. A
+       case that never settles reads its whole 15 us record.
+     - startup, row bias_startup, at every corner: t_start_us 0.860, 1.226
+       and 0.821 us at tt, ss_cold and ff_hot from the step case, with the
+       ramp case at 0 us, on the schematic.
+   * - B2
+     - Phase margin inside the steering transition, between the three
+       common modes of the phase margin row. Both pairs conduct there, and
+       the margin fell to 62.8 deg at ff_hot with vicm 1.9 V, against
+       65.9 deg at mid-supply, while the unity-gain frequency peaked at
+       30.8 MHz.
+     - major
+     - pmsweep repeats the ac bench's loop-gain measurement from 0.1 V to
+       VDD-0.1 V in 0.1 V steps. A point that loses its operating point or
+       its measure fails the sweep.
+     - pmsweep, row phase_margin_sweep (at least 55 deg), at every corner:
+       worst 69.1 deg at tt (vicm 1.8 V), 73.6 deg at ss_cold (1.5 V) and
+       63.0 deg at ff_hot (2.3 V), highest unity-gain frequency 31.0 MHz at
+       ff_hot, on the schematic.
+   * - B3
+     - Mid-supply lay inside the steering transition at tt and ff_hot and in
+       the NMOS region at ss_cold, so the offset sigma row never measured
+       the PMOS pair alone, whose offset is the larger.
+     - major
+     - vos takes vicm as a parameter with mid-supply as its default, and
+       rows of the project's own hold the sigma at 0.3 V and VDD-0.3 V to
+       3 mV. The VSTEER diode MPV was widened to 3.5u/4u, which places
+       mid-supply in the PMOS pair's region at tt (see design notes,
+       section 10).
+     - vos with 30 samples, rows offset_sigma_pmos and offset_sigma_nmos, at
+       every corner: 2.20, 2.05 and 2.40 mV at 0.3 V and 1.49, 1.50 and
+       1.49 mV at VDD-0.3 V (tt, ss_cold, ff_hot). block_input handover_v
+       1.722, 1.456 and 2.274 V, on the schematic.
