@@ -2,14 +2,7 @@
 # ---------------------------------------------------------------------------
 # jerra_input.py   common-centroid layout of the jerra_input core
 # ---------------------------------------------------------------------------
-#
-# Usage: python3 layout/jerra_input.py build/gds/jerra_input.gds
-#
-# KLayout draws the unit transistors from the kit's PCell library into a
-# side file, then gdstk places them and draws the wiring around them. The
-# same file runs inside KLayout for the first step.
 
-import json
 import os
 import subprocess
 import sys
@@ -132,7 +125,8 @@ ROWS = [
          tracks={"vss": 39.6, "steer": 40.2, "sv": 40.8, "vsteer": 41.4},
          gates={"vbn": 45.0, "pdx_b": 45.6, "pdx": 46.2}, riser=0.5),
 
-    # MPT beside the pair, in the same well, and the vsteer diode MPV
+    # MPT beside the pair, in the same well, as one array with a dummy at
+    # each end, and the vsteer diode MPV
     dict(name="tail_p", unit="tail_p", bottom=53.3, flip=True,
          pattern="D" + "TTTTT" + "D",
          legend={"T": ("vbp", "tailp", "vdd"), "D": PMOS_DUMMY},
@@ -215,6 +209,8 @@ def draw_units(path):
     out.write(path)
 
 
+# KLayout runs this same file, with units_out set, to draw the units into a
+# side file that gdstk then reads.
 def run_klayout(path):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
     if not os.path.isdir(kit):

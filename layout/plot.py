@@ -2,8 +2,6 @@
 # ---------------------------------------------------------------------------
 # plot.py   picture of the drawn jerra_input for the datasheet
 # ---------------------------------------------------------------------------
-#
-# Usage: python3 layout/plot.py build/gds/jerra_input.gds doc/plots/jerra_input_layout.png
 
 import os
 import struct
@@ -47,6 +45,7 @@ def mark_generated(png, text):
         handle.write(data[:header_end] + chunk + data[header_end:])
 
 
+# KLayout runs this same file, with png_out set, to draw the picture.
 def main(gds, png):
     if not os.path.isfile(gds):
         sys.exit(f"plot.py: no layout at {gds}; run make layout first")
