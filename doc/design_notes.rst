@@ -2,11 +2,17 @@
 Jerra design notes
 ====================
 
-Each design failure met while building the first circuit is recorded here
-with its cause and fix. Run A is ``signoff run signoff/jerra.toml`` on the
-schematic netlists of 2026-12-25. Run B is ``make crossings`` of the same
-day, also on the schematic. Every other figure names the bench and corner
-that made it, run with ``signoff sim`` on the schematic.
+Each design failure met while building the circuit and its input core
+layout is recorded here with its cause and fix. Run A is ``signoff run
+signoff/jerra.toml`` on the schematic netlists of 2026-12-25. Run B is
+``make crossings`` of the same day, also on the schematic. Run C is the
+sign-off of .ci/run of 2026-12-25 with the drawn jerra_input, which runs
+``signoff run signoff/jerra_input.toml`` and ``signoff run
+signoff/jerra.toml`` with the extracted jerra_input in place of its
+schematic and every other block as its schematic. Run D is ``make
+crossings`` of the same day with the extracted jerra_input. Every other
+figure names the bench and corner that made it, run with ``signoff sim``,
+and says whether jerra_input was its schematic or its extraction.
 
 1 Loop gain read on a railed amplifier
 ======================================
@@ -107,9 +113,12 @@ unit current now moves by 0.7% (4.996, 5.010 and 5.032 uA at 2.7, 3.0 and
 8 Crossings
 ===========
 
-Run B ran the shortest benches once at the crossings that the
-specification's ranges allow, outside CI. No block stopped working and no
-row was missed there. The main figures are listed below.
+The shortest benches were run once at the crossings that the
+specification's ranges allow, outside CI. Run B did so on the schematic
+with the first handover, and run D repeated it with the moved handover and
+the extracted jerra_input. Neither found a block that stopped working or a
+row that was missed. The figures of run D are listed below, each the worst
+over the points its row judges.
 
 .. list-table::
    :header-rows: 1
@@ -117,42 +126,54 @@ row was missed there. The main figures are listed below.
    * - Corner
      - UGF (MHz)
      - Phase margin (deg)
+     - Sweep phase margin (deg)
      - Offset shift (mV)
      - Wake-up (us)
+     - Start-up (us)
      - Follower error (mV)
      - Handover (V)
    * - ss, 85 C, 2.7 V, wcs
-     - 17.9
-     - 71.9
+     - 20.9
+     - 72.0
+     - 71.2
      - 0.066
-     - 0.171
+     - 0.157
+     - 1.47
      - 0.103
-     - 0.95
+     - 1.34
    * - ff, 85 C, 2.7 V, bcs
-     - 25.6
-     - 63.9
+     - 29.8
+     - 64.1
+     - 62.8
      - 0.211
-     - 0.137
+     - 0.121
+     - 0.96
      - 0.368
-     - 0.97
+     - 1.39
    * - ss, -40 C, 2.7 V, bcs
-     - 25.1
-     - 65.7
+     - 30.1
+     - 65.9
+     - 65.9
      - 0.053
-     - 0.154
-     - 0.058
-     - 1.12
+     - 0.168
+     - 1.23
+     - 0.060
+     - 1.40
    * - ff, 85 C, 3.6 V, wcs
-     - 19.5
-     - 73.0
-     - 0.155
-     - 0.242
+     - 20.0
+     - 73.2
+     - 71.6
+     - 0.157
+     - 0.236
+     - 0.82
      - 0.594
-     - 1.98
+     - 2.36
 
-The handover is the common mode at which the steering PMOS carries half the
-tail (block_input). At 2.7 V and 85 C it lies at 0.95 V, where the NMOS pair
-still works because its threshold is lower when hot.
+The handover is the common mode at which the PMOS pair has lost half its
+tail current (block_input). At 2.7 V and 85 C the transition runs from 1.09 V
+to 1.57 V, with 0.18 V left above the NMOS pair's working range and 0.17 V
+below the PMOS pair's edge. The summed pair gm spreads by 1.14 at most over
+the three common modes there (ff, 85 C, 2.7 V).
 
 9 Start-up hidden inside the supply ramp
 ========================================
@@ -417,3 +438,168 @@ The sweep also shows the unity-gain frequency falling at its two ends, to
 at 0.1 V. There the output sits 0.1 V from a rail into 10 kOhm, below the
 saturation voltage of MPO or MNO, and the output stage loses gain. No row
 applies there, because the unity-gain frequency is specified at mid-supply.
+
+12 The drawn input core
+=======================
+
+layout/jerra_input.py draws jerra_input as one cell of 73 um by 98 um
+(7125 um2). The kit's sg13_hv_pmos and sg13_hv_nmos PCells draw every unit
+transistor, and the script places the units in rows, with a dummy at each
+end of every row. The NMOS rows lie in the lower part inside a substrate
+ring, with two substrate strips between the mirror rows and the pair. The
+PMOS rows share one n-well, which carries its own ring of n-well ties at vdd.
+Every unit reaches horizontal Metal2 tracks across its row, and vertical
+Metal3 straps join each net's tracks across rows. The straps of inn and
+inp, fn1 and fn2, and fp1 and fp2 are mirrored about the centre line.
+
+The arrays are listed in the next table, with the pattern of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Unit
+     - Arrangement
+   * - MP1, MP2, MPS
+     - 10u/0.5u, two fingers, 12 units each
+     - two rows facing one gate channel, each row a palindrome with six
+       units of each device, common-centroid in both directions
+   * - MPT, MPV
+     - 6u/2u, two fingers, 5 units; MPV alone
+     - one row beside the pair in the same well
+   * - MPD, MPR1, MPR2
+     - 5u/1u, one finger, 10, 5 and 5 units
+     - one row, interdigitated, the second half mirroring the first with
+       MPR1 and MPR2 exchanged
+   * - MN1, MN2
+     - 10u/1u, two fingers, 6 units each
+     - one row, ABBA repeated, common-centroid
+   * - MN3, MN4, MN4c
+     - 5u/2u, one finger, 16, 15 and 15 units
+     - three rows, interleaved unit by unit
+   * - MNV, MNVS, MNSD
+     - as drawn in the schematic
+     - one row beside the pair's gate channel
+
+The kit deck finds no DRC error, LVS matches the schematic with every PMOS
+body on vdd, and the project's own measurement puts every N+ area within
+10.5 um of a substrate tie (run C, jerra_input.toml).
+
+The first drawing was not symmetric. In both PMOS pair rows fn1 had its
+track beside tailp and fn2 beside the dummies' vdd track, and the inp track
+of the NMOS pair ran 0.7 um beside the steer track of the small NMOS row
+over the whole width. The extraction gave inp 7.6 fF to steer against
+1.0 fF for inn, and fn1 and fn2 differed by 3 fF to vdd. The upper PMOS row
+now mirrors the track order of the lower one, a vss line on each side
+shields the NMOS pair's gate tracks, and the return mirror's tracks are
+evenly spaced with vdd on both sides. The extracted totals now agree within
+0.2 fF for fn1 and fn2 (33.6 fF) and for inn and inp (89.8 fF), and within
+0.5 fF for fp1 and fp2 (31.0 fF), each from ``signoff extract
+signoff/jerra_input.toml``.
+
+Every bench that probed a device of jerra_input by its schematic name
+failed on the extraction, whose devices are renumbered. The ac bench no
+longer prints the pair currents, and block_input now reads the PMOS pair's
+current through ammeters between the core and the summing stage, and each
+pair's gm alone from the summing stage's output with the steering gate
+forced. Its transition counts the PMOS pair's loss of current against its
+value at -0.1 V, which includes the tail's own drift with common mode. Its
+transition edges therefore lie up to 0.05 V below those of section 10, and
+the share steered at mid-supply reads 1.0% at tt, 5.1% at ss_cold and 0.6%
+at ff_hot.
+
+13 What extraction moved
+========================
+
+The table below compares the sign-off benches with jerra_input as its
+schematic and as its extraction, each through ``signoff sim`` at the
+corner, with every other block as its schematic. The schematic has no
+estimated wire loads any more, so the difference is the drawn wiring and
+the per-finger junctions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss_cold schematic
+     - ss_cold extracted
+     - ff_hot schematic
+     - ff_hot extracted
+   * - Unity-gain frequency (MHz)
+     - 23.09
+     - 23.12
+     - 19.81
+     - 19.81
+     - 26.85
+     - 26.89
+   * - Phase margin at mid-supply (deg)
+     - 77.7
+     - 78.4
+     - 80.9
+     - 81.5
+     - 73.1
+     - 74.0
+   * - Phase margin at VDD-0.3 V (deg)
+     - 70.2
+     - 70.4
+     - 73.8
+     - 73.9
+     - 65.8
+     - 66.0
+   * - Offset shift (mV)
+     - 0.066
+     - 0.066
+     - 0.031
+     - 0.031
+     - 0.213
+     - 0.214
+   * - Offset sigma at mid-supply (mV)
+     - 2.02
+     - 1.62
+     - 1.82
+     - 1.55
+     - 2.18
+     - 1.64
+   * - Input noise at 100 kHz (nV/rtHz)
+     - 18.35
+     - 18.30
+     - 16.49
+     - 16.45
+     - 18.79
+     - 18.74
+
+The unity-gain frequency, the offset shift and the noise move by less than
+0.3%. The phase margin gains up to 0.9 deg. At tt and mid-supply the
+extracted netlist reads 78.4 deg, 79.2 deg with its 126 wiring capacitors
+taken out, and the schematic 77.7 deg. The wiring therefore costs 0.7 deg,
+and the extraction's one instance per finger reads 1.5 deg above the
+schematic's multi-finger instances, with the same junction areas on fn1 and
+fn2 (45.6 um2 of drain each). That second part was not traced further.
+
+The offset sigma moves by up to a quarter, down at mid-supply and up at
+VDD-0.3 V (1.90 mV extracted against 1.49 mV on the schematic at tt). Two
+effects are mixed there and were not separated. The extraction is one
+instance per finger, and the kit draws its random width and length offsets
+once per instance (3 nm each, not scaled by area), so the fingers of a
+device average them where the schematic's single instance takes one draw.
+Every instance also draws in a new order, so the 30 samples differ as a
+whole, and a 30-sample sigma carries about 13% of scatter on its own. Every
+sigma stays below the 3 mV row.
+
+14 LU.b read two ways
+=====================
+
+The layout rules state LU.b as the largest distance from any portion of an
+N+ area to a substrate tie. The kit's KLayout deck grows the ties by 20 um
+and flags only N+ areas that touch none of the grown region, so an area
+passes once any part of it lies within reach. layout/rules.py measures the
+farthest point of every N+ area instead.
+
+Both pass the drawn core, where the farthest point lies 10.5 um from a tie.
+They disagree on the planted fault missing_substrate_strips, which leaves
+out the two strips between the NMOS rows. The deck still finds no error,
+and the script finds 19 areas with points up to 21.9 um away, which fails
+the row lub_distance. The drawn core meets both readings, and the
+project's row keeps the stricter one.

@@ -9,7 +9,10 @@ The plan was reviewed before design work by hand calculation only. Each
 finding below is stated as the failing case, with its severity, the fix that
 the design carries and the run whose printed figure covers it. Run A is
 ``signoff run signoff/jerra.toml`` on the schematic netlists of 2026-12-25.
-The benches named are in benches/, and each prints the figure quoted.
+Run C is the sign-off of .ci/run of the same day, which runs
+signoff/jerra_input.toml on the drawn input core and signoff/jerra.toml with
+the extracted jerra_input in place of its schematic. The benches named are
+in benches/, and each prints the figure quoted.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +31,9 @@ The benches named are in benches/, and each prints the figure quoted.
      - MPT, MPS and the PMOS pair share one n-well tied to vdd; every PMOS
        body in jerra_input is vdd.
      - Run A, idd at vicm 0.3 V (idd_vicm_low_ma 0.496 mA at tt) and ac at
-       vicm 0.3 V (phase margin 73.6 deg or more). LVS waits for the drawn
-       input core.
+       vicm 0.3 V (phase margin 73.6 deg or more). Run C, LVS of the drawn
+       jerra_input matches with the body of every PMOS on vdd, through one
+       n-well and its ring of ties.
    * - R2
      - No drain room for the PMOS pair at vicm -0.1 V with a source-tied
        well at ff_hot, so the pair goes into triode and the offset shift row
@@ -150,16 +154,20 @@ form.
      - A configuration of kind analog for jerra_input with the same corners
        and limits, running the binding transistor benches on the whole
        amplifier with the extracted jerra_input in place of its schematic.
-     - Not built yet: the drawn input core is listed as input_layout in
-       signoff/pending, with this rule.
+     - Run C. signoff/jerra_input.toml (kind analog) passes the kit's DRC
+       and LVS on the drawn core, and signoff/jerra.toml runs every bench of
+       the whole amplifier with the extracted jerra_input. The planted fault
+       crossed_pair_drains, which crosses fn1 and fn2 in the upper PMOS row,
+       fails LVS.
 
 3 Bench repairs
 ===============
 
 The first circuit's runs on the schematic at tt, ss_cold and ff_hot showed
 three cases that the benches could not fail on. They are listed below in the
-same form, and each covering figure comes from ``signoff sim`` on the
-schematic.
+same form. Each covering figure comes from run C, the sign-off of .ci/run
+with the extracted jerra_input, and the schematic figures are in the design
+notes, sections 9 to 11.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +187,9 @@ schematic.
      - startup also steps the supply from 0 to VDD in 100 ns with the same
        loads and criteria, and t_start_us is the later of the two cases. A
        case that never settles reads its whole 15 us record.
-     - startup, row bias_startup, at every corner: t_start_us 0.860, 1.226
-       and 0.821 us at tt, ss_cold and ff_hot from the step case, with the
-       ramp case at 0 us, on the schematic.
+     - Run C, startup, row bias_startup, at every corner: t_start_us 0.860,
+       1.226 and 0.821 us at tt, ss_cold and ff_hot from the step case, with
+       the ramp case at 0 us. Fault dead_startup_step fails the row.
    * - B2
      - Phase margin inside the steering transition, between the three
        common modes of the phase margin row. Both pairs conduct there, and
@@ -192,10 +200,10 @@ schematic.
      - pmsweep repeats the ac bench's loop-gain measurement from 0.1 V to
        VDD-0.1 V in 0.1 V steps. A point that loses its operating point or
        its measure fails the sweep.
-     - pmsweep, row phase_margin_sweep (at least 55 deg), at every corner:
-       worst 69.1 deg at tt (vicm 1.8 V), 73.6 deg at ss_cold (1.5 V) and
-       63.0 deg at ff_hot (2.3 V), highest unity-gain frequency 31.0 MHz at
-       ff_hot, on the schematic.
+     - Run C, pmsweep, row phase_margin_sweep (at least 55 deg), at every
+       corner: worst 69.4 deg at tt (vicm 1.8 V), 73.9 deg at ss_cold
+       (2.2 V) and 63.4 deg at ff_hot (2.3 V), highest unity-gain frequency
+       31.1 MHz at ff_hot.
    * - B3
      - Mid-supply lay inside the steering transition at tt and ff_hot and in
        the NMOS region at ss_cold, so the offset sigma row never measured
@@ -206,7 +214,7 @@ schematic.
        3 mV. The VSTEER diode MPV was widened to 3.5u/4u, which places
        mid-supply in the PMOS pair's region at tt (see design notes,
        section 10).
-     - vos with 30 samples, rows offset_sigma_pmos and offset_sigma_nmos, at
-       every corner: 2.20, 2.05 and 2.40 mV at 0.3 V and 1.49, 1.50 and
-       1.49 mV at VDD-0.3 V (tt, ss_cold, ff_hot). block_input handover_v
-       1.722, 1.456 and 2.274 V, on the schematic.
+     - Run C, vos with 30 samples, rows offset_sigma_pmos and
+       offset_sigma_nmos, at every corner: 1.62, 1.59 and 1.64 mV at 0.3 V
+       and 1.90, 1.90 and 1.86 mV at VDD-0.3 V (tt, ss_cold, ff_hot).
+       block_input handover_v 1.721, 1.456 and 2.273 V.

@@ -40,72 +40,92 @@ Each leaf block is one SPICE subcircuit in ip/, and ip/jerra.spice instantiates 
 | jerra_output | common-source MPO and MNO, 1.6 pF cap_cmim Miller capacitors with 1 kOhm rppd zero resistors, power-down gate clamps |
 | jerra_powerdown | two HV inverters buffering pd into pdx and pdx_b |
 
-## 2 Results
+## 2 Layout
 
-Every figure below comes from run A, and each is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). Run A simulated the schematic netlists with junction areas and estimated wire loads. No layout has been drawn or extracted yet, so no figure comes from an extracted layout.
+jerra_input is drawn by layout/jerra_input.py, which places the kit's own PCells and wires them. MP1, MP2 and the steering MPS are common-centroid over two rows in one n-well at vdd, with the tail MPT beside them. MN1 and MN2 are common-centroid, the steering mirror MN3, MN4 and MN4c and the return mirror MPD, MPR1 and MPR2 are interdigitated, and every row ends in dummies. The cell measures 73 um by 98 um. Its picture is doc/plots/jerra_input_layout.png, and the design notes describe the floorplan. The other four blocks are simulated as their schematics.
+
+## 3 Results
+
+Every figure below comes from run C, the sign-off of `.ci/run` on 2026-12-25, and each is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The whole-amplifier figures simulate the extracted jerra_input with the schematics of the other blocks, which carry junction areas and estimated wire loads. The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
-| A | `signoff run signoff/jerra.toml`, verdict SIGNOFF OPEN | schematic | 2026-12-25 |
+| C | `signoff run signoff/jerra_input.toml`, verdict SIGNOFF PASS | drawn and extracted jerra_input | 2026-12-25 |
+| C | `signoff run signoff/jerra.toml`, verdict SIGNOFF OPEN | extracted jerra_input, schematic elsewhere | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
-| Row | Limit | Worst figure | Where | Status | Run |
-|---|---|---|---|---|---|
-| Unity-gain frequency | at least 15 MHz | 18.06 MHz | ss_cold | met | A |
-| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 65.8 deg | ff_hot, vicm VDD-0.3 V | met | A |
-| Open-loop gain | at least 70 dB | 83.1 dB | ff_hot | met | A |
-| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.214 mV | ff_hot | met | A |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.60 mV | ff_hot | met | A |
-| Wake-up to 0.1% in a follower | at most 2 us | 0.223 us | ss_cold | met | A |
-| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.659 mA | tt | met | A |
-| Model unity-gain frequency against the transistors | at most 10% | none | | pending, the model is not built yet | A |
-| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.350 mV | ff_hot | met | A |
-| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.14 mV | tt | met | A |
-| Output leakage in power-down | at most 100 nA | 6.83 nA | ff_hot | met | A |
-| Bias start-up after a 10 us supply ramp | at most 5 us | 0 us | all corners | met | A |
-| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | tt | met | A |
-| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0146 uA | ff_hot | met | A |
+| Row | Limit | Worst figure | Where | Source | Status | Run |
+|---|---|---|---|---|---|---|
+| Unity-gain frequency | at least 15 MHz | 19.81 MHz | ss_cold | extracted jerra_input | met | C |
+| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 66.0 deg | ff_hot, vicm VDD-0.3 V | extracted jerra_input | met | C |
+| Open-loop gain | at least 70 dB | 80.9 dB | ff_hot | extracted jerra_input | met | C |
+| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.214 mV | ff_hot | extracted jerra_input | met | C |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | C |
+| Wake-up to 0.1% in a follower | at most 2 us | 0.208 us | ss_cold | extracted jerra_input | met | C |
+| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.573 mA | tt | extracted jerra_input | met | C |
+| Model unity-gain frequency against the transistors | at most 10% | none | | | pending, the model is not built yet | C |
+| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.442 mV | ff_hot | extracted jerra_input | met | C |
+| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.14 mV | tt | extracted jerra_input | met | C |
+| Output leakage in power-down | at most 100 nA | 6.83 nA | ff_hot | extracted jerra_input | met | C |
+| Bias start-up, later of a 10 us ramp and a 100 ns step | at most 5 us | 1.23 us | ss_cold | schematic of jerra_bias | met | C |
+| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.7 nV/rtHz | ff_hot | extracted jerra_input | met | C |
+| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0141 uA | ff_hot | extracted jerra_input | met | C |
 
-The start-up figure counts from the end of the supply ramp. The bias is settled and the injector released before the ramp ends at every corner, which the bench reads as 0 us; the same bench prints the time from the start of the ramp (6.3 us to 9.4 us). Open items, with their reasons, are listed in signoff/pending.
+The project adds rows of its own, which are listed below.
 
-## 3 Use
+| Row | Limit | Worst figure | Where | Source | Status | Run |
+|---|---|---|---|---|---|---|
+| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 63.4 deg | ff_hot, vicm 2.3 V | extracted jerra_input | met | C |
+| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | C |
+| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.90 mV | tt | extracted jerra_input | met | C |
+| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met | C |
+| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 10.5 um | layout | drawn jerra_input | met | C |
+| LU.b and wide-metal spacing violations | 0 | 0 | layout | drawn jerra_input | met | C |
+| Kit DRC errors, LVS against the schematic | 0, match | 0, match | layout | drawn jerra_input | met | C |
 
-The default target builds the gm/ID tables into build/gmid/ and runs every bench once at the typical corner.
+The start-up bench times the bias block alone, so its figure does not depend on the layout. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. Open items, with their reasons, are listed in signoff/pending.
+
+## 4 Use
+
+The default target builds the gm/ID tables into build/gmid/, draws jerra_input into build/gds/ and runs every bench once at the typical corner.
 
     make
 
-The test target runs the unit tests and then the whole sign-off.
+The test target runs the unit tests and then the sign-off of both configurations.
 
     make test
 
-The crossing corners (slow and fast at 85 C and 2.7 V, passives against transistors) are run outside CI by their own target, whose results are recorded in doc/design_notes.rst.
+The layout alone is drawn by `make layout`, and its picture is remade by `make plots`. The crossing corners (slow and fast at 85 C and 2.7 V, passives against transistors) are run outside CI by their own target, whose results are recorded in doc/design_notes.rst.
 
     make crossings
 
 `make test` needs the sign-off command `signoff`, which is installed on the project's machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-## 4 Tools
+## 5 Tools
 
-The project needs the following tools. CI installs the Python packages and the Debian packages. The simulator, the kit and the sign-off command come with the machine.
+The project needs the following tools. CI installs the Python packages and the Debian packages. The simulator, the layout tools, the kit and the sign-off command come with the machine.
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off of every row over the corners and mismatch |
+| signoff | sign-off of every row over the corners and mismatch, DRC, LVS and extraction of the drawn core |
 | ngspice 45 | every simulation, with the kit's OSDI models |
-| IHP SG13G2 kit 0.3.0 | sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim models |
-| Python 3 with numpy and pytest | gm/ID tables, waveform measurements, unit tests |
+| KLayout | the kit's PCells and DRC deck, the layout picture |
+| Magic and netgen | extraction and LVS, called by signoff |
+| IHP SG13G2 kit 0.3.0 | sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim models and PCells |
+| Python 3 with numpy, gdstk and pytest | gm/ID tables, layout, rule measurement, waveform measurements, unit tests |
 | make, patch | build targets, planted faults |
 
-## 5 Repository
+## 6 Repository
 
 The files are organised as shown below.
 
 | Folder | Contents |
 |---|---|
 | ip/ | jerra.spice (top level) and one file for each leaf cell |
+| layout/ | jerra_input.py (the drawn input core), rules.py (LU.b and wide-metal spacing), plot.py (layout picture) |
 | benches/ | one ngspice deck for each figure group, measure.py for the wake-up and tracking figures, block benches under benches/blocks/ |
 | sizing/ | gmid.py, which builds gm/ID tables from ngspice sweeps |
-| signoff/ | jerra.toml, the copied jerra.limits.toml, pending |
-| doc/ | design_review.rst, design_notes.rst |
+| signoff/ | jerra.toml, jerra_input.toml, the copied jerra.limits.toml, pending |
+| doc/ | design_review.rst, design_notes.rst, plots/ |
 | tests/ | pytest tests, tests/cases/, tests/faults/ |
