@@ -85,26 +85,28 @@ def heights(entry):
 PMOS_DUMMY = ("vdd", "vdd", "vdd")
 NMOS_DUMMY = ("vss", "vss", "vss")
 
+MIRROR_LEGEND = {"A": ("steer", "steer", "vss"), "B": ("steer", "tailn", "vss"),
+                 "C": ("steer", "ret", "vss"), "D": NMOS_DUMMY}
+PAIR_P_LEGEND = {"A": ("inn", "fn1", "tailp"), "B": ("inp", "fn2", "tailp"),
+                 "S": ("vsteer", "steer", "tailp"), "D": PMOS_DUMMY}
+
 ROWS = [
     # MN3, MN4, MN4c: the three copies of the steering mirror interleave
     # unit by unit over three rows, so a gradient in any direction moves
     # all three together and the 15:16 ratio holds.
     dict(name="mirror_a", unit="mirror_n", bottom=3.0, flip=False,
          pattern="D" + "ABCABCABCABCABCA" + "D",
-         legend={"A": ("steer", "steer", "vss"), "B": ("steer", "tailn", "vss"),
-                 "C": ("steer", "ret", "vss"), "D": NMOS_DUMMY},
+         legend=MIRROR_LEGEND,
          tracks={"vss": 3.6, "steer": 4.8, "tailn": 6.0, "ret": 7.2},
          gates={"steer": 9.3}, riser=0.5),
     dict(name="mirror_b", unit="mirror_n", bottom=10.3, flip=True,
          pattern="D" + "BCABCABCABCABCA" + "D",
-         legend={"A": ("steer", "steer", "vss"), "B": ("steer", "tailn", "vss"),
-                 "C": ("steer", "ret", "vss"), "D": NMOS_DUMMY},
+         legend=MIRROR_LEGEND,
          tracks={"vss": 14.7, "steer": 13.5, "tailn": 12.3, "ret": 11.1},
          gates={"steer": 9.3}, riser=0.5),
     dict(name="mirror_c", unit="mirror_n", bottom=17.9, flip=False,
          pattern="D" + "CABCABCABCABCAB" + "D",
-         legend={"A": ("steer", "steer", "vss"), "B": ("steer", "tailn", "vss"),
-                 "C": ("steer", "ret", "vss"), "D": NMOS_DUMMY},
+         legend=MIRROR_LEGEND,
          tracks={"vss": 18.5, "steer": 19.7, "tailn": 20.9, "ret": 22.1},
          gates={"steer": 24.1}, riser=0.5),
 
@@ -144,14 +146,12 @@ ROWS = [
     # MP2 alternate as neighbours through the array.
     dict(name="pair_p_low", unit="pair_p", bottom=60.3, flip=False,
          pattern="D" + "ABSSBA" + "BSAASB" + "ABSSBA" + "D",
-         legend={"A": ("inn", "fn1", "tailp"), "B": ("inp", "fn2", "tailp"),
-                 "S": ("vsteer", "steer", "tailp"), "D": PMOS_DUMMY},
+         legend=PAIR_P_LEGEND,
          tracks={"tailp": 61.3, "fn1": 63.3, "steer": 65.3, "fn2": 67.3, "vdd": 69.3},
          gates={"inn": 71.5, "vsteer": 72.1, "inp": 72.7}, riser=0.25),
     dict(name="pair_p_high", unit="pair_p", bottom=73.9, flip=True,
          pattern="D" + "SABBAS" + "ABSSBA" + "SABBAS" + "D",
-         legend={"A": ("inn", "fn1", "tailp"), "B": ("inp", "fn2", "tailp"),
-                 "S": ("vsteer", "steer", "tailp"), "D": PMOS_DUMMY},
+         legend=PAIR_P_LEGEND,
          tracks={"tailp": 82.9, "fn2": 80.9, "steer": 78.9, "fn1": 76.9, "vdd": 74.9},
          gates={"inn": 71.5, "vsteer": 72.1, "inp": 72.7}, riser=0.75),
 
