@@ -78,7 +78,7 @@ The project adds rows of its own, which are listed below.
 |---|---|---|---|---|---|---|
 | Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 63.4 deg | ff_hot, vicm 2.3 V | extracted jerra_input | met | C |
 | Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | C |
-| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.90 mV | tt | extracted jerra_input | met | C |
+| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.90 mV | ss_cold | extracted jerra_input | met | C |
 | Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met | C |
 | LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 10.5 um | layout | drawn jerra_input | met | C |
 | LU.b and wide-metal spacing violations | 0 | 0 | layout | drawn jerra_input | met | C |
