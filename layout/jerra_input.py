@@ -372,7 +372,7 @@ def read_units(gdstk, path):
     missing = set(UNITS) - set(units)
     if missing:
         sys.exit(f"jerra_input.py: unit cells missing from {path}: {sorted(missing)}")
-    return library, units
+    return units
 
 
 def build(out_path):
@@ -382,7 +382,7 @@ def build(out_path):
     with tempfile.TemporaryDirectory() as scratch:
         unit_path = os.path.join(scratch, "units.gds")
         run_klayout(unit_path)
-        source, units = read_units(gdstk, unit_path)
+        units = read_units(gdstk, unit_path)
 
     drawing = Drawing(gdstk, units)
 
