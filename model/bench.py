@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# bench.py   model parameters from block runs, model against transistors
+# ---------------------------------------------------------------------------
+"""Simulates Jerra's blocks at one sign-off corner, writes the model's
+parameter file, runs the transistors' own benches at the same corner and
+prints both sets of figures."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import jerra_model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "ip" / "jerra.spice"
+DECKS = ROOT / "model" / "decks"
+MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
+
+QUANTITIES = ("gm", "gmb", "gds", "ids", "sid", "sfl", "lp_ef", "cgg", "cgs", "cjd", "cjs")
+FOLD_NODES = ("fn1", "fn2", "fp1", "fp2")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+         "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
+FIGURE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@:]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                     r"timestep too small|failed!|no such command|unable to find|"
+                     r"incomplete or empty netlist|^\s*undefined", re.I)
+
+
+class BenchError(Exception):
+    """A simulation, netlist or parameter that the bench cannot use."""
+
+
+# ================================================================ netlists
+def value(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise BenchError(f"not a value: {text!r}")
+    return float(match.group(1))*SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def read_subckts(text):
+    """Subcircuits as {name: (ports, [element lines])}, continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            subckts[current] = ([port.lower() for port in words[2:]], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            subckts[current][1].append(words)
+    return subckts
+
+
+def flatten(top, leaves):
+    """MOS devices and capacitors of the top cell, with nets named at the top."""
+    ports, elements = top
+    devices, capacitors = [], []
+    for words in elements:
+        name = words[0].lower()
+        if name.startswith("c"):
+            capacitors.append(([words[1].lower(), words[2].lower()], value(words[3])))
+        if not name.startswith("x"):
+            continue
+        cell = next(word.lower() for word in words[1:] if "=" not in word and word.lower() in leaves)
+        leaf_ports, leaf_elements = leaves[cell]
+        nets = [word.lower() for word in words[1:1 + len(leaf_ports)]]
+        local = dict(zip(leaf_ports, nets))
+
+        def net(node):
+            return local.get(node.lower(), f"{name}.{node.lower()}")
+
+        for inner in leaf_elements:
+            kind = inner[0][0].lower()
+            if kind == "c":
+                capacitors.append(([net(inner[1]), net(inner[2])], value(inner[3])))
+            elif kind == "x" and len(inner) > 5 and inner[5].lower() in ("sg13_hv_nmos", "sg13_hv_pmos"):
+                params = dict(word.lower().split("=", 1) for word in inner[6:] if "=" in word)
+                devices.append({
+                    "path": f"{name}.{inner[0].lower()}",
+                    "model": inner[5].lower(),
+                    "drain": net(inner[1]), "gate": net(inner[2]), "source": net(inner[3]),
+                    "width": value(params["w"]), "length": value(params["l"]),
+                })
+    return devices, capacitors
+
+
+def probe(device, quantity):
+    return f"@n.xdut.{device['path']}.n{device['model']}[{quantity}]"
+
+
+# ================================================================ groups
+def group_of(device):
+    """Signal-path role of a device, or None."""
+    gate, model = device["gate"], device["model"]
+    fold = next((node for node in (device["drain"], device["source"]) if node in FOLD_NODES), None)
+    if gate in ("inn", "inp") and fold:
+        return "pair_p" if model.endswith("pmos") else "pair_n"
+    if fold and gate.endswith(".ret"):
+        return "return"
+    if fold and gate == "vbp":
+        return "source"
+    if fold and gate.endswith(".nb") and device["drain"] == fold:
+        return "mirror"
+    return None
+
+
+def node_capacitance(node, devices, readouts, capacitors):
+    total = sum(c for nets, c in capacitors if node in nets)
+    for device in devices:
+        reading = readouts[device["path"]]
+        if device["drain"] == node:
+            total += reading["cjd"]
+        if device["source"] == node:
+            total += reading["cjs"] + reading["cgs"]
+        if device["gate"] == node:
+            total += reading["cgg"]
+    return total
+
+
+def mismatch_figures(pdk_root):
+    text = Path(pdk_root, MISMATCH_LIB).read_text()
+    figures = {}
+    for kind in ("nmos", "pmos"):
+        entry = {}
+        for key in ("delvto", "factuo", "dw", "dl"):
+            match = re.search(rf"sg13g2_hv_{kind}_{key}_mm\s*=\s*(\S+)", text)
+            if not match:
+                raise BenchError(f"{MISMATCH_LIB}: no {kind} {key} mismatch figure")
+            entry[key] = value(match.group(1))
+        figures[kind] = entry
+    return figures
+
+
+def point_parameters(vicm, devices, readouts, capacitors, mismatch, rload, cload):
+    """Lumped conductances, capacitances, noise and mismatch at one common mode."""
+    def reading(path):
+        return readouts[path]
+
+    def find(role, node=None, gate=None):
+        found = [d for d in devices
+                 if (role is None or group_of(d) == role)
+                 and (node is None or node in (d["drain"], d["source"]))
+                 and (gate is None or d["gate"] == gate)]
+        if not found:
+            raise BenchError(f"no device of role {role} at node {node} gate {gate}")
+        return found
+
+    def total(found, quantity):
+        return sum(abs(reading(d["path"])[quantity]) for d in found)
+
+    out_p = find(None, "out", "gp")
+    out_n = find(None, "out", "gn")
+    casc_p = find(None, "fp2", "vbpc")
+    casc_n = find(None, "fn2", "vbnc")
+    mirror_diode = find("mirror", "fn1")
+
+    # stage one output conductance, the two cascoded sides in parallel
+    below_p = total(find(None, "fp2"), "gds") - total(casc_p, "gds")
+    below_n = total(find(None, "fn2"), "gds") - total(casc_n, "gds")
+    g_up = total(casc_p, "gds")*below_p/(total(casc_p, "gm") + total(casc_p, "gmb"))
+    g_down = total(casc_n, "gds")*below_n/(total(casc_n, "gm") + total(casc_n, "gmb"))
+
+    # signal path noise and mismatch
+    signal = [d for d in devices if group_of(d)]
+    thermal = sum(abs(reading(d["path"])["sid"]) for d in signal)
+    flicker = {}
+    for device in signal:
+        exponent = round(reading(device["path"])["lp_ef"], 6)
+        flicker[exponent] = flicker.get(exponent, 0.0) + abs(reading(device["path"])["sfl"])
+    sigma_vt2 = sigma_beta2 = 0.0
+    for device in signal:
+        kind = mismatch["pmos" if device["model"].endswith("pmos") else "nmos"]
+        area = device["width"]*device["length"]*1e12
+        gm = abs(reading(device["path"])["gm"])
+        ids = abs(reading(device["path"])["ids"])
+        sigma_vt2 += (gm*kind["delvto"]/math.sqrt(area))**2
+        beta = (kind["factuo"]/math.sqrt(area))**2 + (kind["dw"]/device["width"])**2 \
+            + (kind["dl"]/device["length"])**2
+        sigma_beta2 += ids**2*beta
+
+    c_fold_p = node_capacitance("fp2", devices, readouts, capacitors)
+    c_fold_n = node_capacitance("fn2", devices, readouts, capacitors)
+    c_gates = sum(node_capacitance(node, devices, readouts, capacitors) for node in ("gp", "gn"))
+    return {
+        "vicm": vicm,
+        "gm2": total(out_p, "gm") + total(out_n, "gm"),
+        "g2": total(out_p, "gds") + total(out_n, "gds") + 1.0/rload,
+        "g1": g_up + g_down,
+        "c1": c_gates,
+        "c_fold_p": c_fold_p,
+        "c_fold_n": c_fold_n,
+        "g_fold_p": total(casc_p, "gm") + total(casc_p, "gmb") + total(casc_p, "gds"),
+        "g_fold_n": total(casc_n, "gm") + total(casc_n, "gmb") + total(casc_n, "gds"),
+        "c_mirror": sum(node_capacitance(node, devices, readouts, capacitors)
+                        for node in ("xsum.nb", "xsum.na")),
+        "g_mirror": total(mirror_diode, "gm"),
+        "c_out": cload + sum(node_capacitance(node, devices, readouts, capacitors)
+                             for node in ("out", "inn")),
+        "noise_thermal": thermal,
+        "noise_flicker": [[coefficient, exponent] for exponent, coefficient in sorted(flicker.items())],
+        "sigma_vt2": sigma_vt2,
+        "sigma_beta2": sigma_beta2,
+    }
+
+
+# ================================================================ ngspice
+def compose(deck, header, netlist, extra="", at_top=False):
+    """The deck's title, the corner's header and cells, then the deck.
+
+    Extra lines go just before .end, or after the includes with at_top.
+    """
+    lines = Path(deck).read_text().splitlines()
+    if extra and not at_top:
+        end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+        lines[end:end] = extra.splitlines()
+    head = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    if extra and at_top:
+        head += extra.splitlines()
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+def run(name, text, folder):
+    """ngspice on one deck; its standard output, with errors raised."""
+    Path(folder, f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    log = Path(folder, f"{name}.log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{log}: ngspice exited with {result.returncode}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"{log}: {line.strip()}")
+    return result.stdout
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def need(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{source}: no figure {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def readout_control(devices, points):
+    lines = [".control"]
+    for label, vicm in points:
+        lines += [f"alter vcm dc = {vicm}", "op"]
+        for device in devices:
+            for quantity in QUANTITIES:
+                lines.append(f"print {probe(device, quantity)}")
+        lines += ["let gp_level = v(xdut.gp)", "let gn_level = v(xdut.gn)",
+                  f'echo "gp_{label} = $&gp_level"', f'echo "gn_{label} = $&gn_level"',
+                  f'echo "point = {label}"']
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def split_readouts(text, devices, labels):
+    """The print lines of each operating point, by device path."""
+    readouts, current = {label: {} for label in labels}, {}
+    names = {probe(d, q).lower(): (d["path"], q) for d in devices for q in QUANTITIES}
+    for line in text.splitlines():
+        if line.startswith("point = "):
+            readouts[line.split("=")[1].strip()] = current
+            current = {}
+            continue
+        match = FIGURE.match(line)
+        if match and match.group(1).lower() in names:
+            path, quantity = names[match.group(1).lower()]
+            current.setdefault(path, {})[quantity] = float(match.group(2))
+    for label in labels:
+        for device in devices:
+            got = readouts[label].get(device["path"], {})
+            if len(got) != len(QUANTITIES):
+                raise BenchError(f"stages: readouts of {device['path']} missing at {label}")
+    return readouts
+
+
+# ================================================================ bench
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        pdk_root = os.environ["PDK_ROOT"]
+    except KeyError as error:
+        print(f"model bench: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(folder, header, netlist, vdd, temp, pdk_root)
+    except (BenchError, jerra_model.ModelError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+def measure(folder, header, netlist, vdd, temp, pdk_root):
+    leaves = read_subckts(Path(netlist).read_text())
+    top = read_subckts(TOP.read_text())["jerra"]
+    devices, capacitors = flatten(top, leaves)
+    ac_deck = (ROOT / "benches" / "ac.sp").read_text()
+    cload = value(re.search(r"^cload\s+\S+\s+\S+\s+(\S+)", ac_deck, re.M).group(1))
+    rload = value(re.search(r"^rload\s+\S+\s+\S+\s+(\S+)", ac_deck, re.M).group(1))
+
+    # block runs
+    points = [("low", 0.3), ("mid", vdd/2), ("high", vdd - 0.3)]
+    readout_devices = [d for d in devices
+                       if group_of(d) or {d["drain"], d["source"], d["gate"]}
+                       & {"out", "gp", "gn", "fp2", "fn2", "xsum.nb", "xsum.na", "inn"}]
+    stages = run("stages", compose(DECKS / "stages.sp", header, netlist,
+                                   readout_control(readout_devices, points)), folder)
+    readouts = split_readouts(stages, readout_devices, [label for label, _ in points])
+    gp_level, gn_level = need(figures_of(stages), ["gp_mid", "gn_mid"], "stages")
+    levels = f".param gp_level={gp_level:.6f} gn_level={gn_level:.6f}"
+    stage_in = figures_of(run("input", compose(DECKS / "input.sp", header, netlist, levels, at_top=True),
+                              folder))
+    miller = figures_of(run("miller", compose(DECKS / "miller.sp", header, netlist), folder))
+
+    # parameter file
+    handover, low, high, gm_p, gm_n, gm_handover, vos_p, vos_n = need(
+        stage_in, ["handover_v", "split_low_v", "split_high_v", "gm_p_us", "gm_n_us",
+                   "gm_handover_us", "vos_p_mv", "vos_n_mv"], "input")
+    cc, rz = need(miller, ["cc_pf", "rz_ohm"], "miller")
+    mismatch = mismatch_figures(pdk_root)
+    params = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "vdd": vdd,
+        "temp": temp,
+        "load": {"cload": cload, "rload": rload},
+        "input": {"handover_v": handover, "split_low_v": low, "split_high_v": high,
+                  "gm_p": gm_p*1e-6, "gm_n": gm_n*1e-6,
+                  "gm_handover": gm_handover*1e-6, "vos_p": vos_p*1e-3, "vos_n": vos_n*1e-3},
+        "miller": {"cc": cc*1e-12, "rz": rz},
+        "points": {label: point_parameters(vicm, readout_devices, readouts[label], capacitors,
+                                           mismatch, rload, cload)
+                   for label, vicm in points},
+    }
+    Path(folder, "parameters.json").write_text(json.dumps(params, indent=1) + "\n")
+    model = jerra_model.figures(jerra_model.load_parameters(Path(folder, "parameters.json")))
+
+    # transistors at the same corner
+    loop = figures_of(run("ac", compose(ROOT / "benches" / "ac.sp", header, netlist), folder))
+    noise = figures_of(run("noise", compose(ROOT / "benches" / "noise.sp", header, netlist), folder))
+    offset = figures_of(run("offset", compose(ROOT / "benches" / "offset.sp", header, netlist), folder))
+    ugf, margin, gain = need(loop, ["ugf_mhz", "pm_deg", "gain_db"], "ac")
+    (density,) = need(noise, ["vn_100k_nv"], "noise")
+    (shift,) = need(offset, ["shift_mv"], "offset")
+
+    return {
+        "ugf_error_pct": 100*abs(model["ugf_mid_mhz"] - ugf)/ugf,
+        "ugf_mhz": model["ugf_mid_mhz"],
+        "ugf_transistor_mhz": ugf,
+        "pm_deg": model["pm_mid_deg"],
+        "pm_transistor_deg": margin,
+        "pm_least_deg": model["pm_least_deg"],
+        "gain_db": model["gain_db"],
+        "gain_transistor_db": gain,
+        "shift_mv": model["shift_mv"],
+        "shift_transistor_mv": shift,
+        "sigma_mv": model["sigma_mid_mv"],
+        "sigma_low_mv": model["sigma_low_mv"],
+        "sigma_high_mv": model["sigma_high_mv"],
+        "noise_nv": model["noise_100k_nv"],
+        "noise_transistor_nv": density,
+        "p2_mhz": model["p2_mhz"],
+        "mirror_mhz": model["mirror_mhz"],
+        "zero_mhz": model["zero_mhz"],
+        "p1_hz": model["p1_hz"],
+        "handover_v": model["handover_v"],
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main())
