@@ -9,7 +9,7 @@ BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
 
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tables layout plots typical crossings test unit signoff clean
+.PHONY: all tables layout plots typical crossings curves test unit signoff clean
 
 all: tables layout typical
 
@@ -61,6 +61,19 @@ signoff: tables layout
 	signoff run signoff/jerra_input.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
+
+# datasheet curves, outside CI
+# The open-loop curve takes its three corners in one command, because every
+# signoff sim empties its own run folder first.
+MODEL_OFFSET   ?= build/model/offset_tt.csv
+CURVE_BENCHES  := curve_ugf_pm curve_offset curve_noise curve_wakeup
+
+curves: layout
+	@signoff sim benches/curves.toml curve_open_loop --corner tt,ss_cold,ff_hot -j 3
+	@for bench in $(CURVE_BENCHES); do \
+	    signoff sim benches/curves.toml $$bench --corner tt -j 1 || exit 1; \
+	done
+	$(PYTHON) benches/curves/plot.py --model $(MODEL_OFFSET)
 
 clean:
 	rm -rf build
