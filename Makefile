@@ -9,7 +9,7 @@ BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
 
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tables layout plots typical crossings curves test unit signoff clean
+.PHONY: all tables layout plots typical crossings records curves test unit signoff clean
 
 all: tables layout typical
 
@@ -62,13 +62,30 @@ signoff: tables layout
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
+# model records at tt with one transistor spot check each, outside CI
+MODEL_RUN := build/signoff/jerra.sim.model/spec/model/tt/parameters.json
+RECORDS   := offset noise load
+
+records: layout
+	@signoff sim $(CONFIG) model --corner tt
+	@mkdir -p build/model
+	@for record in $(RECORDS); do \
+	    $(PYTHON) model/jerra_model.py $(MODEL_RUN) --record $$record > build/model/$${record}_tt.csv || exit 1; \
+	done
+	@echo "model spot figures at tt"
+	@$(PYTHON) model/jerra_model.py $(MODEL_RUN) --spots
+	@echo "transistor spot checks at tt"
+	@signoff sim $(CONFIG) offset --corner tt
+	@signoff sim $(CONFIG) noise --corner tt
+	@signoff sim $(CONFIG) ac --corner tt --at cload=20p -j 1
+
 # datasheet curves, outside CI
 # The open-loop curve takes its three corners in one command, because every
 # signoff sim empties its own run folder first.
 MODEL_OFFSET   ?= build/model/offset_tt.csv
 CURVE_BENCHES  := curve_ugf_pm curve_offset curve_noise curve_wakeup
 
-curves: layout
+curves: records
 	@signoff sim benches/curves.toml curve_open_loop --corner tt,ss_cold,ff_hot -j 3
 	@for bench in $(CURVE_BENCHES); do \
 	    signoff sim benches/curves.toml $$bench --corner tt -j 1 || exit 1; \

@@ -3,14 +3,15 @@
 * ac.sp   loop gain of the unity follower
 * ---------------------------------------------------------------------------
 .include ip/jerra.spice
-.param vicm = {vdd/2}
+.param vicm  = {vdd/2}
+.param cload = 10p
 
 * supplies and load
 vdd   vdd  0    {vdd}
 vmid  mid  0    {vdd/2}
 vpd   pdin 0    0
 rpd   pdin pd   100
-cload out  0    10p
+cload out  0    {cload}
 rload out  mid  10k
 
 * follower, broken for ac only

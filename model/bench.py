@@ -259,6 +259,13 @@ def figures_of(text):
     return figures
 
 
+def find_line(pattern, text, message):
+    match = re.search(pattern, text, re.M)
+    if not match:
+        raise BenchError(message)
+    return match.group(1)
+
+
 def need(figures, names, source):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -328,8 +335,8 @@ def measure(folder, header, netlist, vdd, temp, pdk_root):
     top = read_subckts(TOP.read_text())["jerra"]
     devices, capacitors = flatten(top, leaves)
     ac_deck = (ROOT / "benches" / "ac.sp").read_text()
-    cload = value(re.search(r"^cload\s+\S+\s+\S+\s+(\S+)", ac_deck, re.M).group(1))
-    rload = value(re.search(r"^rload\s+\S+\s+\S+\s+(\S+)", ac_deck, re.M).group(1))
+    cload = value(find_line(r"^\.param\s+cload\s*=\s*(\S+)", ac_deck, "ac.sp: no cload"))
+    rload = value(find_line(r"^rload\s+\S+\s+\S+\s+(\S+)", ac_deck, "ac.sp: no rload"))
 
     # block runs
     points = [("low", 0.3), ("mid", vdd/2), ("high", vdd - 0.3)]
@@ -379,6 +386,7 @@ def measure(folder, header, netlist, vdd, temp, pdk_root):
         "ugf_error_pct": 100*abs(model["ugf_mid_mhz"] - ugf)/ugf,
         "ugf_mhz": model["ugf_mid_mhz"],
         "ugf_transistor_mhz": ugf,
+        "ugf_gm_cc_mhz": model["ugf_gm_cc_mhz"],
         "pm_deg": model["pm_mid_deg"],
         "pm_transistor_deg": margin,
         "pm_least_deg": model["pm_least_deg"],

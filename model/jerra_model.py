@@ -259,6 +259,7 @@ def figures(params):
         if name == "mid":
             result["gain_db"] = loop["gain_db"]
             result["noise_100k_nv"] = 1e9*float(noise_density(point, loop["gm1"], [1e5])[0])
+            result["ugf_gm_cc_mhz"] = loop["gm1"]/(2*math.pi*params["miller"]["cc"])/1e6
             result["p1_hz"] = dominant_pole(point["g1"], point["g2"], point["gm2"],
                                             params["miller"]["cc"])/(2*math.pi)
             result["p2_mhz"] = output_pole(point["gm2"], point["c1"], point["c_out"],
@@ -298,6 +299,23 @@ def record_load(params, loads_pf=(2, 5, 10, 15, 20, 30, 50, 100)):
     return lines
 
 
+def spot_figures(params, load_pf=20.0):
+    """Model figures at the points the transistor spot checks measure."""
+    vdd = params["vdd"]
+    vicm = np.arange(-0.1, vdd + 0.1 + 0.005, 0.01)
+    offset = 1e3*offset_curve(params, vicm)
+    point = dict(params["points"]["mid"])
+    gm1 = sum(point_gm(params, point))
+    noise = 1e9*noise_density(point, gm1, [1e3, 1e5])
+    point["c_out"] += (load_pf*1e-12 - params["load"]["cload"])
+    loop = loop_figures(params, point)
+    return {"vos_min_mv": offset.min(), "vos_max_mv": offset.max(),
+            "shift_mv": offset.max() - offset.min(),
+            "vn_1k_nv": noise[0], "vn_100k_nv": noise[1],
+            f"gain_{load_pf:g}p_db": loop["gain_db"], f"ugf_{load_pf:g}p_mhz": loop["ugf_hz"]/1e6,
+            f"pm_{load_pf:g}p_deg": loop["pm_deg"]}
+
+
 RECORDS = {"offset": record_offset, "noise": record_noise, "load": record_load}
 
 
@@ -305,13 +323,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("parameters", help="JSON file written by model/bench.py")
     parser.add_argument("--record", choices=sorted(RECORDS), help="print a record as CSV")
+    parser.add_argument("--spots", action="store_true", help="print the spot-check figures")
     args = parser.parse_args(argv)
     try:
         params = load_parameters(args.parameters)
         if args.record:
             print("\n".join(RECORDS[args.record](params)))
         else:
-            for name, value in figures(params).items():
+            chosen = spot_figures(params) if args.spots else figures(params)
+            for name, value in chosen.items():
                 print(f"{name} = {value:.6g}")
     except ModelError as error:
         print(f"jerra_model: {error}", file=sys.stderr)
