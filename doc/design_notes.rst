@@ -10,7 +10,10 @@ sign-off of .ci/run of 2026-12-25 with the drawn jerra_input, which runs
 ``signoff run signoff/jerra_input.toml`` and ``signoff run
 signoff/jerra.toml`` with the extracted jerra_input in place of its
 schematic and every other block as its schematic. Run D is ``make
-crossings`` of the same day with the extracted jerra_input. Every other
+crossings`` of the same day with the extracted jerra_input. Run E is
+``signoff sim signoff/jerra.toml model`` at tt, ss_cold and ff_hot, and run
+F is ``make records`` at tt, both of 2026-12-25 with the extracted
+jerra_input. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says whether jerra_input was its schematic or its extraction.
 
@@ -603,3 +606,118 @@ out the two strips between the NMOS rows. The deck still finds no error,
 and the script finds 19 areas with points up to 21.9 um away, which fails
 the row lub_distance. The drawn core meets both readings, and the
 project's row keeps the stricter one.
+
+15 Model against the transistors
+================================
+
+The model's bench (model/bench.py) simulates three blocks at the corner: the
+input stage with the extracted jerra_input loaded by the summing stage, the
+follower's operating point with readouts of every signal-path device, and
+the Miller branches alone. It then runs the transistors' ac, noise and
+offset benches at the same corner. Three failures of the first cut are
+listed below with their causes and fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Noise at 100 kHz read 22.5 nV/rtHz against 18.3 on the transistors
+       (tt).
+     - The PMOS flicker noise of the kit falls as 1/f^1.15, not 1/f. The
+       model divided every device's sfl readout (its density at 1 Hz) by f,
+       which overstated the PMOS pair and the top sources by 2.8 times in
+       power at 1 kHz.
+     - Each device's exponent lp_ef is read too, and the flicker terms are
+       kept as (density, exponent) pairs. The model now reads 18.25 nV/rtHz.
+   * - Unity-gain frequency 6.1% low at ss_cold (18.61 MHz against 19.81).
+     - Mid-supply at ss_cold lies 0.1 V below the handover, where the NMOS
+       pair carries 5% of the tail. The model scaled each pair's gm
+       linearly with its current, but the pairs are in moderate inversion,
+       so the NMOS pair gives 6.4% of its full gm there and the PMOS pair
+       loses less than 5%.
+     - gm scales as the share raised to an exponent, taken from the summed
+       gm at the handover (0.5 of the tail each). The error is now 0.74%.
+   * - Offset shift 0.105 mV against 0.214 mV at ff_hot.
+     - The input-stage bench held gp and gn at fixed levels (VDD-0.75 V and
+       0.75 V). The output conductance of the summing stage turned the
+       difference from the follower's levels into 0.1 mV of PMOS-region
+       offset.
+     - The bench holds gp and gn at the levels of the follower's operating
+       point. The model reads 0.185 mV.
+
+The figures of run E are in section 8 of the datasheet. The unity-gain
+frequency agrees within 0.74% at every corner, and gm1 / (2 pi Cc) alone
+reads 4.2% to 5.7% high (ugf_gm_cc_mhz), which confirms the review's case
+R10. The offset shift stays 14% to 25% low, because the model weights the
+two pairs' offsets at mid-supply and leaves out their drift across each
+pair's own range (up to 0.015 mV). The offset sigma reads 9% to 11% below
+the 30-sample sigmas of run C, inside their scatter, and 5% above the
+schematic's 1.49 mV at VDD-0.3 V (section 10).
+
+16 Model records
+================
+
+``make records`` runs the model bench at tt, writes the model's records to
+build/model/ (offset against vicm in 10 mV steps, the noise spectrum from
+10 Hz to 10 MHz, and gain and phase margin against the load capacitance),
+prints the model's figures at the spot points, and runs one transistor spot
+check for each record through ``signoff sim``. The results of run F are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Spot
+     - Model
+     - Transistors
+     - Transistor bench
+   * - Offset against vicm
+     - highest offset (mV)
+     - 0.103
+     - 0.112
+     - offset
+   * - Offset against vicm
+     - lowest offset (mV)
+     - 0.049
+     - 0.046
+     - offset
+   * - Noise spectrum
+     - 1 kHz (nV/rtHz)
+     - 146.2
+     - 144.4
+     - noise
+   * - Noise spectrum
+     - 100 kHz (nV/rtHz)
+     - 18.25
+     - 18.30
+     - noise
+   * - Gain and phase margin against load
+     - 20 pF, unity-gain frequency (MHz)
+     - 21.67
+     - 21.64
+     - ac, cload 20 pF
+   * - Gain and phase margin against load
+     - 20 pF, phase margin at mid-supply (deg)
+     - 67.5
+     - 67.4
+     - ac, cload 20 pF
+
+The model's load record gives 59.5 deg at 30 pF, 49.1 deg at 50 pF and
+36.3 deg at 100 pF. The dc gain does not depend on the load capacitance
+(92.6 dB). No spot check disagrees by more than 10%.
+
+17 Miller capacitors at a tenth
+===============================
+
+The planted fault tests/faults/miller_tenth.patch draws both Miller
+capacitors 10.3 um square instead of 32.7 um. At tt the transistors' phase
+margin falls to -23.5 deg at VDD-0.3 V and 2.6 deg at mid-supply, and the
+unity-gain frequency rises to 83.0 MHz, so the phase_margin row fails. The
+model follows: its Miller capacitance falls with the patch, its unity-gain
+frequency rises from 23.0 to 86.6 MHz and its phase margin falls from 78.2
+to 2.8 deg (``signoff sim`` of the model and ac benches on a patched copy).
+

@@ -11,7 +11,8 @@ the design carries and the run whose printed figure covers it. Run A is
 ``signoff run signoff/jerra.toml`` on the schematic netlists of 2026-12-25.
 Run C is the sign-off of .ci/run of the same day, which runs
 signoff/jerra_input.toml on the drawn input core and signoff/jerra.toml with
-the extracted jerra_input in place of its schematic. The benches named are
+the extracted jerra_input in place of its schematic. Run E is ``signoff sim
+signoff/jerra.toml model`` at the three corners of the same day. The benches named are
 in benches/, and each prints the figure quoted.
 
 .. list-table::
@@ -102,8 +103,11 @@ in benches/, and each prints the figure quoted.
      - A model that takes the unity-gain frequency as gm1 / (2 pi Cc) reads
        about 13% high at ff_hot.
      - major
-     - The model will take the crossover of its full transfer function.
-     - Not built yet; model_ugf stands in signoff/pending.
+     - The model takes the crossover of its full transfer function, with
+       the output and mirror poles, the folding-node poles and the Miller
+       zero.
+     - Run E, model: within 0.74% of the transistors at every corner, where
+       gm1 / (2 pi Cc) reads 4.2% to 5.7% high.
    * - R11
      - The summing branches lose half the tail current when the NMOS pair
        takes over, which moves the class-AB current and the output

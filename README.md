@@ -46,12 +46,13 @@ jerra_input is drawn by layout/jerra_input.py, which places the kit's own PCells
 
 ## 3 Results
 
-Every figure below comes from run C, the sign-off of `.ci/run` on 2026-12-25, and each is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The whole-amplifier figures simulate the extracted jerra_input with the schematics of the other blocks, which carry junction areas and estimated wire loads. The runs are listed in the next table.
+Every figure below comes from run C, the sign-off of `.ci/run` on 2026-12-25, except the model's agreement, which comes from run E. Each is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The whole-amplifier figures simulate the extracted jerra_input with the schematics of the other blocks, which carry junction areas and estimated wire loads. The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
 | C | `signoff run signoff/jerra_input.toml`, verdict SIGNOFF PASS | drawn and extracted jerra_input | 2026-12-25 |
 | C | `signoff run signoff/jerra.toml`, verdict SIGNOFF OPEN | extracted jerra_input, schematic elsewhere | 2026-12-25 |
+| E | `signoff sim signoff/jerra.toml model --corner tt,ss_cold,ff_hot` | model, and extracted jerra_input with schematic elsewhere | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
@@ -64,7 +65,7 @@ The rows of the specification and their figures are given in the next table.
 | Input offset sigma, 30 mismatch samples | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | C |
 | Wake-up to 0.1% in a follower | at most 2 us | 0.208 us | ss_cold | extracted jerra_input | met | C |
 | Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.573 mA | tt | extracted jerra_input | met | C |
-| Model unity-gain frequency against the transistors | at most 10% | none | | | pending, the model is not built yet | C |
+| Model unity-gain frequency against the transistors | at most 10% | 0.74% | ss_cold | model against extracted jerra_input | met | E |
 | Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.442 mV | ff_hot | extracted jerra_input | met | C |
 | Follower tracking a triangle, power-down cycled | at most 5 mV | 1.14 mV | tt | extracted jerra_input | met | C |
 | Output leakage in power-down | at most 100 nA | 6.83 nA | ff_hot | extracted jerra_input | met | C |
@@ -84,9 +85,14 @@ The project adds rows of its own, which are listed below.
 | LU.b and wide-metal spacing violations | 0 | 0 | layout | drawn jerra_input | met | C |
 | Kit DRC errors, LVS against the schematic | 0, match | 0, match | layout | drawn jerra_input | met | C |
 
-The start-up bench times the bias block alone, so its figure does not depend on the layout. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. Open items, with their reasons, are listed in signoff/pending.
+The start-up bench times the bias block alone, so its figure does not depend on the layout. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. Open items, with their reasons, are listed in signoff/pending. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves and the model's figures beside the transistors'.
 
 ## 4 Use
+
+On a fresh machine with the tools of section 5, the two commands below install the Python packages and run the unit tests and both sign-offs. They are the steps of `.ci/run`.
+
+    python3 -m pip install pytest numpy gdstk matplotlib
+    make test
 
 The default target builds the gm/ID tables into build/gmid/, draws jerra_input into build/gds/ and runs every bench once at the typical corner.
 
@@ -99,6 +105,11 @@ The test target runs the unit tests and then the sign-off of both configurations
 The layout alone is drawn by `make layout`, and its picture is remade by `make plots`. The crossing corners (slow and fast at 85 C and 2.7 V, passives against transistors) are run outside CI by their own target, whose results are recorded in doc/design_notes.rst.
 
     make crossings
+
+The model's records at tt (offset against the input common mode, the noise spectrum, gain and phase margin against the load), each with one transistor spot check, are made by `make records` into build/model/. The datasheet's curves are remade by `make curves`. Their results are recorded in doc/design_notes.rst.
+
+    make records
+    make curves
 
 `make test` needs the sign-off command `signoff`, which is installed on the project's machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -113,7 +124,7 @@ The project needs the following tools. CI installs the Python packages and the D
 | KLayout | the kit's PCells and DRC deck, the layout picture |
 | Magic and netgen | extraction and LVS, called by signoff |
 | IHP SG13G2 kit 0.3.0 | sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim models and PCells |
-| Python 3 with numpy, gdstk and pytest | gm/ID tables, layout, rule measurement, waveform measurements, unit tests |
+| Python 3 with numpy, gdstk, matplotlib and pytest | gm/ID tables, layout, rule measurement, waveform measurements, the model, datasheet curves, unit tests |
 | make, patch | build targets, planted faults |
 
 ## 6 Repository
@@ -124,8 +135,9 @@ The files are organised as shown below.
 |---|---|
 | ip/ | jerra.spice (top level) and one file for each leaf cell |
 | layout/ | jerra_input.py (the drawn input core), rules.py (LU.b and wide-metal spacing), plot.py (layout picture) |
-| benches/ | one ngspice deck for each figure group, measure.py for the wake-up and tracking figures, block benches under benches/blocks/ |
+| benches/ | one ngspice deck for each figure group, measure.py for the wake-up and tracking figures, block benches under benches/blocks/, datasheet curve decks and plot.py under benches/curves/ |
+| model/ | jerra_model.py (the model's equations), bench.py (its block runs and the transistor comparison), decks/ (its block decks) |
 | sizing/ | gmid.py, which builds gm/ID tables from ngspice sweeps |
 | signoff/ | jerra.toml, jerra_input.toml, the copied jerra.limits.toml, pending |
-| doc/ | design_review.rst, design_notes.rst, plots/ |
+| doc/ | datasheet.rst, design_review.rst, design_notes.rst, plots/ |
 | tests/ | pytest tests, tests/cases/, tests/faults/ |
