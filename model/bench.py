@@ -2,9 +2,6 @@
 # ---------------------------------------------------------------------------
 # bench.py   model parameters from block runs, model against transistors
 # ---------------------------------------------------------------------------
-"""Simulates Jerra's blocks at one sign-off corner, writes the model's
-parameter file, runs the transistors' own benches at the same corner and
-prints both sets of figures."""
 
 import json
 import math

@@ -2,11 +2,6 @@
 # ---------------------------------------------------------------------------
 # jerra_model.py   small-signal, offset and noise model of Jerra
 # ---------------------------------------------------------------------------
-"""Jerra's behaviour from block parameters, one equation a function.
-
-The parameters come from model/bench.py, which simulates the blocks at a
-corner and writes them to a JSON file. Every value is in SI units.
-"""
 
 import argparse
 import json
@@ -15,11 +10,13 @@ import sys
 
 import numpy as np
 
+
 class ModelError(Exception):
     """A parameter file that is missing, garbled or incomplete."""
 
 
 # ================================================================ parameters
+# Parameter files hold SI units.
 POINT_KEYS = ("vicm", "gm2", "g2", "c1", "g1", "c_fold_p", "c_fold_n", "g_fold_p",
               "g_fold_n", "c_mirror", "g_mirror", "c_out", "noise_thermal",
               "sigma_vt2", "sigma_beta2")
@@ -141,6 +138,12 @@ def point_gm(params, point):
     return float(part_p), float(part_n)
 
 
+def point_summed_gm(params, point):
+    stage = params["input"]
+    share, exponent = stage_split(params, point["vicm"])
+    return float(summed_gm(share, stage["gm_p"], stage["gm_n"], exponent))
+
+
 # ================================================================ gain and poles
 def dc_gain(gm1, g1, gm2, g2):
     return (gm1/g1)*(gm2/g2)
@@ -216,7 +219,7 @@ def loop_figures(params, point):
     frequency = frequency_grid()
     response = open_loop(params, point, frequency)
     ugf, margin = crossover(frequency, response)
-    gm1 = sum(point_gm(params, point))
+    gm1 = point_summed_gm(params, point)
     gain = dc_gain(gm1, point["g1"], point["gm2"], point["g2"])
     return {"ugf_hz": ugf, "pm_deg": margin, "gain_db": 20*math.log10(gain), "gm1": gm1}
 
@@ -282,7 +285,7 @@ def record_offset(params, step=0.01):
 
 def record_noise(params, per_decade=20):
     point = params["points"]["mid"]
-    gm1 = sum(point_gm(params, point))
+    gm1 = point_summed_gm(params, point)
     frequency = frequency_grid(10.0, 1e7, per_decade)
     density = noise_density(point, gm1, frequency)
     return ["frequency_hz,noise_nv"] + [f"{f:.4g},{1e9*d:.4f}" for f, d in zip(frequency, density)]
@@ -305,7 +308,7 @@ def spot_figures(params, load_pf=20.0):
     vicm = np.arange(-0.1, vdd + 0.1 + 0.005, 0.01)
     offset = 1e3*offset_curve(params, vicm)
     point = dict(params["points"]["mid"])
-    gm1 = sum(point_gm(params, point))
+    gm1 = point_summed_gm(params, point)
     noise = 1e9*noise_density(point, gm1, [1e3, 1e5])
     point["c_out"] += (load_pf*1e-12 - params["load"]["cload"])
     loop = loop_figures(params, point)
@@ -320,7 +323,7 @@ RECORDS = {"offset": record_offset, "noise": record_noise, "load": record_load}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Jerra's model figures and records")
     parser.add_argument("parameters", help="JSON file written by model/bench.py")
     parser.add_argument("--record", choices=sorted(RECORDS), help="print a record as CSV")
     parser.add_argument("--spots", action="store_true", help="print the spot-check figures")
