@@ -112,7 +112,9 @@ with the extracted jerra_input and the schematics of the other blocks,
 which carry junction areas and estimated wire loads. Run C is the
 sign-off of .ci/run of 2026-12-25. Run E is ``signoff sim signoff/jerra.toml
 model`` at the three corners of the same day, and its transistor figures
-equal those of run C.
+equal those of run C. Run G, the sign-off of .ci/run at commit c6050ba,
+repeated every figure of run C exactly and met the model's row, with the
+verdict SIGNOFF PASS for both configurations.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,8 @@ schematic and every other block as its schematic. Run D is ``make
 crossings`` of the same day with the extracted jerra_input. Run E is
 ``signoff sim signoff/jerra.toml model`` at tt, ss_cold and ff_hot, and run
 F is ``make records`` at tt, both of 2026-12-25 with the extracted
-jerra_input. Every other
+jerra_input. Run G is the sign-off of .ci/run at commit c6050ba, which
+repeated run C's transistor figures and met the model's row. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says whether jerra_input was its schematic or its extraction.
 

@@ -46,46 +46,48 @@ jerra_input is drawn by layout/jerra_input.py, which places the kit's own PCells
 
 ## 3 Results
 
-Every figure below comes from run C, the sign-off of `.ci/run` on 2026-12-25, except the model's agreement, which comes from run E. Each is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The whole-amplifier figures simulate the extracted jerra_input with the schematics of the other blocks, which carry junction areas and estimated wire loads. The runs are listed in the next table.
+Every figure below comes from run G, the sign-off of `.ci/run` on 2026-12-25 at commit c6050ba, whose transistor figures equal those of run C, the sign-off of the drawn core earlier that day. Each is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The whole-amplifier figures simulate the extracted jerra_input with the schematics of the other blocks, which carry junction areas and estimated wire loads. The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
 | C | `signoff run signoff/jerra_input.toml`, verdict SIGNOFF PASS | drawn and extracted jerra_input | 2026-12-25 |
-| C | `signoff run signoff/jerra.toml`, verdict SIGNOFF OPEN | extracted jerra_input, schematic elsewhere | 2026-12-25 |
+| C | `signoff run signoff/jerra.toml`, verdict SIGNOFF OPEN, only the model row open | extracted jerra_input, schematic elsewhere | 2026-12-25 |
 | E | `signoff sim signoff/jerra.toml model --corner tt,ss_cold,ff_hot` | model, and extracted jerra_input with schematic elsewhere | 2026-12-25 |
+| G | `signoff run signoff/jerra_input.toml`, verdict SIGNOFF PASS | drawn and extracted jerra_input | 2026-12-25 |
+| G | `signoff run signoff/jerra.toml`, verdict SIGNOFF PASS | model, and extracted jerra_input with schematic elsewhere | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency | at least 15 MHz | 19.81 MHz | ss_cold | extracted jerra_input | met | C |
-| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 66.0 deg | ff_hot, vicm VDD-0.3 V | extracted jerra_input | met | C |
-| Open-loop gain | at least 70 dB | 80.9 dB | ff_hot | extracted jerra_input | met | C |
-| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.214 mV | ff_hot | extracted jerra_input | met | C |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | C |
-| Wake-up to 0.1% in a follower | at most 2 us | 0.208 us | ss_cold | extracted jerra_input | met | C |
-| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.573 mA | tt | extracted jerra_input | met | C |
-| Model unity-gain frequency against the transistors | at most 10% | 0.74% | ss_cold | model against extracted jerra_input | met | E |
-| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.442 mV | ff_hot | extracted jerra_input | met | C |
-| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.14 mV | tt | extracted jerra_input | met | C |
-| Output leakage in power-down | at most 100 nA | 6.83 nA | ff_hot | extracted jerra_input | met | C |
-| Bias start-up, later of a 10 us ramp and a 100 ns step | at most 5 us | 1.23 us | ss_cold | schematic of jerra_bias | met | C |
-| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.7 nV/rtHz | ff_hot | extracted jerra_input | met | C |
-| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0141 uA | ff_hot | extracted jerra_input | met | C |
+| Unity-gain frequency | at least 15 MHz | 19.81 MHz | ss_cold | extracted jerra_input | met | G |
+| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 66.0 deg | ff_hot, vicm VDD-0.3 V | extracted jerra_input | met | G |
+| Open-loop gain | at least 70 dB | 80.9 dB | ff_hot | extracted jerra_input | met | G |
+| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.214 mV | ff_hot | extracted jerra_input | met | G |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | G |
+| Wake-up to 0.1% in a follower | at most 2 us | 0.208 us | ss_cold | extracted jerra_input | met | G |
+| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.573 mA | tt | extracted jerra_input | met | G |
+| Model unity-gain frequency against the transistors | at most 10% | 0.74% | ss_cold | model against extracted jerra_input | met | G |
+| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.442 mV | ff_hot | extracted jerra_input | met | G |
+| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.14 mV | tt | extracted jerra_input | met | G |
+| Output leakage in power-down | at most 100 nA | 6.83 nA | ff_hot | extracted jerra_input | met | G |
+| Bias start-up, later of a 10 us ramp and a 100 ns step | at most 5 us | 1.23 us | ss_cold | schematic of jerra_bias | met | G |
+| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.7 nV/rtHz | ff_hot | extracted jerra_input | met | G |
+| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0141 uA | ff_hot | extracted jerra_input | met | G |
 
 The project adds rows of its own, which are listed below.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 63.4 deg | ff_hot, vicm 2.3 V | extracted jerra_input | met | C |
-| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | C |
-| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.90 mV | ss_cold | extracted jerra_input | met | C |
-| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met | C |
-| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 10.5 um | layout | drawn jerra_input | met | C |
-| LU.b and wide-metal spacing violations | 0 | 0 | layout | drawn jerra_input | met | C |
-| Kit DRC errors, LVS against the schematic | 0, match | 0, match | layout | drawn jerra_input | met | C |
+| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 63.4 deg | ff_hot, vicm 2.3 V | extracted jerra_input | met | G |
+| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | G |
+| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.90 mV | ss_cold | extracted jerra_input | met | G |
+| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met | G |
+| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 10.5 um | layout | drawn jerra_input | met | G |
+| LU.b and wide-metal spacing violations | 0 | 0 | layout | drawn jerra_input | met | G |
+| Kit DRC errors, LVS against the schematic | 0, match | 0, match | layout | drawn jerra_input | met | G |
 
-The start-up bench times the bias block alone, so its figure does not depend on the layout. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. Open items, with their reasons, are listed in signoff/pending. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves and the model's figures beside the transistors'.
+The start-up bench times the bias block alone, so its figure does not depend on the layout. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves and the model's figures beside the transistors'.
 
 ## 4 Use
 
