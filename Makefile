@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/jerra.toml
 BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
-           pmsweep block_input block_summing block_output block_bias block_powerdown
+           pmsweep model block_input block_summing block_output block_bias block_powerdown
 
 export PYTHONDONTWRITEBYTECODE := 1
 

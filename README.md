@@ -100,10 +100,6 @@ The default target builds the gm/ID tables into build/gmid/, draws jerra_input i
 
     make
 
-The test target runs the unit tests and then the sign-off of both configurations.
-
-    make test
-
 The layout alone is drawn by `make layout`, and its picture is remade by `make plots`. The crossing corners (slow and fast at 85 C and 2.7 V, passives against transistors) are run outside CI by their own target, whose results are recorded in doc/design_notes.rst.
 
     make crossings
