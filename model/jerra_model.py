@@ -124,10 +124,14 @@ def offset_curve(params, vicm):
     return input_offset(share, stage["gm_p"], stage["gm_n"], exponent, stage["vos_p"], stage["vos_n"])
 
 
+def vicm_grid(vdd, step=0.01):
+    """Input common modes from -0.1 V to VDD+0.1 V."""
+    return np.arange(-0.1, vdd + 0.1 + step/2, step)
+
+
 def offset_shift(params, vdd, step=0.01):
     """Systematic offset shift over vicm from -0.1 V to VDD+0.1 V."""
-    vicm = np.arange(-0.1, vdd + 0.1 + step/2, step)
-    offset = offset_curve(params, vicm)
+    offset = offset_curve(params, vicm_grid(vdd, step))
     return float(offset.max() - offset.min())
 
 
@@ -277,9 +281,15 @@ def figures(params):
 
 
 # ================================================================ records
+def loaded_point(params, load_pf):
+    """The mid-supply point with the bench's load capacitance replaced."""
+    point = dict(params["points"]["mid"])
+    point["c_out"] += load_pf*1e-12 - params["load"]["cload"]
+    return point
+
+
 def record_offset(params, step=0.01):
-    vdd = params["vdd"]
-    vicm = np.arange(-0.1, vdd + 0.1 + step/2, step)
+    vicm = vicm_grid(params["vdd"], step)
     return ["vicm_v,offset_mv"] + [f"{v:.3f},{1e3*o:.5f}" for v, o in zip(vicm, offset_curve(params, vicm))]
 
 
@@ -293,25 +303,18 @@ def record_noise(params, per_decade=20):
 
 def record_load(params, loads_pf=(2, 5, 10, 15, 20, 30, 50, 100)):
     lines = ["cload_pf,gain_db,ugf_mhz,pm_deg"]
-    point = dict(params["points"]["mid"])
-    own = point["c_out"] - params["load"]["cload"]
     for load in loads_pf:
-        point["c_out"] = own + load*1e-12
-        loop = loop_figures(params, point)
+        loop = loop_figures(params, loaded_point(params, load))
         lines.append(f"{load},{loop['gain_db']:.3f},{loop['ugf_hz']/1e6:.4f},{loop['pm_deg']:.3f}")
     return lines
 
 
 def spot_figures(params, load_pf=20.0):
     """Model figures at the points the transistor spot checks measure."""
-    vdd = params["vdd"]
-    vicm = np.arange(-0.1, vdd + 0.1 + 0.005, 0.01)
-    offset = 1e3*offset_curve(params, vicm)
-    point = dict(params["points"]["mid"])
-    gm1 = point_summed_gm(params, point)
-    noise = 1e9*noise_density(point, gm1, [1e3, 1e5])
-    point["c_out"] += (load_pf*1e-12 - params["load"]["cload"])
-    loop = loop_figures(params, point)
+    offset = 1e3*offset_curve(params, vicm_grid(params["vdd"]))
+    point = params["points"]["mid"]
+    noise = 1e9*noise_density(point, point_summed_gm(params, point), [1e3, 1e5])
+    loop = loop_figures(params, loaded_point(params, load_pf))
     return {"vos_min_mv": offset.min(), "vos_max_mv": offset.max(),
             "shift_mv": offset.max() - offset.min(),
             "vn_1k_nv": noise[0], "vn_100k_nv": noise[1],
