@@ -146,9 +146,6 @@ def mismatch_figures(pdk_root):
 
 def point_parameters(vicm, devices, readouts, capacitors, mismatch, rload, cload):
     """Lumped conductances, capacitances, noise and mismatch at one common mode."""
-    def reading(path):
-        return readouts[path]
-
     def find(role, node=None, gate=None):
         found = [d for d in devices
                  if (role is None or group_of(d) == role)
@@ -159,7 +156,7 @@ def point_parameters(vicm, devices, readouts, capacitors, mismatch, rload, cload
         return found
 
     def total(found, quantity):
-        return sum(abs(reading(d["path"])[quantity]) for d in found)
+        return sum(abs(readouts[d["path"]][quantity]) for d in found)
 
     out_p = find(None, "out", "gp")
     out_n = find(None, "out", "gn")
@@ -174,18 +171,18 @@ def point_parameters(vicm, devices, readouts, capacitors, mismatch, rload, cload
     g_down = total(casc_n, "gds")*below_n/(total(casc_n, "gm") + total(casc_n, "gmb"))
 
     # signal path noise and mismatch
-    signal = [d for d in devices if group_of(d)]
-    thermal = sum(abs(reading(d["path"])["sid"]) for d in signal)
+    thermal = sigma_vt2 = sigma_beta2 = 0.0
     flicker = {}
-    for device in signal:
-        exponent = round(reading(device["path"])["lp_ef"], 6)
-        flicker[exponent] = flicker.get(exponent, 0.0) + abs(reading(device["path"])["sfl"])
-    sigma_vt2 = sigma_beta2 = 0.0
-    for device in signal:
+    for device in (d for d in devices if group_of(d)):
+        reading = readouts[device["path"]]
+        thermal += abs(reading["sid"])
+        exponent = round(reading["lp_ef"], 6)
+        flicker[exponent] = flicker.get(exponent, 0.0) + abs(reading["sfl"])
+
         kind = mismatch["pmos" if device["model"].endswith("pmos") else "nmos"]
         area = device["width"]*device["length"]*1e12
-        gm = abs(reading(device["path"])["gm"])
-        ids = abs(reading(device["path"])["ids"])
+        gm = abs(reading["gm"])
+        ids = abs(reading["ids"])
         sigma_vt2 += (gm*kind["delvto"]/math.sqrt(area))**2
         beta = (kind["factuo"]/math.sqrt(area))**2 + (kind["dw"]/device["width"])**2 \
             + (kind["dl"]/device["length"])**2
@@ -217,18 +214,10 @@ def point_parameters(vicm, devices, readouts, capacitors, mismatch, rload, cload
 
 
 # ================================================================ ngspice
-def compose(deck, header, netlist, extra="", at_top=False):
-    """The deck's title, the corner's header and cells, then the deck.
-
-    Extra lines go just before .end, or after the includes with at_top.
-    """
+def compose(deck, header, netlist, extra=""):
+    """The deck's title, the corner's header and cells, extra lines, then the deck."""
     lines = Path(deck).read_text().splitlines()
-    if extra and not at_top:
-        end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
-        lines[end:end] = extra.splitlines()
-    head = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-    if extra and at_top:
-        head += extra.splitlines()
+    head = [lines[0], f'.include "{header}"', f'.include "{netlist}"', *extra.splitlines()]
     return "\n".join(head + lines[1:]) + "\n"
 
 
@@ -345,8 +334,7 @@ def measure(folder, header, netlist, vdd, temp, pdk_root):
     readouts = split_readouts(stages, readout_devices, [label for label, _ in points])
     gp_level, gn_level = need(figures_of(stages), ["gp_mid", "gn_mid"], "stages")
     levels = f".param gp_level={gp_level:.6f} gn_level={gn_level:.6f}"
-    stage_in = figures_of(run("input", compose(DECKS / "input.sp", header, netlist, levels, at_top=True),
-                              folder))
+    stage_in = figures_of(run("input", compose(DECKS / "input.sp", header, netlist, levels), folder))
     miller = figures_of(run("miller", compose(DECKS / "miller.sp", header, netlist), folder))
 
     # parameter file
