@@ -17,15 +17,17 @@ all: tables layout typical
 tables:
 	$(PYTHON) sizing/gmid.py build
 
-# drawn input core, built from source
-layout: build/gds/jerra_input.gds
+# drawn blocks, built from source
+CELLS := jerra_input jerra_summing jerra_output jerra_bias jerra_powerdown
 
-build/gds/jerra_input.gds: layout/jerra_input.py
-	$(PYTHON) layout/jerra_input.py $@
+layout: $(CELLS:%=build/gds/%.gds)
 
-plots: doc/plots/jerra_input_layout.png
+build/gds/%.gds: layout/%.py layout/cells.py
+	$(PYTHON) $< $@
 
-doc/plots/jerra_input_layout.png: build/gds/jerra_input.gds layout/plot.py
+plots: $(CELLS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # every bench once at the typical corner, then the rows they judge
@@ -55,11 +57,14 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# both configurations, even when the first one fails
+# every configuration, even when one fails, the whole amplifier last
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+
 signoff: tables layout
 	@status=0; \
-	signoff run signoff/jerra_input.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
 	exit $$status
 
 # model records at tt with one transistor spot check each, outside CI

@@ -2,11 +2,17 @@
 * jerra_output.spice   class-AB output and Miller compensation
 * ---------------------------------------------------------------------------
 
-.subckt jerra_output vdd vss gp gn cp cn out pdx pdx_b
+.subckt jerra_output vdd vss gp gn cp cn out pdx pdx_b pd1 nd1
 
 * output pair
 xmpo   out   gp     vdd   vdd sg13_hv_pmos w=245u l=0.4u ng=35 as=47.6p ad=47.6p ps=265.6u pd=265.6u  $ 350 uA at gm/ID 10, 35 times the replica
 xmno   out   gn     vss   vss sg13_hv_nmos w=70u  l=0.45u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 350 uA at gm/ID 10, 35 times the replica
+
+* class-AB replicas, diodes fed by the stacks in jerra_summing
+* Each is one finger of the array it copies, so the 1/35 ratio holds
+* against gradients across the output pair.
+xmpd1  pd1   pd1    vdd   vdd sg13_hv_pmos w=7u   l=0.4u  ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u  $ MPO replica, 1/35
+xmnd1  nd1   nd1    vss   vss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ MNO replica, 1/35
 
 * Miller compensation with zero resistors
 xcc1   cp1   out    cap_cmim w=32.7u l=32.7u                     $ 1.6 pF at 1.5 fF/um2

@@ -2,7 +2,7 @@
 * jerra_summing.spice   folded-cascode summing stage, class-AB control
 * ---------------------------------------------------------------------------
 
-.subckt jerra_summing vdd vss fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn
+.subckt jerra_summing vdd vss fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1
 
 * top current sources
 xmp3   fp1   vbp    vdd   vdd sg13_hv_pmos w=72u  l=2u   ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u  $ 12 PU units, 60 uA
@@ -33,14 +33,12 @@ xmn6   fn2   nb     vss   vss sg13_hv_nmos w=34u  l=2u   ng=17 as=6.76p ad=6.76p
 * class-AB bias, nmos stack
 xmpab  vbnab vbp    sab   vdd sg13_hv_pmos w=12u  l=2u   ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u  $ 2 PU units, 10 uA
 xmpabs sab   pdx    vdd   vdd sg13_hv_pmos w=4u   l=0.5u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ power-down switch
-xmnd2  vbnab vbnab  nd1   vss sg13_hv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ MNC replica at a third of its current
-xmnd1  nd1   nd1    vss   vss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ MNO replica, 1/35
+xmnd2  vbnab vbnab  nd1   vss sg13_hv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ MNC replica at a third of its current, over the MNO replica
 
 * class-AB bias, pmos stack
 xmnab  vbpab vbn    snab  vss sg13_hv_nmos w=4u   l=2u   ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ 2 NU units, 10 uA
 xmnabs snab  pdx_b  vss   vss sg13_hv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ power-down switch
-xmpd2  vbpab vbpab  pd1   vdd sg13_hv_pmos w=12u  l=1u   ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u  $ MPC replica at a third of its current
-xmpd1  pd1   pd1    vdd   vdd sg13_hv_pmos w=7u   l=0.4u ng=1  as=2.38p ad=2.38p ps=14.68u pd=14.68u  $ MPO replica, 1/35
+xmpd2  vbpab vbpab  pd1   vdd sg13_hv_pmos w=12u  l=1u   ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u  $ MPC replica at a third of its current, under the MPO replica
 
 * power-down clamps of the floating gates
 xmnpd  vbnab pdx    vss   vss sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u

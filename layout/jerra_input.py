@@ -4,87 +4,40 @@
 # ---------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
-import tempfile
 
-# ---------------------------------------------------------------------------
-# Layers
-# ---------------------------------------------------------------------------
-
-LAYER = {
-    "Activ":   (1, 0),
-    "GatPoly": (5, 0),
-    "Cont":    (6, 0),
-    "Metal1":  (8, 0),
-    "Metal2":  (10, 0),
-    "pSD":     (14, 0),
-    "Via1":    (19, 0),
-    "Via2":    (29, 0),
-    "Metal3":  (30, 0),
-    "NWell":   (31, 0),
-    "TGO":     (44, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cells import (NMOS_DUMMY, PMOS_DUMMY, TAP, TRACK, PAD, Drawing,  # noqa: E402
+                   heights, mos, pcells)
 
 # ---------------------------------------------------------------------------
 # Unit transistors, drawn by the kit
 # ---------------------------------------------------------------------------
 
 UNITS = {
-    "pair_p":   ("pmosHV", "20u",  "0.5u", "2"),   # MP1 MP2 MPS, 12 units each
-    "tail_p":   ("pmosHV", "12u",  "2u",   "2"),   # MPT, 5 units
-    "ret_p":    ("pmosHV", "5u",   "1u",   "1"),   # MPD 10, MPR1 and MPR2 5 each
-    "vsteer_p": ("pmosHV", "3.5u", "4u",   "1"),   # MPV
-    "pair_n":   ("nmosHV", "20u",  "1u",   "2"),   # MN1 MN2, 6 units each
-    "mirror_n": ("nmosHV", "5u",   "2u",   "1"),   # MN3 16, MN4 15, MN4c 15
-    "mnv":      ("nmosHV", "2u",   "2u",   "1"),
-    "mnvs":     ("nmosHV", "2u",   "0.5u", "1"),
-    "mnsd":     ("nmosHV", "1u",   "0.5u", "1"),
+    "pair_p":   mos("pmosHV", "20u",  "0.5u", "2"),   # MP1 MP2 MPS, 12 units each
+    "tail_p":   mos("pmosHV", "12u",  "2u",   "2"),   # MPT, 5 units
+    "ret_p":    mos("pmosHV", "5u",   "1u",   "1"),   # MPD 10, MPR1 and MPR2 5 each
+    "vsteer_p": mos("pmosHV", "3.5u", "4u",   "1"),   # MPV
+    "pair_n":   mos("nmosHV", "20u",  "1u",   "2"),   # MN1 MN2, 6 units each
+    "mirror_n": mos("nmosHV", "5u",   "2u",   "1"),   # MN3 16, MN4 15, MN4c 15
+    "mnv":      mos("nmosHV", "2u",   "2u",   "1"),
+    "mnvs":     mos("nmosHV", "2u",   "0.5u", "1"),
+    "mnsd":     mos("nmosHV", "1u",   "0.5u", "1"),
 }
 
 # ---------------------------------------------------------------------------
-# Rules used in the drawing (um)
+# Floorplan (um)
 # ---------------------------------------------------------------------------
-
-GRID      = 0.005
-UNIT_GAP  = 0.6      # activ to activ between units of a row
-CONT      = 0.16
-CONT_STEP = 0.36
-VIA       = 0.19
-PAD       = 0.29     # metal around a via, 0.05 on every side
-TRACK     = 0.29     # under the wide-metal width on every layer
-BAR_LOW   = 0.18     # gate bar above the activ edge
-BAR_HIGH  = 0.62
-PAD_LOW   = 0.28     # metal1 over the gate contacts
-PAD_HIGH  = 0.54
-TAP       = 1.0      # tie width
 
 X_TRACK   = 31.0     # signal tracks run from -X_TRACK to X_TRACK
 X_NTAP    = 32.5     # centre of the n-well ring sides
 X_PTAP    = 35.5     # centre of the outer substrate ring sides
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def heights(entry):
-    return entry if isinstance(entry, list) else [entry]
-
-
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
-# Each row is one kind of unit. The pattern gives one letter per unit; the
-# legend maps a letter to the unit's gate, drain and source nets. A unit
-# whose letter is D is a dummy, tied wholly to the row's supply. Rows with
-# flip = True have their gates below the activ. Tracks are absolute heights
-# of the metal2 lines that the units of the row reach.
-
-PMOS_DUMMY = ("vdd", "vdd", "vdd")
-NMOS_DUMMY = ("vss", "vss", "vss")
-
 MIRROR_LEGEND = {"A": ("steer", "steer", "vss"), "B": ("steer", "tailn", "vss"),
                  "C": ("steer", "ret", "vss"), "D": NMOS_DUMMY}
 PAIR_P_LEGEND = {"A": ("inn", "fn1", "tailp"), "B": ("inp", "fn2", "tailp"),
@@ -189,202 +142,10 @@ PTAP_Y      = (0.0, 95.6)             # bottoms of the outer ring sides
 SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
 
 
-# ---------------------------------------------------------------------------
-# Step 1, inside KLayout: unit transistors from the kit's PCells
-# ---------------------------------------------------------------------------
-
-def draw_units(path):
-    import pya
-
-    work = pya.Layout()
-    work.technology_name = "sg13g2"
-    out = pya.Layout()
-    out.dbu = work.dbu
-
-    # One PCell at a time, each copied flat into a cell of the unit's name
-    for name, (kind, width, length, fingers) in UNITS.items():
-        variant = work.create_cell(kind, "SG13_dev",
-                                   {"w": width, "l": length, "ng": fingers})
-        out.create_cell(name).copy_tree(variant)
-    out.write(path)
-
-
-# KLayout runs this same file, with units_out set, to draw the units into a
-# side file that gdstk then reads.
-def run_klayout(path):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-    if not os.path.isdir(kit):
-        sys.exit(f"jerra_input.py: no KLayout set-up of the kit at {kit}")
-    env = dict(os.environ, KLAYOUT_PATH=kit)
-    command = ["klayout", "-zz", "-rd", f"units_out={path}", "-r", os.path.abspath(__file__)]
-    result = subprocess.run(command, env=env, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(path):
-        sys.stderr.write(result.stdout + result.stderr)
-        sys.exit("jerra_input.py: KLayout did not draw the unit transistors")
-
-
-# ---------------------------------------------------------------------------
-# Step 2: placement and wiring
-# ---------------------------------------------------------------------------
-
-class Drawing:
-    def __init__(self, gdstk, units):
-        self.gdstk = gdstk
-        self.units = units
-        self.top = gdstk.Cell("jerra_input")
-        self.tracks = {}        # net -> list of (y, x0, x1)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        layer_number, datatype = LAYER[layer]
-        self.top.add(self.gdstk.rectangle(
-            (snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-            layer=layer_number, datatype=datatype))
-
-    def label(self, net, layer, x, y):
-        layer_number, texttype = TEXT[layer]
-        self.top.add(self.gdstk.Label(net, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
-
-    def contacts(self, x0, y0, x1, y1):
-        columns = max(1, int((x1 - x0 - CONT) / CONT_STEP + 1e-6) + 1)
-        rows = max(1, int((y1 - y0 - CONT) / CONT_STEP + 1e-6) + 1)
-        left = x0 + (x1 - x0 - (columns - 1) * CONT_STEP - CONT) / 2
-        bottom = y0 + (y1 - y0 - (rows - 1) * CONT_STEP - CONT) / 2
-        for i in range(columns):
-            for j in range(rows):
-                x = snap(left + i * CONT_STEP)
-                y = snap(bottom + j * CONT_STEP)
-                self.rect("Cont", x, y, x + CONT, y + CONT)
-
-    def via(self, cut, lower, upper, x, y):
-        self.rect(cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        self.rect(lower, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-        self.rect(upper, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
-    def via1(self, x, y):
-        self.via("Via1", "Metal1", "Metal2", x, y)
-
-    def via2(self, x, y):
-        self.via("Via2", "Metal2", "Metal3", x, y)
-
-    def track(self, net, y, x0=-X_TRACK, x1=X_TRACK):
-        self.rect("Metal2", x0, y - TRACK / 2, x1, y + TRACK / 2)
-        self.tracks.setdefault(net, []).append((y, x0, x1))
-
-    # ---------------------------------------------------------------- rows
-    def row(self, spec):
-        names = spec.get("units") or [spec["unit"]] * len(spec["pattern"])
-        widths = [self.units[name]["width"] for name in names]
-        span = sum(widths) + UNIT_GAP * (len(widths) - 1)
-        x = snap(spec.get("offset", -span / 2))
-        heights = [self.units[name]["height"] for name in names]
-        low, high = spec["bottom"], spec["bottom"] + max(heights)
-        if spec["flip"]:
-            low -= PAD_HIGH
-        else:
-            high += PAD_HIGH
-        extent = (x, low, x + span, high)
-        for name, letter in zip(names, spec["pattern"]):
-            self.unit(spec, name, x, spec["legend"][letter], letter == "D")
-            x = snap(x + self.units[name]["width"] + UNIT_GAP)
-        return extent
-
-    def unit(self, spec, name, x, nets, dummy):
-        geometry = self.units[name]
-        height = geometry["height"]
-        bottom = spec["bottom"]
-        flip = spec["flip"]
-
-        def y_of(local):
-            return snap(bottom + height - local) if flip else snap(bottom + local)
-
-        origin = (x, bottom + height) if flip else (x, bottom)
-        self.top.add(self.gdstk.Reference(self.units[name]["cell"], origin, x_reflection=flip))
-
-        gate, drain, source = nets
-        strips = geometry["strips"]
-        fingers = geometry["gates"]
-
-        # gate bar and its contacts
-        bar_left = x + fingers[0][0]
-        bar_right = x + fingers[-1][1]
-        self.rect("GatPoly", bar_left, y_of(height + BAR_LOW), bar_right, y_of(height + BAR_HIGH))
-        self.contacts(bar_left + 0.07, y_of(height + 0.33), bar_right - 0.07, y_of(height + 0.49))
-        self.rect("Metal1", bar_left, y_of(height + PAD_LOW), bar_right, y_of(height + PAD_HIGH))
-
-        # dummy: gate, drain and source tied together above the activ
-        if dummy:
-            self.rect("Metal1", x + strips[0][0], y_of(height - 0.3),
-                      x + strips[-1][1], y_of(height + PAD_HIGH))
-            self.via1(x + (strips[0][0] + strips[0][1]) / 2, heights(spec["tracks"][source])[0])
-            return
-
-        # gate riser to its track
-        riser = snap(bar_left + spec["riser"] * (bar_right - bar_left))
-        riser = min(max(riser, bar_left + PAD / 2), bar_right - PAD / 2)
-        track = spec["gates"][gate]
-        self.rect("Metal1", riser - PAD / 2, y_of(height + PAD_LOW), riser + PAD / 2, track)
-        self.via1(riser, track)
-
-        # source and drain strips to their tracks
-        low, high = sorted((y_of(0), y_of(height)))
-        for index, (left, right) in enumerate(strips):
-            net = source if index % 2 == 0 else drain
-            for track in heights(spec["tracks"][net]):
-                if track < low or track > high:
-                    self.rect("Metal1", x + left, min(track, low), x + right, max(track, high))
-                self.via1(x + (left + right) / 2, track)
-
-    # ---------------------------------------------------------------- ties
-    def tie(self, x0, y0, x1, y1, substrate):
-        self.rect("Activ", x0, y0, x1, y1)
-        self.contacts(x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
-        self.rect("Metal1", x0, y0, x1, y1)
-        if substrate:
-            self.rect("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-
-    def ring(self, x_centre, y_bottom, y_top, substrate):
-        left, right = -x_centre - TAP / 2, x_centre + TAP / 2
-        self.tie(left, y_bottom, right, y_bottom + TAP, substrate)
-        self.tie(left, y_top, right, y_top + TAP, substrate)
-        self.tie(left, y_bottom + TAP, left + TAP, y_top, substrate)
-        self.tie(right - TAP, y_bottom + TAP, right, y_top, substrate)
-
-
-def read_units(gdstk, path):
-    library = gdstk.read_gds(path)
-    units = {}
-    for cell in library.cells:
-        if cell.name not in UNITS:
-            continue
-        boxes = {}
-        for polygon in cell.polygons:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            boxes.setdefault((polygon.layer, polygon.datatype), []).append(
-                (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-        activ = max(boxes[LAYER["Activ"]], key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-        units[cell.name] = {
-            "cell": cell,
-            "width": activ[2] - activ[0],
-            "height": activ[3] - activ[1],
-            "strips": sorted((b[0], b[2]) for b in boxes[LAYER["Metal1"]]),
-            "gates": sorted((b[0], b[2]) for b in boxes[LAYER["GatPoly"]]),
-        }
-    missing = set(UNITS) - set(units)
-    if missing:
-        sys.exit(f"jerra_input.py: unit cells missing from {path}: {sorted(missing)}")
-    return units
-
-
 def build(out_path):
     import gdstk
 
-    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
-    with tempfile.TemporaryDirectory() as scratch:
-        unit_path = os.path.join(scratch, "units.gds")
-        run_klayout(unit_path)
-        units = read_units(gdstk, unit_path)
-
-    drawing = Drawing(gdstk, units)
+    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_input", X_TRACK)
 
     # device rows and their tracks
     extents = {}
@@ -435,15 +196,10 @@ def build(out_path):
         y, x0, _ = drawing.tracks[net][0]
         drawing.label(net, "Metal2", x0 + 0.5, y)
 
-    library = gdstk.Library("jerra_input", unit=1e-6, precision=1e-9)
-    library.add(drawing.top, *drawing.top.dependencies(True))
-    library.write_gds(out_path)
+    drawing.write(out_path)
 
 
 if __name__ == "__main__":
-    if "units_out" in globals():
-        draw_units(units_out)  # noqa: F821, set by KLayout's -rd
-    elif len(sys.argv) == 2:
-        build(sys.argv[1])
-    else:
+    if len(sys.argv) != 2:
         sys.exit("usage: jerra_input.py OUT.gds")
+    build(sys.argv[1])

@@ -4,6 +4,7 @@
 * ---------------------------------------------------------------------------
 .include ip/jerra_bias.spice
 .include ip/jerra_summing.spice
+.include ip/jerra_output.spice
 
 * supplies and bias
 vdd    vdd   0  {vdd}
@@ -28,7 +29,14 @@ vmfn1  fn1i  fn1  0
 vmfn2  fn2i  fn2  0
 
 xin    vdd 0 inp inn vbp vbn pdx pdx_b fp1 fp2 fn1i fn2i jerra_input
-xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn jerra_summing
+xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
+
+* output stage, for the class-AB replicas that close the summing stage's
+* bias stacks
+xout   vdd 0 gp gn gp gn out pdx pdx_b pd1 nd1 jerra_output
+vhalf  mid   0  {vdd/2}
+cload  out   0  10p
+rload  out   mid 10k
 
 * steering gate override
 * rforce is 1 TOhm, as open as the sign-off shunt, until the pairs-alone

@@ -10,14 +10,13 @@ vpdx   pdx   0  0
 vpdxb  pdx_b 0  {vdd}
 
 * gate drive
-* gn comes from a 1/35 replica diode at 10 uA, and gp from a bench servo
+* gn comes from the block's own 1/35 replica diode at 10 uA, and gp from a bench servo
 * that holds out at mid-supply, as the class-AB loop does.
-ignr   vdd   gnr  10u
-xmnr   gnr   gnr  0 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-rgn    gnr   gn   10k
+ignr   vdd   nd1  10u
+rgn    nd1   gn   10k
 egp    gp    0    vol='min(max(v(vdd) - 0.9 + 20*(v(out) - v(mid)), 0), v(vdd))'
 
-xout   vdd 0 gp gn gp gn out pdx pdx_b jerra_output
+xout   vdd 0 gp gn gp gn out pdx pdx_b pd1 nd1 jerra_output
 cload  out   0    10p
 rload  out   mid  10k
 

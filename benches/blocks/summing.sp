@@ -20,8 +20,8 @@ ifn2   vdd   fn2  25u
 vtrim  fn2t  fn2  0
 gtrim  0     fn2t out mid 1m
 
-xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn jerra_summing
-xout   vdd 0 gp gn gp gn out pdx pdx_b jerra_output
+xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
+xout   vdd 0 gp gn gp gn out pdx pdx_b pd1 nd1 jerra_output
 cload  out   0    10p
 rload  out   mid  10k
 
