@@ -24,19 +24,16 @@ vinj  inn  out  dc 0 ac 1
 xdut  vdd 0 inp inn out pd jerra
 
 .control
-* The pair currents come from block_input, because the input core may be
-* an extraction whose devices carry no schematic names.
+* The pair and output currents come from the block benches and idd, because
+* an extracted block carries no schematic device names.
 save v(out) v(inn) v(inp) v(xdut.fp1) v(xdut.fp2) v(xdut.fn1) v(xdut.fn2) v(xdut.gp) v(xdut.gn) i(vdd)
-+ @n.xdut.xout.xmpo.nsg13_hv_pmos[ids] @n.xdut.xout.xmno.nsg13_hv_nmos[ids]
 op
-let iq_ua  = 1e6*@n.xdut.xout.xmpo.nsg13_hv_pmos[ids]
 let vfp    = v(xdut.fp2)
 let vfn    = v(xdut.fn2)
 let vicm_v = v(inp)
 echo "vicm_v = $&vicm_v"
 echo "fp_v = $&vfp"
 echo "fn_v = $&vfn"
-echo "iq_out_ua = $&iq_ua"
 
 ac dec 40 10 1g
 let loop  = -v(out)/v(inn)

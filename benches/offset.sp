@@ -25,7 +25,7 @@ xdut  vdd 0 inp inn out pd jerra
 .dc vcm -0.1 {vdd+0.1} 0.01
 
 .control
-save v(inp) v(inn) v(out) v(xdut.xin.tailp) v(xdut.fn1) v(xdut.fn2)
+save v(inp) v(inn) v(out) v(cm) v(xdut.xin.tailp) v(xdut.fn1) v(xdut.fn2) i(vdd)
 run
 let vos_mv = 1e3*(v(inp) - v(inn))
 let vsd_p  = v(xdut.xin.tailp) - v(xdut.fn1)
@@ -41,5 +41,17 @@ echo "vos_max_mv = $&vmax_mv"
 echo "pair_p_vsd_v = $&vsd_lo"
 echo "fn_at_low_v = $&fn_lo"
 echo "shift_mv = $&shift_mv"
+
+* supply current over the sweep, output held at mid-supply
+* The common mode of the peak is read from a mask of the points at the peak,
+* shifted by 1 V so that a peak at -0.1 V still reads as a positive maximum.
+let idd_ma  = -1e3*i(vdd)
+let idd_max = vecmax(idd_ma)
+let at_peak = idd_ma ge idd_max
+let idd_max_vicm = vecmax((v(cm) + 1)*at_peak) - 1
+let idd_min = vecmin(idd_ma)
+echo "idd_vicm_max_ma = $&idd_max"
+echo "idd_vicm_max_at_v = $&idd_max_vicm"
+echo "idd_vicm_min_ma = $&idd_min"
 .endc
 .end

@@ -26,9 +26,7 @@ rlpu10 pload  0     10k
 xlnu10 nload  vbn   0    0    sg13_hv_nmos w=20u  l=2u ng=10 as=4.4p  ad=3.8p  ps=28.4u pd=23.8u
 rlnu10 vdd    nload 10k
 
-* the injector current is the one that leaves pcore through MN7
 .save v(vdd) v(vbp) v(vbpc) v(vbn) v(vbnc)
-.save @n.xdut.xmn7.nsg13_hv_nmos[ids] @n.xdut.xmn1.nsg13_hv_nmos[ids]
 
 .control
 
@@ -48,8 +46,9 @@ foreach rise 10u 100n
 
   let t_edge = $rise
   let t_end  = $t_stop
-  let i_inj  = abs(@n.xdut.xmn7.nsg13_hv_nmos[ids])
-  let i_core = @n.xdut.xmn1.nsg13_hv_nmos[ids]
+  * injector current out of pcore through MN7, core current of MN1
+  let i_inj  = abs({current xdut jerra_bias pcore pdx_b inject})
+  let i_core = {current xdut jerra_bias ncore ncore vss}
 
   * final state, from the last microsecond
   meas tran vdd_v    avg v(vdd)  from=$t_tail to=$t_stop

@@ -18,7 +18,7 @@ vc     c     0  dc {vdd/2} ac 1
 vmcp   c     cp 0
 vmcn   c     cn 0
 
-xout   vdd 0 gp gn cp cn out pdx pdx_b jerra_output
+xout   vdd 0 gp gn cp cn out pdx pdx_b pd1 nd1 jerra_output
 
 .control
 save i(vmcp) i(vmcn)
