@@ -107,7 +107,9 @@ def run_klayout(units, out_path):
     spec_path = out_path + ".json"
     with open(spec_path, "w") as handle:
         json.dump(units, handle)
-    env = dict(os.environ, KLAYOUT_PATH=kit)
+    # The kit's PCell library writes its modules under fixed names in the
+    # temporary folder, so two KLayout runs that share one break each other.
+    env = dict(os.environ, KLAYOUT_PATH=kit, TMPDIR=os.path.dirname(os.path.abspath(out_path)))
     command = ["klayout", "-zz", "-rd", f"units_in={spec_path}", "-rd", f"units_out={out_path}",
                "-r", os.path.abspath(__file__)]
     result = subprocess.run(command, env=env, capture_output=True, text=True)
