@@ -5,8 +5,10 @@
 .subckt jerra_output vdd vss gp gn cp cn out pdx pdx_b pd1 nd1
 
 * output pair
-xmpo   out   gp     vdd   vdd sg13_hv_pmos w=245u l=0.4u ng=35 as=47.6p ad=47.6p ps=265.6u pd=265.6u  $ 350 uA at gm/ID 10, 35 times the replica
-xmno   out   gn     vss   vss sg13_hv_nmos w=70u  l=0.45u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 350 uA at gm/ID 10, 35 times the replica
+* Both are drawn as 35 single-finger units, so every finger has its own
+* source and drain, as the replica has.
+xmpo   out   gp     vdd   vdd sg13_hv_pmos w=245u l=0.4u ng=35 as=83.3p ad=83.3p ps=513.8u pd=513.8u  $ 350 uA at gm/ID 10, 35 times the replica
+xmno   out   gn     vss   vss sg13_hv_nmos w=70u  l=0.45u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u  $ 350 uA at gm/ID 10, 35 times the replica
 
 * class-AB replicas, diodes fed by the stacks in jerra_summing
 * Each is one finger of the array it copies, so the 1/35 ratio holds
@@ -23,10 +25,5 @@ xrz2   cn    cn1    vss rppd w=2u l=8u
 * power-down clamps
 xmpcl  gp    pdx_b  vdd   vdd sg13_hv_pmos w=4u   l=0.5u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ gp to vdd
 xmncl  gn    pdx    vss   vss sg13_hv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ gn to vss
-
-* wire loads, estimated
-cw1 out vss 50f
-cw2 cp1 vss 10f
-cw3 cn1 vss 10f
 
 .ends jerra_output

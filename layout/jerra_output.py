@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# jerra_output.py   class-AB output pair and Miller capacitors
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cells import (NMOS_DUMMY, PMOS_DUMMY, PAD, TAP, TRACK, Drawing,  # noqa: E402
+                   heights, mos, pcells, snap)
+
+# ---------------------------------------------------------------------------
+# Kit devices
+# ---------------------------------------------------------------------------
+
+PLATE = 32.7         # side of each Miller capacitor's MIM plate (um)
+
+UNITS = {
+    "out_p":    mos("pmosHV", "7u", "0.4u",  "1"),          # MPO 35 units, MPD1 one
+    "out_n":    mos("nmosHV", "2u", "0.45u", "1"),          # MNO 35 units, MND1 one
+    "clamp_p":  mos("pmosHV", "4u", "0.5u",  "1"),          # MPCL
+    "clamp_n":  mos("nmosHV", "2u", "0.5u",  "1"),          # MNCL
+    "miller":   ("cmim", {"w": f"{PLATE}u", "l": f"{PLATE}u"}),
+    "zero":     ("rppd", {"w": "2u", "l": "8u", "b": "0"}),
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan (um)
+# ---------------------------------------------------------------------------
+
+X_PTAP    = 40.0     # centre of the substrate ring sides
+X_NTAP    = 35.3     # centre of the n-well ring sides
+PTAP_Y    = (0.0, 62.0)
+NTAP_Y    = (46.3, 58.8)
+NWELL_Y   = (45.5, 60.6)
+PTAP_STRIP = 37.6    # substrate strip between the capacitors and the nmos row
+
+OUT_BAND  = (35.9, 37.0)              # metal5 joining the bottom plates, on out
+MILLER_X  = 0.9                       # inner edge of each MIM plate
+MILLER_Y  = OUT_BAND[0] - 0.6 - PLATE # bottom of both MIM plates
+ZERO_X    = 36.5                      # centre of each zero resistor
+ZERO_HEAD = MILLER_Y + PLATE / 2      # the resistor's inner end, level with the plate's middle
+ZERO_Y    = ZERO_HEAD - 8.28          # bottom of each zero resistor body
+
+# Both replicas sit at the middle of their rows, so a gradient along the
+# row moves them as it moves the 35 units around them.
+OUT_PATTERN = "D" + "O" * 17 + "R" + "O" * 18 + "D"
+
+ROWS = [
+    # MNO and MND1, gates below, drains up to the pmos row
+    dict(name="out_n", unit="out_n", bottom=42.0, flip=True, pattern=OUT_PATTERN,
+         legend={"O": ("gn", "out", "vss"), "R": ("nd1", "nd1", "vss"), "D": NMOS_DUMMY},
+         tracks={"vss": 42.35, "out": 43.0, "nd1": 43.65},
+         gates={"gn": 40.6, "nd1": 40.0}, riser=0.5),
+    dict(name="clamp_n", units=["clamp_n"], bottom=42.0, flip=True, offset=34.0, pattern="C",
+         legend={"C": ("pdx", "gn", "vss")},
+         tracks={"vss": 42.35, "gn": 43.0},
+         gates={"pdx": 39.4}, riser=0.5),
+
+    # MPO and MPD1, gates above, drains down to the nmos row
+    dict(name="out_p", unit="out_p", bottom=48.5, flip=False, pattern=OUT_PATTERN,
+         legend={"O": ("gp", "out", "vdd"), "R": ("pd1", "pd1", "vdd"), "D": PMOS_DUMMY},
+         tracks={"vdd": [49.1, 51.1, 53.1], "out": [50.1, 52.1, 54.1], "pd1": 55.0},
+         gates={"gp": 56.9, "pd1": 57.5}, riser=0.5),
+    dict(name="clamp_p", units=["clamp_p"], bottom=48.5, flip=False, offset=32.6, pattern="C",
+         legend={"C": ("pdx_b", "gp", "vdd")},
+         tracks={"vdd": 49.1, "gp": 50.1},
+         gates={"pdx_b": 54.0}, riser=0.5),
+]
+
+# Row supplies run to the tie ring on both sides.
+SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
+
+# Metal3 straps from the nmos to the pmos drains and down to the capacitors
+OUT_STRAPS = [-28.0, -20.0, -12.0, -4.0, 4.0, 12.0, 20.0, 28.0]
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+STACK_PAD = 0.4      # metal pad of a stacked via, over the minimum area
+
+
+def stack(drawing, x, y, lowest, highest):
+    """Stacked vias from one metal to another at one point."""
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    cuts = ["Via1", "Via2", "Via3", "Via4"]
+    low, high = metals.index(lowest), metals.index(highest)
+    for index in range(low, high):
+        drawing.via(cuts[index], metals[index], metals[index + 1], x, y)
+    for metal in metals[low:high + 1]:
+        drawing.rect(metal, x - STACK_PAD / 2, y - STACK_PAD / 2, x + STACK_PAD / 2, y + STACK_PAD / 2)
+
+
+def top_via(drawing, x, y):
+    """Metal5 to TopMetal1, with the TopMetal1 pad at its minimum width."""
+    drawing.rect("Metal5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    drawing.rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    drawing.rect("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
+def strap(drawing, net, x, y0, y1):
+    """A vertical metal3 line with a via2 on every track of its net it crosses."""
+    drawing.rect("Metal3", x - TRACK / 2, min(y0, y1) - PAD / 2, x + TRACK / 2, max(y0, y1) + PAD / 2)
+    for y, left, right in drawing.tracks.get(net, []):
+        if min(y0, y1) - 1e-6 <= y <= max(y0, y1) + 1e-6 and left <= x <= right:
+            drawing.via2(x, y)
+
+
+def build(out_path):
+    import gdstk
+
+    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_output", X_PTAP)
+
+    # device rows
+    extents = {}
+    for spec in ROWS:
+        extents[spec["name"]] = drawing.row(spec)
+
+    # row tracks, each over its own row, supplies out to the ring
+    for spec in ROWS:
+        x0, _, x1, _ = extents[spec["name"]]
+        for net, entry in list(spec["tracks"].items()) + list(spec["gates"].items()):
+            for y in heights(entry):
+                if any(abs(y - existing[0]) < 1e-6 for existing in drawing.tracks.get(net, [])):
+                    continue
+                if net in SUPPLY_X:
+                    drawing.track(net, y, -SUPPLY_X[net], SUPPLY_X[net])
+                    drawing.via1(-SUPPLY_X[net], y)
+                    drawing.via1(SUPPLY_X[net], y)
+                elif net in ("pd1", "nd1"):
+                    continue
+                else:
+                    drawing.track(net, y, x0, x1)
+
+    # the output gates reach over to the clamp drains
+    clamp_n, clamp_p = extents["clamp_n"], extents["clamp_p"]
+    gn_x = snap(clamp_n[0] + sum(drawing.units["clamp_n"]["strips"][1]) / 2)
+    gp_x = snap(clamp_p[0] + sum(drawing.units["clamp_p"]["strips"][1]) / 2)
+    drawing.track("gn", 40.6, extents["out_n"][2], gn_x + PAD / 2)
+    drawing.track("gp", 56.9, extents["out_p"][2], gp_x + PAD / 2)
+    strap(drawing, "gn", gn_x, 40.6, 43.0)
+    strap(drawing, "gp", gp_x, 50.1, 56.9)
+
+    # replica diodes, drain to gate at the replica
+    for row, net, band, gate in (("out_n", "nd1", 43.65, 40.0), ("out_p", "pd1", 55.0, 57.5)):
+        x0 = extents[row][0]
+        unit = drawing.units[ROWS[[s["name"] for s in ROWS].index(row)]["unit"]]
+        pitch = unit["width"] + 0.6
+        left = snap(x0 + OUT_PATTERN.index("R") * pitch)
+        drain = snap(left + sum(unit["strips"][1]) / 2)
+        drawing.track(net, gate, left - 0.6, drain + PAD / 2)
+        drawing.via2(drain, band)
+        drawing.rect("Metal2", drain - STACK_PAD / 2, band - STACK_PAD / 2,
+                     drain + STACK_PAD / 2, band + STACK_PAD / 2)
+        strap(drawing, net, drain, band, gate)
+
+    # out straps, from the nmos drains through the pmos drains and down to
+    # the metal5 band over the capacitors
+    band_y = (OUT_BAND[0] + OUT_BAND[1]) / 2
+    for x in OUT_STRAPS:
+        strap(drawing, "out", x, band_y, 54.1)
+        stack(drawing, x, band_y, "Metal3", "Metal5")
+
+    # Miller capacitors, bottom plates on out
+    # Each top plate (cp1, cn1) is the first terminal in LVS, so the bottom
+    # plate and its parasitic sit on out, the low-impedance side.
+    plate = PLATE
+    drawing.place("miller", -MILLER_X - plate, MILLER_Y)
+    drawing.place("miller", MILLER_X, MILLER_Y)
+    edge = MILLER_X + plate + 0.6
+    drawing.rect("Metal5", -edge, OUT_BAND[0] - 0.1, edge, OUT_BAND[1])
+    drawing.rect("Metal5", -MILLER_X, MILLER_Y - 0.6, MILLER_X, OUT_BAND[1])
+
+    # zero resistors beside them, the outer end on cp or cn
+    for side in (-1, 1):
+        x = side * ZERO_X
+        drawing.place("zero", x - 1.0, ZERO_Y)
+        head = ZERO_HEAD
+        stack(drawing, x, head, "Metal1", "Metal5")
+        top_via(drawing, x, head)
+        inner = side * (MILLER_X + plate - 1.0)
+        drawing.rect("TopMetal1", x, head - 0.82, inner, head + 0.82)
+
+    # substrate ring and strip, n-well with its ring
+    drawing.ring(X_PTAP, PTAP_Y[0], PTAP_Y[1], substrate=True)
+    drawing.tie(-X_PTAP + TAP / 2, PTAP_STRIP, X_PTAP - TAP / 2, PTAP_STRIP + TAP, substrate=True)
+    drawing.ring(X_NTAP, NTAP_Y[0], NTAP_Y[1], substrate=False)
+    well = X_NTAP + TAP / 2 + 0.8
+    drawing.rect("NWell", -well, NWELL_Y[0], well, NWELL_Y[1])
+    pmos = [extents["out_p"], extents["clamp_p"]]
+    drawing.rect("pSD", min(e[0] for e in pmos) - 0.3, min(e[1] for e in pmos) - 0.4,
+                 max(e[2] for e in pmos) + 0.3, max(e[3] for e in pmos) + 0.1)
+
+    # thick gate oxide over the whole cell
+    edge = X_PTAP + TAP / 2 + 0.5
+    drawing.rect("TGO", -edge, PTAP_Y[0] - 0.5, edge, PTAP_Y[1] + TAP + 0.5)
+
+    # ports
+    drawing.label("vss", "Metal1", 0.0, PTAP_Y[0] + TAP / 2)
+    drawing.label("vdd", "Metal1", 0.0, NTAP_Y[0] + TAP / 2)
+    drawing.label("out", "Metal5", OUT_STRAPS[0], band_y)
+    for net in ("gp", "gn", "pd1", "nd1", "pdx", "pdx_b"):
+        y, x0, _ = drawing.tracks[net][0]
+        drawing.label(net, "Metal2", x0 + PAD / 2, y)
+    for side, net in ((-1, "cp"), (1, "cn")):
+        drawing.label(net, "Metal1", side * ZERO_X, ZERO_Y - 0.28)
+
+    drawing.write(out_path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: jerra_output.py OUT.gds")
+    build(sys.argv[1])
