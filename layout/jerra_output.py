@@ -5,6 +5,7 @@
 
 import os
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cells import (NMOS_DUMMY, PMOS_DUMMY, PAD, TAP, TRACK, Drawing,  # noqa: E402
@@ -111,7 +112,14 @@ def strap(drawing, net, x, y0, y1):
 def build(out_path):
     import gdstk
 
-    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_output", X_PTAP)
+    # The kit's PCell library writes its modules to the temporary folder under
+    # fixed names and deletes them after use, so two KLayout runs at once can
+    # break each other. KLayout gets a folder of its own.
+    with tempfile.TemporaryDirectory() as scratch:
+        os.environ["TMPDIR"] = scratch
+        units = pcells(gdstk, UNITS)
+        del os.environ["TMPDIR"]
+    drawing = Drawing(gdstk, units, "jerra_output", X_PTAP)
 
     # device rows
     extents = {}
@@ -130,7 +138,7 @@ def build(out_path):
                     drawing.via1(-SUPPLY_X[net], y)
                     drawing.via1(SUPPLY_X[net], y)
                 elif net in ("pd1", "nd1"):
-                    continue
+                    continue    # replica lines are drawn short, at the replica
                 else:
                     drawing.track(net, y, x0, x1)
 
@@ -144,9 +152,10 @@ def build(out_path):
     strap(drawing, "gp", gp_x, 50.1, 56.9)
 
     # replica diodes, drain to gate at the replica
+    # Each output row is named after its unit.
     for row, net, band, gate in (("out_n", "nd1", 43.65, 40.0), ("out_p", "pd1", 55.0, 57.5)):
         x0 = extents[row][0]
-        unit = drawing.units[ROWS[[s["name"] for s in ROWS].index(row)]["unit"]]
+        unit = drawing.units[row]
         pitch = unit["width"] + 0.6
         left = snap(x0 + OUT_PATTERN.index("R") * pitch)
         drain = snap(left + sum(unit["strips"][1]) / 2)
@@ -166,10 +175,9 @@ def build(out_path):
     # Miller capacitors, bottom plates on out
     # Each top plate (cp1, cn1) is the first terminal in LVS, so the bottom
     # plate and its parasitic sit on out, the low-impedance side.
-    plate = PLATE
-    drawing.place("miller", -MILLER_X - plate, MILLER_Y)
+    drawing.place("miller", -MILLER_X - PLATE, MILLER_Y)
     drawing.place("miller", MILLER_X, MILLER_Y)
-    edge = MILLER_X + plate + 0.6
+    edge = MILLER_X + PLATE + 0.6
     drawing.rect("Metal5", -edge, OUT_BAND[0] - 0.1, edge, OUT_BAND[1])
     drawing.rect("Metal5", -MILLER_X, MILLER_Y - 0.6, MILLER_X, OUT_BAND[1])
 
@@ -177,11 +185,10 @@ def build(out_path):
     for side in (-1, 1):
         x = side * ZERO_X
         drawing.place("zero", x - 1.0, ZERO_Y)
-        head = ZERO_HEAD
-        stack(drawing, x, head, "Metal1", "Metal5")
-        top_via(drawing, x, head)
-        inner = side * (MILLER_X + plate - 1.0)
-        drawing.rect("TopMetal1", x, head - 0.82, inner, head + 0.82)
+        stack(drawing, x, ZERO_HEAD, "Metal1", "Metal5")
+        top_via(drawing, x, ZERO_HEAD)
+        inner = side * (MILLER_X + PLATE - 1.0)
+        drawing.rect("TopMetal1", x, ZERO_HEAD - 0.82, inner, ZERO_HEAD + 0.82)
 
     # substrate ring and strip, n-well with its ring
     drawing.ring(X_PTAP, PTAP_Y[0], PTAP_Y[1], substrate=True)
