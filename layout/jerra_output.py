@@ -5,7 +5,6 @@
 
 import os
 import sys
-import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cells import (NMOS_DUMMY, PMOS_DUMMY, PAD, TAP, TRACK, Drawing,  # noqa: E402
@@ -112,14 +111,7 @@ def strap(drawing, net, x, y0, y1):
 def build(out_path):
     import gdstk
 
-    # The kit's PCell library writes its modules to the temporary folder under
-    # fixed names and deletes them after use, so two KLayout runs at once can
-    # break each other. KLayout gets a folder of its own.
-    with tempfile.TemporaryDirectory() as scratch:
-        os.environ["TMPDIR"] = scratch
-        units = pcells(gdstk, UNITS)
-        del os.environ["TMPDIR"]
-    drawing = Drawing(gdstk, units, "jerra_output", X_PTAP)
+    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_output", X_PTAP)
 
     # device rows
     extents = {}
