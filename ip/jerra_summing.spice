@@ -16,11 +16,11 @@ xmp6   gp    vbpc   fp2   vdd sg13_hv_pmos w=72u  l=1u   ng=12 as=15.48p ad=13.6
 * Same devices and gates as the class-AB pair, so both branches see the
 * same floating element.
 xmpf   nb    vbpab  na    vdd sg13_hv_pmos w=36u  l=1u   ng=6  as=8.64p ad=6.84p ps=50.88u pd=38.28u
-xmnf   na    vbnab  nb    vss sg13_hv_nmos w=12u  l=1u   ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmnf   na    vbnab  nb    vss sg13_hv_nmos w=12u  l=1u   ng=3  as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
 * class-AB control, output side
 xmpc   gn    vbpab  gp    vdd sg13_hv_pmos w=36u  l=1u   ng=6  as=8.64p ad=6.84p ps=50.88u pd=38.28u  $ 30 uA, 0.83 uA/um
-xmnc   gp    vbnab  gn    vss sg13_hv_nmos w=12u  l=1u   ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u  $ 30 uA, 2.5 uA/um
+xmnc   gp    vbnab  gn    vss sg13_hv_nmos w=12u  l=1u   ng=3  as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ 30 uA, 2.5 uA/um, 4 um fingers so MND2 is one unit
 
 * nmos cascodes
 xmn7   nb    vbnc   fn1   vss sg13_hv_nmos w=24u  l=1u   ng=6  as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ 12 NCU units
@@ -43,17 +43,5 @@ xmpd2  vbpab vbpab  pd1   vdd sg13_hv_pmos w=12u  l=1u   ng=2  as=4.08p ad=2.28p
 * power-down clamps of the floating gates
 xmnpd  vbnab pdx    vss   vss sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmppd  vbpab pdx_b  vdd   vdd sg13_hv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wire loads, estimated
-cw1 fp1   vss 30f
-cw2 fp2   vss 30f
-cw3 fn1   vss 30f
-cw4 fn2   vss 30f
-cw5 na    vss 10f
-cw6 nb    vss 15f
-cw7 vbnab vss 10f
-cw8 vbpab vss 10f
-cw9 gp    vss 20f
-cw10 gn   vss 20f
 
 .ends jerra_summing

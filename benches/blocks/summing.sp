@@ -1,52 +1,52 @@
-* jerra_summing block bench, loaded by the output stage
+* jerra_summing block bench in a unity-gain follower
 * ---------------------------------------------------------------------------
-* summing.sp   branch and class-AB currents with out held at mid-supply
+* summing.sp   the stage's own supply current, read at its pins
 * ---------------------------------------------------------------------------
+.include ip/jerra_powerdown.spice
+.include ip/jerra_bias.spice
+.include ip/jerra_input.spice
+.include ip/jerra_output.spice
 
-* supplies and bias
-vdd    vdd   0  {vdd}
-vmid   mid   0  {vdd/2}
-vpdx   pdx   0  0
-vpdxb  pdx_b 0  {vdd}
-xbias  vdd 0 pdx pdx_b vbp vbpc vbn vbnc jerra_bias
+* supplies, power-down release and load
+vdd    vdd   0     {vdd}
+vmid   mid   0     {vdd/2}
+vpd    pdin  0     pwl(0 {vdd} 1u {vdd} 1.005u 0)
+rpd    pdin  pd    100
+cload  out   0     10p
+rload  out   mid   10k
 
-* pmos pair drain currents, as when the pmos pair holds the tail
-ifn1   vdd   fn1  25u
-ifn2   vdd   fn2  25u
+* follower input at mid-supply
+vcm    cm    0     {vdd/2}
+rinp   cm    inp   1k
 
-* bench servo
-* A trim current into fn2 holds out at mid-supply; its value is the
-* stage's own current imbalance.
-vtrim  fn2t  fn2  0
-gtrim  0     fn2t out mid 1m
+* ammeters on the summing stage's own pins
+* pd1 carries the nmos stack's 10 uA, which the output stage's replica feeds.
+vmdd   vdd   sdd   0
+vmss   sss   0     0
+vmpd1  pd1o  pd1   0
 
-xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
-xout   vdd 0 gp gn gp gn out pdx pdx_b pd1 nd1 jerra_output
-cload  out   0    10p
-rload  out   mid  10k
+xpd    vdd 0 pd pdx pdx_b                                   jerra_powerdown
+xbias  vdd 0 pdx pdx_b vbp vbpc vbn vbnc                    jerra_bias
+xin    vdd 0 inp out vbp vbn pdx pdx_b fp1 fp2 fn1 fn2      jerra_input
+xsum   sdd sss fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
+xout   vdd 0 gp gn gp gn out pdx pdx_b pd1o nd1             jerra_output
 
 .control
-save v(gp) v(gn) v(xsum.na) v(xsum.nb) v(fn1) v(fp1) i(vtrim)
-+ @n.xsum.xmp6.nsg13_hv_pmos[ids] @n.xsum.xmpc.nsg13_hv_pmos[ids] @n.xsum.xmnc.nsg13_hv_nmos[ids]
-+ @n.xout.xmpo.nsg13_hv_pmos[ids]
-op
-let ibranch = 1e6*@n.xsum.xmp6.nsg13_hv_pmos[ids]
-let impc    = 1e6*@n.xsum.xmpc.nsg13_hv_pmos[ids]
-let imnc    = 1e6*@n.xsum.xmnc.nsg13_hv_nmos[ids]
-let iq      = 1e6*@n.xout.xmpo.nsg13_hv_pmos[ids]
-let itrim   = 1e9*i(vtrim)
-let vgp = v(gp)
-let vgn = v(gn)
-let vfn = v(fn1)
-let vfp = v(fp1)
-echo "branch_ua = $&ibranch"
-echo "mpc_ua = $&impc"
-echo "mnc_ua = $&imnc"
-echo "iq_out_ua = $&iq"
-echo "trim_na = $&itrim"
-echo "gp_v = $&vgp"
-echo "gn_v = $&vgn"
-echo "fn_v = $&vfn"
-echo "fp_v = $&vfp"
+save i(vmdd) i(vmss) i(vmpd1) v(out) v(mid)
+tran 10n 8u
+meas tran idd avg i(vmdd)  from=7u to=8u
+meas tran iss avg i(vmss)  from=7u to=8u
+meas tran ipd avg i(vmpd1) from=7u to=8u
+meas tran vout avg v(out)  from=7u to=8u
+let idd_ua  = 1e6*idd
+let iss_ua  = 1e6*iss
+let ipd1_ua = 1e6*ipd
+let isum_ua = idd_ua + ipd1_ua
+let out_mv  = 1e3*(vout - v(mid)[0])
+echo "idd_ua = $&idd_ua"
+echo "iss_ua = $&iss_ua"
+echo "ipd1_ua = $&ipd1_ua"
+echo "isum_ua = $&isum_ua"
+echo "out_mv = $&out_mv"
 .endc
 .end
