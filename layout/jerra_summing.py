@@ -36,7 +36,7 @@ X_PTAP  = 33.0     # centre of the outer substrate ring sides
 
 # Room for the dual's local power-down switches of MP3 and MP4, one unit
 # wide at each end of the source rows, inside the well. Nothing is drawn
-# here yet; the source rows' tracks already pass through it.
+# here yet; the vdd tracks of the source rows already run through it.
 SWITCH_ROOM = {"mp3": (-28.0, -22.9), "mp4": (22.9, 28.0)}
 SWITCH_ROOM_Y = (47.5, 61.8)
 
@@ -66,14 +66,15 @@ ROWS = [
     dict(name="mirror_high", unit="mirror_n", bottom=6.3, flip=True,
          pattern="D" + "BAABBAAB" + "B" + "BAABBAAB" + "D",
          legend=MIRROR_LEGEND,
-         tracks={"fn2": 6.65, "fn1": 7.3, "vss": 7.95},
+         tracks={"fn1": 6.65, "fn2": 7.3, "vss": 7.95},
          gates={"nb": 5.3}, riser=0.5),
 
-    # MN7 (A) and MN8 (B) as one ABBA row
+    # MN7 (A) and MN8 (B) as one ABBA row. Here and in the mirror rows fn1
+    # and fn2 take turns beside nb and vss, so both couple alike to the gate.
     dict(name="cascode_n", unit="cascode_n", bottom=10.9, flip=False,
          pattern="D" + "ABBAABBAABBA" + "D",
          legend={"A": ("vbnc", "nb", "fn1"), "B": ("vbnc", "gn", "fn2"), "D": NMOS_DUMMY},
-         tracks={"vss": 11.25, "fn1": 11.95, "fn2": 12.65, "nb": 13.35, "gn": 14.05},
+         tracks={"nb": 11.25, "fn1": 11.95, "vss": 12.65, "fn2": 13.35, "gn": 14.05},
          gates={"vbnc": NMOS_GATES["vbnc"]}, riser=0.5),
 
     # MNF (F) and MNC (C) about their replica MND2 (M), whose two
