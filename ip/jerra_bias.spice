@@ -7,7 +7,8 @@
 * ================================================================ core
 * Each side carries about Iu/2, so the PMOS are half a PU at the PU density.
 
-* 20u/1u at 2.7 uA, gm/ID 21, weak inversion, so I = UT ln K / R
+* 20u/1u at 2.7 uA, gm/ID 21, weak inversion, so I = UT ln K / R. MN1 and
+* MN2 are drawn as one array of 5u/1u units, four and 32.
 xmn1  ncore ncore  vss    vss sg13_hv_nmos w=20u  l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u pd=21.52u
 * K = 8, eight times the fingers of MN1, gm/ID 28
 xmn2  ncasc ncore  ndegen vss sg13_hv_nmos w=160u l=1u ng=32 as=31.9p  ad=30.4p  ps=182.8u pd=172.2u
@@ -18,12 +19,12 @@ xr1   ndegen vss   vss        rppd         w=1u   l=92.5u b=0
 * gm/ID 19, ntop at 1.4 V leaves MP2 1.2 V at 2.7 V
 xmn1c ntop  ntop   ncore  vss sg13_hv_nmos w=10u  l=1u ng=2  as=3.4p   ad=1.9p   ps=21.36u pd=10.76u
 xmn2c pcore ntop   ncasc  vss sg13_hv_nmos w=10u  l=1u ng=2  as=3.4p   ad=1.9p   ps=21.36u pd=10.76u
-* half a PU, gm/ID 5.5
+* half a PU, gm/ID 5.5, and the 3u/2u unit of every PMOS mirror below
 xmp1  pcore pcore  vdd    vdd sg13_hv_pmos w=3u   l=2u       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 xmp2  ntop  pcore  vdd    vdd sg13_hv_pmos w=3u   l=2u       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 
 * ================================================================ vbn, vbnc
-* PU, twice MP1, so Iu
+* PU, twice MP1, so Iu, drawn as two units
 xmp3  vbnc  pcore  vdd    vdd sg13_hv_pmos w=6u   l=2u       as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 * 5.2 uA x 70 kOhm = 0.37 V, puts the NCU source at 0.37 V
 xr3   vbnc  vbn    vss        rhigh        w=0.5u l=21.5u b=0
@@ -36,13 +37,13 @@ xmn3  vbn   vbn    vss    vss sg13_hv_nmos w=2u   l=2u       as=0.68p  ad=0.68p 
 * of the PTAT rise of Iu and holds both cascode nodes inside their windows
 * from -40 C to 85 C.
 
-* three PU at 3 Iu, gm/ID 5.6
+* three PU at 3 Iu, gm/ID 5.6, drawn as six 3u/2u units
 xmp4  vbp   vbp    vdd    vdd sg13_hv_pmos w=18u  l=2u ng=3  as=4.32p  ad=4.32p  ps=25.44u pd=25.44u
 * 15 uA x 32 kOhm = 0.49 V, puts the PU drain at VDD-0.43 V
 xr4   vbp   vbpc   vss        rhigh        w=0.5u l=9.9u b=0
-* three NCU, hold the sinks at the VDS of the NU loads
+* three NCU, hold the sinks at the VDS of the NU loads, drawn as 2u/1u units
 xmn4c vbpc  vbnc   nsink  vss sg13_hv_nmos w=6u   l=1u ng=3  as=1.44p  ad=1.44p  ps=9.44u  pd=9.44u
-* three NU, 3 Iu from vbn
+* three NU, 3 Iu from vbn, drawn as 2u/2u units like MN3 and MN5
 xmn4  nsink vbn    vss    vss sg13_hv_nmos w=6u   l=2u ng=3  as=1.44p  ad=1.44p  ps=9.44u  pd=9.44u
 
 * ================================================================ start-up
@@ -72,16 +73,5 @@ xmn8  ncore pdx    vss    vss sg13_hv_nmos w=1u   l=0.5u     as=0.34p  ad=0.34p 
 xmn9  ntop  pdx    vss    vss sg13_hv_nmos w=1u   l=0.5u     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmn10 vbn   pdx    vss    vss sg13_hv_nmos w=1u   l=0.5u     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmn11 vbnc  pdx    vss    vss sg13_hv_nmos w=1u   l=0.5u     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-
-* ================================================================ wire loads
-* estimates
-cw1   ncore  vss 20f
-cw2   ncasc  vss 10f
-cw3   ndegen vss 10f
-cw4   ntop   vss 10f
-cw5   pcore  vss 10f
-cw6   nsink  vss 5f
-cw7   sense  vss 5f
-cw8   inject vss 2f
 
 .ends jerra_bias
