@@ -106,19 +106,22 @@ def mixed(entries):
 SMALL_UNITS, SMALL_PATTERN, SMALL_LEGEND = mixed(SMALL_N)
 PMOS_UNITS, PMOS_PATTERN, PMOS_LEGEND = mixed(PMOS)
 
+# ncasc keeps vss between itself and ncore and stays clear of pcore. With
+# those tracks side by side, 32 fF and 16 fF of coupling stalled the
+# transient operating point of the whole follower.
 ROWS = [
     dict(name="core_low", unit="core", bottom=12.0, flip=False,
          pattern=CORE_PATTERN, legend=CORE_LEGEND,
-         tracks={"vss": 12.6, "ndegen": 13.8, "ncasc": 15.0, "ncore": 16.2},
+         tracks={"ndegen": 12.6, "ncasc": 13.8, "vss": 15.0, "ncore": 16.2},
          gates={"ncore": 18.3}, riser=0.5),
     dict(name="core_high", unit="core", bottom=19.3, flip=True,
          pattern=CORE_PATTERN, legend=CORE_LEGEND,
-         tracks={"vss": 23.7, "ndegen": 22.5, "ncasc": 21.3, "ncore": 20.1},
+         tracks={"ndegen": 23.7, "ncasc": 22.5, "vss": 21.3, "ncore": 20.1},
          gates={"ncore": 18.3}, riser=0.5),
     dict(name="small_n", units=SMALL_UNITS, bottom=33.0, flip=False,
          pattern=SMALL_PATTERN, legend=SMALL_LEGEND,
-         tracks={"vss": 33.15, "ncore": 27.0, "ncasc": 27.6, "pcore": 28.2, "ntop": 28.8,
-                 "vbn": 29.4, "nsink": 30.0, "sense": 30.6, "vbpc": 31.2, "inject": 31.8,
+         tracks={"vss": 33.15, "ncasc": 27.0, "vbn": 27.6, "ncore": 28.2, "nsink": 28.8,
+                 "pcore": 29.4, "ntop": 30.0, "sense": 30.6, "vbpc": 31.2, "inject": 31.8,
                  "vbnc": 32.4},
          gates={"ntop": 39.2, "vbn": 39.8, "vbnc": 40.4, "pdx_b": 41.0, "pdx": 41.6,
                 "sense": 42.2}, riser=0.5),
