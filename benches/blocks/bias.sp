@@ -83,12 +83,17 @@ echo "idd_bias_ua = $&idd_bias_ua"
 echo "iss_bias_ua = $&iss_bias_ua"
 echo "ipd_bias_na = $&ipd_bias_na"
 
-* from the 50% point of the pd edge, none if still unsettled at the end
+* from the 50% point of the pd edge, none if still unsettled at the end or
+* if the core never started, whose levels then hold from the start
 if t_last ge 4.8u
   echo "bias: outputs not settled at the end of the run"
 else
-  let t_wake_bias_us = (t_last - 2.0025u) * 1e6
-  echo "t_wake_bias_us = $&t_wake_bias_us"
+  if idd_bias_ua lt 1
+    echo "bias: core not running"
+  else
+    let t_wake_bias_us = (t_last - 2.0025u) * 1e6
+    echo "t_wake_bias_us = $&t_wake_bias_us"
+  end
 end
 .endc
 
