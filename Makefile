@@ -9,7 +9,7 @@ BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
 
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tables layout plots typical crossings records curves test unit signoff clean
+.PHONY: all tables layout extracted plots typical crossings records curves test unit signoff clean
 
 all: tables layout typical
 
@@ -25,13 +25,20 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/cells.py
 	$(PYTHON) $< $@
 
+# the bias as simulated in the whole amplifier
+extracted: build/extracted/jerra_bias.joined.spice
+
+build/extracted/jerra_bias.joined.spice: build/gds/jerra_bias.gds ip/jerra_bias.spice layout/fingers.py
+	signoff extract signoff/jerra_bias.toml
+	$(PYTHON) layout/fingers.py build/extracted/jerra_bias.spice $@
+
 plots: $(CELLS:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # every bench once at the typical corner, then the rows they judge
-typical: layout
+typical: layout extracted
 	@rm -rf build/signoff/jerra.sim.*
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -45,7 +52,7 @@ CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSS_BENCHES  := ac offset wakeup follower startup pmsweep \
                   block_bias block_input block_summing block_output
 
-crossings: layout
+crossings: layout extracted
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(CROSS_BENCHES); do \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
@@ -60,7 +67,7 @@ unit:
 # every configuration, even when one fails, the whole amplifier last
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 
-signoff: tables layout
+signoff: tables layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -71,7 +78,7 @@ signoff: tables layout
 MODEL_RUN := build/signoff/jerra.sim.model/spec/model/tt/parameters.json
 RECORDS   := offset noise load
 
-records: layout
+records: layout extracted
 	@signoff sim $(CONFIG) model --corner tt
 	@mkdir -p build/model
 	@for record in $(RECORDS); do \

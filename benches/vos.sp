@@ -21,9 +21,9 @@ xdut  vdd 0 inp out out pd jerra
 
 .control
 save v(inp) v(out)
-tran 10n 8u
-meas tran vout avg v(out) from=7u to=8u
-meas tran vin  avg v(inp) from=7u to=8u
+tran 50n 4u
+meas tran vout avg v(out) from=3.5u to=4u
+meas tran vin  avg v(inp) from=3.5u to=4u
 let vos_mv = 1e3*(vout - vin)
 echo "vos_mv = $&vos_mv"
 .endc
