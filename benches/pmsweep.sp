@@ -50,7 +50,8 @@ repeat $steps
   let op_lost = follow_err gt 10m
   set op_lost = "$&op_lost"
 
-  ac dec 40 10 1g
+  * from 100 kHz, as only the crossover is read
+  ac dec 40 100k 1g
   let loop  = -v(out)/v(inn)
   let mag   = db(loop)
   let phase = 180/pi*cph(loop)
