@@ -9,7 +9,7 @@ Jerra is a rail-to-rail input and output operational amplifier hard macro
 for IHP SG13G2, built from sg13_hv MOS devices, cap_cmim capacitors and
 rppd and rhigh resistors only. It runs from 2.7 V to 3.6 V between -40 C and
 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply, with
-a unity-gain frequency of 23 MHz and 0.57 mA of supply current at the typical
+a unity-gain frequency of 23 MHz and 0.58 mA of supply current at the typical
 corner.
 
 Two complementary input pairs share one tail current. The tail flows in the
@@ -93,10 +93,11 @@ them. Their topologies are given in the next table.
        folding node.
    * - jerra_summing
      - Folded cascode with PMOS sources and cascodes, a cascoded NMOS mirror,
-       and a floating class-AB control with replica diode stacks.
+       and a floating class-AB control with replica stacks.
    * - jerra_output
-     - Common-source MPO and MNO, two 1.6 pF cap_cmim Miller capacitors with
-       1 kOhm rppd zero resistors, and power-down gate clamps.
+     - Common-source MPO and MNO with their 1/35 class-AB replicas MPD1 and
+       MND1, two 1.6 pF cap_cmim Miller capacitors with 1 kOhm rppd zero
+       resistors, and power-down gate clamps.
    * - jerra_powerdown
      - Two HV inverters that buffer pd into pdx and pdx_b.
 
@@ -107,14 +108,13 @@ The figures below hold for the load of 10 pF in parallel with 10 kOhm to
 mid-supply and an input common mode at mid-supply unless stated. Minimum and
 maximum are taken over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs), and the
-typical figure is the one at tt. Every figure comes from the transistors
-with the extracted jerra_input and the schematics of the other blocks,
-which carry junction areas and estimated wire loads. Run C is the
-sign-off of .ci/run of 2026-12-25. Run E is ``signoff sim signoff/jerra.toml
-model`` at the three corners of the same day, and its transistor figures
-equal those of run C. Run G, the sign-off of .ci/run at commit c6050ba,
-repeated every figure of run C exactly and met the model's row, with the
-verdict SIGNOFF PASS for both configurations.
+typical figure is the one at tt. Every figure comes from the transistors of
+the five drawn leaves, each simulated from its extraction, with the
+estimated top-level wiring of ip/jerra.spice. Run K is the sign-off of
+.ci/run on a clean clone of 2026-12-25, with the verdict SIGNOFF PASS for
+every configuration. Run M is ``signoff sim signoff/jerra.toml idd`` at the
+three corners on the same netlists. The steering handover is the model's
+(run K, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -130,100 +130,116 @@ verdict SIGNOFF PASS for both configurations.
      - Run
    * - Unity-gain frequency
      - follower loop gain
-     - 19.81
-     - 23.12
-     - 26.89
+     - 19.84
+     - 23.10
+     - 26.92
      - MHz
      - >= 15
-     - C
+     - K
    * - Phase margin
      - vicm 0.3 V, mid-supply, VDD-0.3 V
      - 66.0
-     - 78.4
-     - 85.1
+     - 77.4
+     - 83.8
      - deg
      - >= 55
-     - C
+     - K
    * - Phase margin, common-mode sweep
      - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, worst point
-     - 63.4
-     - 69.4
-     - 73.9
+     - 63.2
+     - 69.5
+     - 73.7
      - deg
      - >= 55
-     - C
+     - K
    * - Open-loop gain
      - at 10 Hz
-     - 80.9
-     - 92.7
-     - 99.1
+     - 81.3
+     - 93.0
+     - 99.5
      - dB
      - >= 70
-     - C
+     - K
    * - Systematic offset shift
      - vicm -0.1 V to VDD+0.1 V, nominal devices
-     - 0.031
-     - 0.066
-     - 0.214
+     - 0.030
+     - 0.063
+     - 0.199
      - mV
      - <= 1.5
-     - C
+     - K
    * - Offset sigma
      - 30 mismatch samples, mid-supply
-     - 1.55
-     - 1.62
-     - 1.64
+     - 1.16
+     - 1.19
+     - 1.19
      - mV
      - <= 3
-     - C
+     - K
    * - Offset sigma, PMOS pair
      - 30 samples, vicm 0.3 V
-     - 1.59
-     - 1.62
-     - 1.64
+     - 1.17
+     - 1.18
+     - 1.19
      - mV
      - <= 3
-     - C
+     - K
    * - Offset sigma, NMOS pair
      - 30 samples, vicm VDD-0.3 V
-     - 1.86
-     - 1.90
-     - 1.90
+     - 1.39
+     - 1.41
+     - 1.43
      - mV
      - <= 3
-     - C
+     - K
    * - Supply current
      - 3.0 V, 27 C, tt only
      -
-     - 0.573
+     - 0.584
      -
      - mA
      - <= 0.8
-     - C
+     - K
+   * - Supply current, every corner
+     - mid-supply
+     - 0.406
+     - 0.584
+     - 0.811
+     - mA
+     -
+     - M
+   * - Supply current, common-mode sweep
+     - highest from vicm -0.1 V to VDD+0.1 V, output held at mid-supply
+     - 0.473
+     - 0.684
+     - 0.945
+     - mA
+     -
+     - K
    * - Follower settled error
      - vicm 0.2 V, mid-supply, VDD-0.2 V
-     - 0.043
-     - 0.102
-     - 0.442
+     - 0.041
+     - 0.097
+     - 0.419
      - mV
      - <= 5
-     - C
+     - K
    * - Follower tracking error
      - triangle over the handover, power-down cycled, tt only
      -
-     - 1.14
+     - 1.13
      -
      - mV
      - <= 5
-     - C
+     - K
    * - Steering handover
      - vicm of equal pair currents
-     - 1.456
-     - 1.721
-     - 2.273
+     - 1.451
+     - 1.716
+     - 2.267
      - V
      -
-     - E
+     - K
 
 The model's unity-gain frequency is compared with the transistors' at each
 corner in section 8.
@@ -232,9 +248,9 @@ corner in section 8.
 ================
 
 The curves below come from ``make curves`` (benches/curves/) on the
-transistors with the extracted jerra_input, at tt unless the legend names
-the corner, and were drawn by benches/curves/plot.py. The model's offset
-comes from ``make records``.
+transistors of the five extracted leaves (run N), at tt unless the legend
+names the corner, and were drawn by benches/curves/plot.py. The model's
+offset comes from ``make records`` of the same run.
 
 .. figure:: plots/jerra_open_loop.png
 
@@ -273,55 +289,103 @@ their rails and the output is high-impedance. The figures are listed below.
      - Run
    * - Wake-up
      - follower at mid-supply, pd release to within 0.1%
-     - 0.164
-     - 0.176
-     - 0.208
+     - 0.186
+     - 0.213
+     - 0.252
      - us
      - <= 2
-     - C
+     - K
    * - Output leakage
      - pd high
-     - 0.0027
-     - 0.036
-     - 6.83
+     - 0.0042
+     - 0.023
+     - 5.04
      - nA
      - <= 100
-     - C
+     - K
    * - Bias start-up
      - later of a 10 us ramp and a 100 ns supply step
-     - 0.821
-     - 0.860
-     - 1.226
+     - 0.678
+     - 1.260
+     - 1.416
      - us
      - <= 5
-     - C
+     - K
    * - Supply current in power-down (stretch)
      - 85 C
-     - 0.0074
-     - 0.0084
-     - 0.0141
+     - 0.0090
+     - 0.0101
+     - 0.0143
      - uA
      - <= 1
-     - C
+     - K
 
 .. figure:: plots/jerra_wakeup.png
 
    Output and supply current after the release of pd at tt.
 
-7 Drawn input core
-==================
+7 Drawn blocks
+==============
 
-jerra_input is drawn by layout/jerra_input.py from the kit's PCells and
-measures 73 um by 98 um. MP1, MP2 and the steering MPS are common-centroid
-over two rows in one n-well at vdd, MN1 and MN2 are common-centroid, and the
-steering and return mirrors are interdigitated. Every row ends in dummies,
-and a substrate ring with two strips keeps every N+ point within 10.5 um of
-a tie. The core passes the kit's DRC and LVS in run C, and every figure of
-this datasheet simulates its extraction.
+Every leaf is drawn by its own script in layout/ from the kit's PCells,
+with dummies at the ends of every matched row, a substrate ring and an
+n-well ring inside the block, and every port labelled on metal. Each block
+passes the kit's DRC and LVS and its own configuration in run K, and every
+figure of this datasheet simulates the five extractions. The blocks are
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Matching
+     - Farthest N+ point from a tie (um)
+   * - jerra_input
+     - 73 x 98
+     - MP1, MP2 and MPS common-centroid over two rows, MN1 and MN2 ABBA,
+       steering and return mirrors interleaved
+     - 10.5
+   * - jerra_summing
+     - 68 x 68
+     - MP3 and MP4 and the mirror MN5 and MN6 common-centroid over two rows
+       each, MND2 and MPD2 inside the MNC and MPC arrays
+     - 5.4
+   * - jerra_output
+     - 82 x 64
+     - MPD1 and MND1 one unit each at the centre of the MPO and MNO rows,
+       the two Miller capacitors side by side with their bottom plates on
+       out
+     - 5.4
+   * - jerra_bias
+     - 113 x 64
+     - MN1 and MN2 of the K = 8 pair common-centroid over two rows of 36
+       units
+     - 12.2
+   * - jerra_powerdown
+     - 22 x 21
+     - none
+     - 4.0
 
 .. figure:: plots/jerra_input_layout.png
 
    The drawn jerra_input.
+
+.. figure:: plots/jerra_summing_layout.png
+
+   The drawn jerra_summing.
+
+.. figure:: plots/jerra_output_layout.png
+
+   The drawn jerra_output.
+
+.. figure:: plots/jerra_bias_layout.png
+
+   The drawn jerra_bias.
+
+.. figure:: plots/jerra_powerdown_layout.png
+
+   The drawn jerra_powerdown.
 
 8 Model
 =======
@@ -331,7 +395,7 @@ summed input transconductance, the offset against the common mode, the dc
 gain, the poles and the Miller zero, the unity-gain frequency and phase
 margin as the crossover of the full transfer function, the input noise and
 the offset sigma. Its parameters come from block runs at the same corner
-(model/bench.py). The model and the transistors of run E are compared in
+(model/bench.py). The model and the transistors of run K are compared in
 the next table.
 
 .. list-table::
@@ -345,54 +409,55 @@ the next table.
      - ff_hot model
      - ff_hot transistors
    * - Unity-gain frequency (MHz)
-     - 23.04
-     - 23.12
-     - 19.67
-     - 19.81
-     - 26.76
-     - 26.89
+     - 22.95
+     - 23.10
+     - 19.66
+     - 19.84
+     - 26.64
+     - 26.92
    * - Phase margin at mid-supply (deg)
+     - 76.3
+     - 77.4
      - 78.2
-     - 78.4
-     - 80.0
-     - 81.5
-     - 75.9
-     - 74.0
+     - 80.4
+     - 73.7
+     - 73.0
    * - Open-loop gain (dB)
-     - 92.6
-     - 92.7
-     - 99.5
-     - 99.1
-     - 80.0
-     - 80.9
+     - 92.95
+     - 93.04
+     - 99.85
+     - 99.53
+     - 80.42
+     - 81.25
    * - Offset shift (mV)
-     - 0.054
-     - 0.066
-     - 0.024
-     - 0.031
-     - 0.185
-     - 0.214
+     - 0.051
+     - 0.063
+     - 0.023
+     - 0.030
+     - 0.171
+     - 0.199
    * - Offset sigma at mid-supply (mV)
-     - 1.47
-     - 1.62
-     - 1.39
-     - 1.55
-     - 1.50
-     - 1.64
+     - 1.40
+     - 1.19
+     - 1.34
+     - 1.16
+     - 1.40
+     - 1.17
    * - Input noise at 100 kHz (nV/rtHz)
-     - 18.25
-     - 18.30
-     - 16.07
-     - 16.45
-     - 19.55
-     - 18.74
+     - 18.22
+     - 18.07
+     - 16.01
+     - 16.19
+     - 19.50
+     - 18.50
 
-The unity-gain frequency agrees within 0.8% at every corner, against the
-10% of the specification. The model's offset shift reads 14% to 25% low
+The unity-gain frequency agrees within 1.1% at every corner, against the
+10% of the specification. The model's offset shift reads 14% to 24% low
 because it weights each pair's offset at mid-supply, while the transistors'
-offset also drifts by up to 0.015 mV across each pair's own range. Its
-offset sigma reads 9% to 11% low, which is within the scatter of a
-30-sample sigma (about 13%). The transistor sigmas in that row are run C's.
+offset also drifts across each pair's own range. Its offset sigma reads 15%
+to 18% high, because the extracted summing and output stages are one
+instance a finger and average the kit's per-instance width and length
+offsets, which the model's area law leaves out.
 
 9 Application notes
 ===================
@@ -442,27 +507,38 @@ macro is specified for 10 pF.
 
 The inputs work from -0.1 V to VDD+0.1 V. The PMOS pair holds the tail
 below the handover and the NMOS pair above it. The handover sits near
-VDD-1.3 V and moves with the process (1.46 V at ss_cold and 2.27 V at
+VDD-1.3 V and moves with the process (1.45 V at ss_cold and 2.27 V at
 ff_hot), so mid-supply lies in the PMOS region at every corner. Across the
-handover the offset steps by 0.03 mV to 0.21 mV. The summed pair
+handover the offset steps by 0.03 mV to 0.20 mV. The summed pair
 transconductance at 0.3 V, mid-supply and VDD-0.3 V stays within a factor
-of 1.06 (gm_spread of signoff/jerra_input.toml, run C).
+of 1.06 (gm_spread of signoff/jerra_input.toml, run K).
 
 Near the rails the output stage loses gain into 10 kOhm, so the
-unity-gain frequency of the follower falls. It reads 15.4 MHz at vicm 2.9 V
-at tt, and 14.6 MHz at ss_cold with vicm VDD-0.1 V on the schematic, below
-the 15 MHz that the specification holds at mid-supply only.
+unity-gain frequency of the follower falls. It read 15.4 MHz at vicm 2.9 V
+at tt, and 14.6 MHz at ss_cold with vicm VDD-0.1 V, with the four other
+blocks as schematics, below the 15 MHz that the specification holds at
+mid-supply only. The curve of section 5 shows it on the five extractions.
 
 9.3 Supply current
 ------------------
 
 The supply current is specified at 3.0 V, 27 C and tt, where it reads
-0.573 mA. At ff_hot and mid-supply it reads 0.799 mA.
+0.584 mA (run K). At mid-supply it reads 0.406 mA at ss_cold and 0.811 mA at
+ff_hot (run M), so the ff_hot corner is above 0.8 mA.
+
+The current also rises where the NMOS pair conducts, because the steered
+tail is then mirrored twice more (MN4c and MPD, then MPR1 and MPR2) and the
+class-AB stacks run at a higher level. With the output held at mid-supply
+by the offset bench's servo, the highest supply current over the
+common-mode sweep from -0.1 V to VDD+0.1 V reads 0.684 mA at tt, 0.473 mA
+at ss_cold and 0.945 mA at ff_hot, each at vicm VDD+0.1 V (run K, offset).
+No row of the specification covers these cases, and the circuit is not yet
+changed for them.
 
 10 Stretch rows
 ===============
 
-The two stretch rows are met at every corner, as listed below (run C).
+The two stretch rows are met at every corner, as listed below (run K).
 
 .. list-table::
    :header-rows: 1
@@ -474,11 +550,11 @@ The two stretch rows are met at every corner, as listed below (run C).
      - Max
    * - Input noise at 100 kHz
      - 20 nV/rtHz
-     - 16.45
-     - 18.30
-     - 18.74
+     - 16.19
+     - 18.07
+     - 18.50
    * - Power-down supply current at 85 C
      - 1 uA
-     - 0.0074 uA
-     - 0.0084 uA
-     - 0.0141 uA
+     - 0.0090 uA
+     - 0.0101 uA
+     - 0.0143 uA

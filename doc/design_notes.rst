@@ -2,8 +2,8 @@
 Jerra design notes
 ====================
 
-Each design failure met while building the circuit and its input core
-layout is recorded here with its cause and fix. Run A is ``signoff run
+Each design failure met while building the circuit and drawing its blocks
+is recorded here with its cause and fix. Run A is ``signoff run
 signoff/jerra.toml`` on the schematic netlists of 2026-12-25. Run B is
 ``make crossings`` of the same day, also on the schematic. Run C is the
 sign-off of .ci/run of 2026-12-25 with the drawn jerra_input, which runs
@@ -14,9 +14,16 @@ crossings`` of the same day with the extracted jerra_input. Run E is
 ``signoff sim signoff/jerra.toml model`` at tt, ss_cold and ff_hot, and run
 F is ``make records`` at tt, both of 2026-12-25 with the extracted
 jerra_input. Run G is the sign-off of .ci/run at commit c6050ba, which
-repeated run C's transistor figures and met the model's row. Every other
-figure names the bench and corner that made it, run with ``signoff sim``,
-and says whether jerra_input was its schematic or its extraction.
+repeated run C's transistor figures and met the model's row. Run H is
+``signoff run signoff/jerra.toml`` after the class-AB replicas moved into
+jerra_output, with the other four blocks still schematics. Runs J and K
+have all five blocks extracted: J is ``signoff run signoff/jerra.toml`` and
+K the sign-off of .ci/run on a clean clone, which also runs every block's
+own configuration. Run L is ``make crossings``, run M ``signoff sim
+signoff/jerra.toml idd`` at the three corners and run N ``make curves``,
+all with the five extractions and all of 2026-12-25. Every other figure
+names the bench and corner that made it, run with ``signoff sim``, and says
+which blocks were schematics.
 
 1 Loop gain read on a railed amplifier
 ======================================
@@ -721,4 +728,274 @@ unity-gain frequency rises to 83.0 MHz, so the phase_margin row fails. The
 model follows: its Miller capacitance falls with the patch, its unity-gain
 frequency rises from 23.0 to 86.6 MHz and its phase margin falls from 78.2
 to 2.8 deg (``signoff sim`` of the model and ac benches on a patched copy).
+
+
+18 The four other blocks drawn
+==============================
+
+Each of jerra_summing, jerra_output, jerra_bias and jerra_powerdown is drawn
+by its own script in layout/ from the kit's PCells. layout/cells.py holds
+what the five scripts share (the PCell call, the unit rows, the tie rings
+and the port labels), and jerra_input.py draws the same GDS through it as
+before. Every block has a substrate ring, an n-well ring around its PMOS
+rows, TGO over the whole cell and every port labelled on metal. The
+drawings are listed in the next table, with the figures of their own
+configurations in run K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 12 28
+
+   * - Block
+     - Arrangement
+     - Area (um2)
+     - Own row, tt / ss_cold / ff_hot
+   * - jerra_summing
+     - MP3 and MP4 over two rows (ABBAAB over BAABBA), MN5 and MN6 as 17
+       units each over two rows with the devices exchanged, MN7 and MN8 and
+       MP5 and MP6 in ABBA rows, MND2 between three units each of MNC and
+       MNF, MPD2 between those of MPC and MPF. An empty place at both ends
+       of the source rows keeps room for the dual's channel switches.
+     - 4610
+     - summing_current 139.1 / 98.7 / 182.9 uA (85 to 210)
+   * - jerra_output
+     - MPO and MNO as rows of 35 single-finger units with a dummy at each
+       end, MPD1 and MND1 one unit each at position 18 of their row, out
+       on Metal2 inside the rows with eight Metal3 straps, the two 1.6 pF
+       cap_cmim side by side below with their Metal5 bottom plates on out,
+       the rppd zero resistors outside them.
+     - 5248
+     - quiescent_current 367.3 / 247.2 / 526.9 uA (200 to 650)
+   * - jerra_bias
+     - MN1 and MN2 as 36 units of 5u/1u over two rows, each row
+       BBBBABBBBBBBBABBBB, so both share one centroid. The rppd R1 and
+       the two rhigh lie on their side in the bottom band, the cascodes,
+       the vbn mirror and the start-up in one NMOS row, the PMOS mirror as
+       3u/2u units in the n-well with MP5 setting the width.
+     - 7187
+     - bias_supply 26.3 / 18.8 / 34.6 uA (15 to 45)
+   * - jerra_powerdown
+     - one NMOS and one PMOS row, each D212D.
+     - 464
+     - buffer_delay 1.65 / 1.82 / 1.45 ns (at most 10)
+
+Each block row is read at the block's own pins, with the extracted block
+between the other leaves as schematics in a follower at mid-supply. Every
+N+ point lies within 12.2 um of a substrate tie, and no spacing beside a
+wide line is short, in every block (layout/rules.py, run K). The pictures
+are in doc/plots/.
+
+19 Failures met while drawing
+=============================
+
+The failures met while drawing the four blocks are listed below with their
+causes and fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - pSD.b notches between the PMOS units, in three blocks.
+     - The merged pSD rectangle of a PMOS row stopped 0.1 um past the row,
+       and each PCell's own pSD reaches 0.4 um below its activ.
+     - The rectangle reaches 0.45 um (0.5 um in jerra_bias) past the rows.
+   * - Minimum metal area on Metal1 to Metal4 at lone via pads.
+     - A 0.29 um pad is 0.084 um2, and a 0.3 um wide device leaves its via
+       pad short of 0.09 um2 on Metal1.
+     - Stacked vias get 0.4 um pads, and a 0.29 by 0.4 um Metal1 patch sits
+       under the source vias of MN6 and MP5.
+   * - A fault build failed while the kit's PCells were drawn.
+     - The kit's PCell library writes its modules to the temporary folder
+       under fixed names and deletes them, so two KLayout runs at once
+       break each other.
+     - layout/cells.py gives each KLayout run a temporary folder of its
+       own.
+   * - fn2 loaded 12.1 fF to nb against 4.1 fF for fn1 in the first
+       summing extraction.
+     - fn2 sat beside the mirror's gate channel in both mirror rows and
+       beside nb in the cascode row.
+     - fn1 and fn2 take turns beside the gate channel. Both nodes now total
+       45.7 and 45.4 fF.
+   * - MND2 could not be one unit of the MNC array.
+     - MNC was 12u in two fingers of 6 um, MND2 is 4u/1u.
+     - MNF and MNC are drawn as three fingers of 4 um, with the same width
+       and length.
+   * - LVS mismatch on pcore and vbp in jerra_bias.
+     - MP4 was given gate pcore in its row legend.
+     - The legend gives MP4 its gate vbp.
+   * - The follower's operating point failed with the first extracted bias.
+     - The ncasc tracks ran beside ncore and pcore and coupled 32 fF and
+       16 fF.
+     - The tracks are reordered with vss between ncasc and ncore, which
+       leaves 8 fF and 0.9 fF.
+
+20 Operating point of the extracted bias
+========================================
+
+With jerra_bias extracted, the DC operating point of the whole amplifier
+failed at every corner. Newton's iteration, both gmin stepping methods and
+source stepping gave up, and ngspice fell back to a transient operating
+point, which took 20 s for each operating point and still stopped with
+"timestep too small" at 5 of the 29 points of pmsweep at tt. The cause is
+MN2 drawn as 32 single-finger units, which Magic extracts as 32 devices.
+The schematic fails in the same way when its MN2 is split into 32 units of
+5u/1u, it converges again as eight units of four fingers, and it fails
+again as two of sixteen. Setting every bias node to its running level by
+.nodeset, other tolerances, the KLU solver and a transient operating point
+alone (``optran 0 0 0``) were tried and none converged at every point.
+
+The whole amplifier therefore simulates the bias from Magic's extraction
+with its parallel fingers joined. layout/fingers.py writes each group of
+fingers on the same nets with the same width and length as one device of
+that many fingers, with their junction areas and perimeters summed, and
+keeps every capacitor (``make extracted``, build/extracted/
+jerra_bias.joined.spice). Its 85 devices become 27. Every operating point
+of the sign-off then converges without the transient fallback, and
+bias_startup reads 1.260, 1.416 and 0.678 us at tt, ss_cold and ff_hot
+against 1.259, 1.413 and 0.683 us with the 85 devices. signoff/
+jerra_bias.toml still signs off the bias on Magic's own extraction, whose
+block bench starts from power-down.
+
+The mismatch rows see the joined bias as one draw for each device, which
+matters only for the bias current. The other four blocks stay one device a
+finger.
+
+Two benches were also made shorter. vos now releases the follower at 1 us
+and reads the offset from 3.5 us to 4 us with a 50 ns step, where it ran to
+8 us with a 10 ns step, and gave the same offsets to 1 uV on four samples
+at ss_cold. pmsweep reads its loop gain from 100 kHz instead of 10 Hz, on
+the same frequency grid, because it reads only the crossover.
+
+21 What extracting the four blocks moved
+========================================
+
+The table below compares the whole amplifier with the four blocks as their
+schematics with estimated wire loads (run G, whose figures run H repeated
+after the replicas moved) and with all five blocks extracted (run K). The
+top-level wire loads in ip/jerra.spice are estimated in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss_cold schematic
+     - ss_cold extracted
+     - ff_hot schematic
+     - ff_hot extracted
+   * - Unity-gain frequency (MHz)
+     - 23.12
+     - 23.10
+     - 19.81
+     - 19.84
+     - 26.89
+     - 26.92
+   * - Phase margin at mid-supply (deg)
+     - 78.4
+     - 77.4
+     - 81.5
+     - 80.4
+     - 74.0
+     - 73.0
+   * - Phase margin at VDD-0.3 V (deg)
+     - 70.4
+     - 70.7
+     - 73.9
+     - 74.2
+     - 66.0
+     - 66.0
+   * - Worst phase margin of the sweep (deg)
+     - 69.4
+     - 69.5
+     - 73.9
+     - 73.7
+     - 63.4
+     - 63.2
+   * - Open-loop gain (dB)
+     - 92.7
+     - 93.0
+     - 99.1
+     - 99.5
+     - 80.9
+     - 81.3
+   * - Input noise at 100 kHz (nV/rtHz)
+     - 18.30
+     - 18.07
+     - 16.45
+     - 16.19
+     - 18.74
+     - 18.50
+   * - Offset sigma at mid-supply (mV)
+     - 1.62
+     - 1.19
+     - 1.55
+     - 1.16
+     - 1.64
+     - 1.17
+   * - Offset sigma at VDD-0.3 V (mV)
+     - 1.90
+     - 1.41
+     - 1.90
+     - 1.43
+     - 1.86
+     - 1.39
+   * - Offset shift (mV)
+     - 0.066
+     - 0.063
+     - 0.031
+     - 0.030
+     - 0.214
+     - 0.199
+   * - Supply current (mA)
+     - 0.573
+     - 0.584
+     -
+     -
+     -
+     -
+   * - Wake-up (us)
+     - 0.176
+     - 0.213
+     - 0.208
+     - 0.252
+     - 0.164
+     - 0.186
+   * - Bias start-up (us)
+     - 0.860
+     - 1.260
+     - 1.226
+     - 1.416
+     - 0.821
+     - 0.678
+
+The drawn summing and output stages cost little phase margin. The worst
+point of the common-mode sweep falls by 0.2 deg at ff_hot (vicm 2.3 V), and
+the margin at mid-supply by about 1 deg at every corner, because out now
+carries 124 fF of wiring against the 50 fF estimated and gp and gn 32 fF and
+21 fF that were not estimated at all. The unity-gain frequency and the gain
+move by less than 0.5 dB or 0.2%. The bias start-up is slower by up to
+0.4 us at tt, because the extracted core nodes (ncore 63 fF, ndegen 42 fF)
+carry three to four times their estimated loads, and the wake-up follows by
+up to 0.04 us. Every figure keeps its margin to its row.
+
+The offset sigma falls by about a quarter at every corner and both common
+modes. The kit draws its random width and length offsets once per
+instance, 3 nm each and not scaled by area, and the extracted summing and
+output stages are one instance a finger, so MN5 and MN6 now average 17
+draws each and MP3 and MP4 12, where their schematics took one. The
+model's sigma, which scales with the device areas alone, reads 1.34 to
+1.40 mV at mid-supply (run K, model), above the transistors. The row's
+limit of 3 mV is far from both.
+
+The supply current at mid-supply rises by 0.011 mA at tt, as the extracted
+output stage draws 362.7 uA against 352.3 uA, and reaches 0.811 mA at
+ff_hot against 0.799 mA. That corner is outside the tt-only row and is
+listed in the datasheet.
+
+22 Crossings with five extracted blocks
+=======================================
 

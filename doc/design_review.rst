@@ -222,3 +222,130 @@ notes, sections 9 to 11.
        offset_sigma_nmos, at every corner: 1.62, 1.59 and 1.64 mV at 0.3 V
        and 1.90, 1.90 and 1.86 mV at VDD-0.3 V (tt, ss_cold, ff_hot).
        block_input handover_v 1.721, 1.456 and 2.273 V.
+
+4 Review of the drawing of every leaf
+=====================================
+
+The plan for drawing the four remaining leaves was reviewed against the
+landed netlists, benches and configurations before any of them was drawn.
+The cases found there (T1 to T5), the supply-current case of the review of
+the drawn input core (R-a) and the case that each drawn block's matching
+answers are listed below. Run J is ``signoff run signoff/jerra.toml`` of
+2026-12-25 with all five leaves extracted, and run K is the sign-off of
+.ci/run on a clean clone of the same day, which gives every configuration
+in signoff/ its verdict.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-a
+     - With the output at mid-supply, the supply current rises by about
+       0.1 mA where the NMOS pair conducts, because the steered tail is
+       mirrored twice more (MN4c and MPD, then MPR1 and MPR2). The tt-only
+       row cannot show it.
+     - major
+     - No circuit change yet. The offset bench, whose servo holds the
+       output at mid-supply, prints the highest supply current of its
+       common-mode sweep at every corner, and the datasheet states it.
+     - Run J, offset: idd_vicm_max_ma 0.684, 0.473 and 0.945 mA at tt,
+       ss_cold and ff_hot, each at vicm VDD+0.1 V. Datasheet section 9.3.
+   * - T1
+     - ac.sp and idd.sp read MPO and MNO, and startup.sp reads MN7 and MN1
+       of jerra_bias, by their schematic names, so an extracted block
+       leaves ugf, phase_margin, gain, supply_current, bias_startup and
+       model_ugf without a value.
+     - critical
+     - ac.sp no longer reads the output pair. idd and startup run through
+       benches/probe.py, which finds each device by its gate and channel
+       nets in the netlist being simulated and sums its fingers. The
+       start-up release still counts the injector against 1% of MN1's
+       current.
+     - Run J, every row of signoff/jerra.toml met with five extracted
+       leaves. tests/test_probe.py holds a simulation with a known answer
+       and the garbled terms.
+   * - T2
+     - The block benches drive gp from an ideal source, read gm and branch
+       currents from device probes and leave neighbours undefined, so no
+       block row can be read on an extraction.
+     - major
+     - Each block bench places the extracted block between the other
+       leaves as schematics in a follower at mid-supply, with ammeters on
+       the block's own pins. The output stage's ac drive comes from the
+       real summing stage.
+     - Run K, block rows quiescent_current, summing_current, bias_supply
+       and buffer_delay in their own configurations.
+   * - T3
+     - Per-channel power-down of a dual cannot work, because MPT and the
+       top folding sources take vbp with no local switch.
+     - major
+     - Open. The switches are built with the dual. The input and summing
+       drawings keep an empty place for them beside MPT and beside MP3 and
+       MP4.
+     - Not covered yet. The dual's power-down current of one sleeping
+       channel beside a running one will cover it.
+   * - T4
+     - The class-AB replicas MPD1 and MND1 sat in jerra_summing, so no
+       drawing could place them beside MPO and MNO, whose 350 uA they set
+       at 1/35.
+     - major
+     - MPD1 and MND1 moved into jerra_output, with pd1 and nd1 as ports of
+       both blocks. Each is one unit at the centre of the MPO or MNO row,
+       within its dummies.
+     - Run H, every row met on the schematic after the move. Run K, LVS of
+       jerra_output and its quiescent_current row.
+   * - T5
+     - The project's own LU.b and wide-metal measurement ran on jerra_input
+       only, so the MNO drains and the 32.7 um Metal5 plates of the Miller
+       capacitors were judged by the kit deck alone.
+     - major
+     - Every configuration of kind analog runs layout/rules.py on its own
+       GDS with the rows lub_distance, lub_violations and
+       wide_metal_violations.
+     - Run K, every configuration of kind analog.
+   * - D1
+     - The summing stage's mirror MN5 and MN6 and the top sources MP3 and
+       MP4 add their mismatch to the input offset.
+     - major
+     - MP3 and MP4 over two rows (ABBAAB over BAABBA) and MN5 and MN6 over
+       two rows with the devices exchanged, so the centroids meet, every
+       row ends in dummies, and fn1 and fn2 take turns beside the mirror's
+       gate channel.
+     - Run K, LVS of jerra_summing and its summing_current row. Run J, the
+       offset sigma rows with jerra_summing extracted.
+   * - D2
+     - A gradient across the output rows moves MPO and MNO away from the
+       replicas that set their current.
+     - major
+     - MPD1 and MND1 are each one unit at position 18 of a 36-unit row, so
+       they sit within 0.9 um of the centroid of MPO or MNO.
+     - Run K, quiescent_current of jerra_output, 200 uA to 650 uA at every
+       corner.
+   * - D3
+     - A Miller capacitor drawn with its plates swapped puts the bottom
+       plate's parasitic on the zero resistor instead of out.
+     - major
+     - The top plates (cp1, cn1) are joined to the zero resistors over
+       TopMetal1 and the bottom plates to out on Metal5.
+     - Run K, LVS of jerra_output. The planted fault swapped_miller_plates
+       fails it.
+   * - D4
+     - The K = 8 ratio of the beta multiplier shifts with a gradient across
+       MN1 and MN2, which moves every bias current.
+     - major
+     - MN1 and MN2 are 36 units of 5u/1u over two rows with two MN1 units
+       placed symmetrically in each, so both share one centroid.
+     - Run K, bias_supply of jerra_bias (15 uA to 45 uA) and LVS. Run J,
+       bias_startup with the bias extracted.
+   * - D5
+     - A power-down buffer too weak for the switch gates of all blocks
+       slows the release and the wake-up.
+     - minor
+     - The two inverters drive the real pdx and pdx_b loads of every block
+       in the buffer's bench.
+     - Run K, buffer_delay of jerra_powerdown (at most 10 ns).

@@ -166,6 +166,7 @@ class Drawing:
         self.top = gdstk.Cell(name)
         self.x_track = x_track    # signal tracks run from -x_track to x_track
         self.tracks = {}          # net -> list of (y, x0, x1)
+        self.via_x = {}           # y -> x of every via1 at that height
 
     def rect(self, layer, x0, y0, x1, y1):
         layer_number, datatype = LAYER[layer]
@@ -199,6 +200,7 @@ class Drawing:
 
     def via1(self, x, y):
         self.via("Via1", "Metal1", "Metal2", x, y)
+        self.via_x.setdefault(round(y, 3), []).append(x)
 
     def via2(self, x, y):
         self.via("Via2", "Metal2", "Metal3", x, y)
@@ -208,6 +210,39 @@ class Drawing:
         x1 = self.x_track if x1 is None else x1
         self.rect("Metal2", x0, y - TRACK / 2, x1, y + TRACK / 2)
         self.tracks.setdefault(net, []).append((y, x0, x1))
+
+    def short_track(self, net, y, straps):
+        """A track from its first to its last via1 or strap."""
+        ends = self.via_x.get(round(y, 3), []) + ([straps[net]] if net in straps else [])
+        self.track(net, y, min(ends) - PAD / 2, max(ends) + PAD / 2)
+
+    def row_tracks(self, rows, supply_x, first=(), straps=None):
+        """The (net, y) tracks of first, then each net's tracks of the rows,
+        once for each height. Supply tracks reach the ring sides at supply_x;
+        with straps, signal tracks end at their last via or strap."""
+        lines = list(first)
+        for spec in rows:
+            for net, entry in list(spec["tracks"].items()) + list(spec["gates"].items()):
+                lines += [(net, y) for y in heights(entry)]
+        for net, y in lines:
+            if any(abs(y - existing[0]) < 1e-6 for existing in self.tracks.get(net, [])):
+                continue
+            if net in supply_x:
+                self.track(net, y, -supply_x[net], supply_x[net])
+                self.via1(-supply_x[net], y)
+                self.via1(supply_x[net], y)
+            elif straps is not None:
+                self.short_track(net, y, straps)
+            else:
+                self.track(net, y)
+
+    def straps(self, straps):
+        """A vertical metal3 strap for each net over all of its tracks."""
+        for net, x in straps.items():
+            levels = sorted(y for y, _, _ in self.tracks[net])
+            self.rect("Metal3", x - TRACK / 2, levels[0] - PAD / 2, x + TRACK / 2, levels[-1] + PAD / 2)
+            for y in levels:
+                self.via2(x, y)
 
     # ---------------------------------------------------------------- rows
     # Each row is one kind of unit. The pattern gives one letter per unit; the
@@ -292,6 +327,22 @@ class Drawing:
         self.tie(left, y_top, right, y_top + TAP, substrate)
         self.tie(left, y_bottom + TAP, left + TAP, y_top, substrate)
         self.tie(right - TAP, y_bottom + TAP, right, y_top, substrate)
+
+    def ties(self, x_ptap, ptap_y, x_ntap, ntap_y, nwell_y, strips=()):
+        """The substrate ring with its strips, and the n-well with its ring."""
+        self.ring(x_ptap, ptap_y[0], ptap_y[1], substrate=True)
+        for y in strips:
+            self.tie(-x_ptap + TAP / 2, y, x_ptap - TAP / 2, y + TAP, substrate=True)
+        self.ring(x_ntap, ntap_y[0], ntap_y[1], substrate=False)
+        well = x_ntap + TAP / 2 + 0.8
+        self.rect("NWell", -well, nwell_y[0], well, nwell_y[1])
+
+    def oxide_and_supplies(self, x_ptap, ptap_y, ntap_y):
+        """Thick gate oxide over the whole cell, vss and vdd labelled on the rings."""
+        edge = x_ptap + TAP / 2 + 0.5
+        self.rect("TGO", -edge, ptap_y[0] - 0.5, edge, ptap_y[1] + TAP + 0.5)
+        self.label("vss", "Metal1", 0.0, ptap_y[0] + TAP / 2)
+        self.label("vdd", "Metal1", 0.0, ntap_y[0] + TAP / 2)
 
     # ---------------------------------------------------------------- output
     def write(self, out_path):

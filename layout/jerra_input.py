@@ -7,8 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import (NMOS_DUMMY, PMOS_DUMMY, TAP, TRACK, PAD, Drawing,  # noqa: E402
-                   heights, mos, pcells)
+from cells import NMOS_DUMMY, PMOS_DUMMY, Drawing, mos, pcells  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Unit transistors, drawn by the kit
@@ -147,48 +146,19 @@ def build(out_path):
 
     drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_input", X_TRACK)
 
-    # device rows and their tracks
-    extents = {}
-    lines = [(net, y) for net, heights in SHIELDS.items() for y in heights]
-    for spec in ROWS:
-        extents[spec["name"]] = drawing.row(spec)
-        for net, entry in list(spec["tracks"].items()) + list(spec["gates"].items()):
-            lines += [(net, y) for y in heights(entry)]
-    for net, y in lines:
-        if any(abs(y - existing[0]) < 1e-6 for existing in drawing.tracks.get(net, [])):
-            continue
-        if net in SUPPLY_X:
-            drawing.track(net, y, -SUPPLY_X[net], SUPPLY_X[net])
-            drawing.via1(-SUPPLY_X[net], y)
-            drawing.via1(SUPPLY_X[net], y)
-        else:
-            drawing.track(net, y)
-
-    # metal3 straps
-    for net, x in STRAPS.items():
-        levels = sorted(y for y, _, _ in drawing.tracks[net])
-        drawing.rect("Metal3", x - TRACK / 2, levels[0] - PAD / 2, x + TRACK / 2, levels[-1] + PAD / 2)
-        for y in levels:
-            drawing.via2(x, y)
+    # device rows and their tracks, metal3 straps
+    extents = {spec["name"]: drawing.row(spec) for spec in ROWS}
+    drawing.row_tracks(ROWS, SUPPLY_X, first=[(net, y) for net, levels in SHIELDS.items() for y in levels])
+    drawing.straps(STRAPS)
 
     # substrate ring and strips, n-well with its ring
-    drawing.ring(X_PTAP, PTAP_Y[0], PTAP_Y[1], substrate=True)
-    for y in PTAP_STRIPS:
-        drawing.tie(-X_PTAP + TAP / 2, y, X_PTAP - TAP / 2, y + TAP, substrate=True)
-    drawing.ring(X_NTAP, NTAP_Y[0], NTAP_Y[1], substrate=False)
-    well = X_NTAP + TAP / 2 + 0.8
-    drawing.rect("NWell", -well, NWELL_Y[0], well, NWELL_Y[1])
+    drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y, PTAP_STRIPS)
     pmos = [extents[name] for name in ("tail_p", "vsteer_p", "pair_p_low", "pair_p_high", "ret_p")]
     drawing.rect("pSD", min(e[0] for e in pmos) - 0.3, min(e[1] for e in pmos) - 0.1,
                  max(e[2] for e in pmos) + 0.3, max(e[3] for e in pmos) + 0.1)
 
-    # thick gate oxide over the whole cell
-    edge = X_PTAP + TAP / 2 + 0.5
-    drawing.rect("TGO", -edge, PTAP_Y[0] - 0.5, edge, PTAP_Y[1] + TAP + 0.5)
-
-    # ports
-    drawing.label("vss", "Metal1", 0.0, PTAP_Y[0] + TAP / 2)
-    drawing.label("vdd", "Metal1", 0.0, NTAP_Y[0] + TAP / 2)
+    # thick gate oxide, ports
+    drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
     for net in ("inp", "inn", "fp1", "fp2", "fn1", "fn2"):
         levels = [y for y, _, _ in drawing.tracks[net]]
         drawing.label(net, "Metal3", STRAPS[net], (min(levels) + max(levels)) / 2)

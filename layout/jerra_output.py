@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import (NMOS_DUMMY, PMOS_DUMMY, PAD, TAP, TRACK, Drawing,  # noqa: E402
+from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, TRACK, Drawing,  # noqa: E402
                    heights, mos, pcells, snap)
 
 # ---------------------------------------------------------------------------
@@ -183,22 +183,13 @@ def build(out_path):
         drawing.rect("TopMetal1", x, ZERO_HEAD - 0.82, inner, ZERO_HEAD + 0.82)
 
     # substrate ring and strip, n-well with its ring
-    drawing.ring(X_PTAP, PTAP_Y[0], PTAP_Y[1], substrate=True)
-    drawing.tie(-X_PTAP + TAP / 2, PTAP_STRIP, X_PTAP - TAP / 2, PTAP_STRIP + TAP, substrate=True)
-    drawing.ring(X_NTAP, NTAP_Y[0], NTAP_Y[1], substrate=False)
-    well = X_NTAP + TAP / 2 + 0.8
-    drawing.rect("NWell", -well, NWELL_Y[0], well, NWELL_Y[1])
+    drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y, [PTAP_STRIP])
     pmos = [extents["out_p"], extents["clamp_p"]]
     drawing.rect("pSD", min(e[0] for e in pmos) - 0.3, min(e[1] for e in pmos) - 0.4,
                  max(e[2] for e in pmos) + 0.3, max(e[3] for e in pmos) + 0.1)
 
-    # thick gate oxide over the whole cell
-    edge = X_PTAP + TAP / 2 + 0.5
-    drawing.rect("TGO", -edge, PTAP_Y[0] - 0.5, edge, PTAP_Y[1] + TAP + 0.5)
-
-    # ports
-    drawing.label("vss", "Metal1", 0.0, PTAP_Y[0] + TAP / 2)
-    drawing.label("vdd", "Metal1", 0.0, NTAP_Y[0] + TAP / 2)
+    # thick gate oxide, ports
+    drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
     drawing.label("out", "Metal5", OUT_STRAPS[0], band_y)
     for net in ("gp", "gn", "pd1", "nd1", "pdx", "pdx_b"):
         y, x0, _ = drawing.tracks[net][0]

@@ -7,8 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, TAP, TRACK, Drawing,  # noqa: E402
-                   heights, mos, pcells)
+from cells import NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, mos, pcells  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Unit transistors, drawn by the kit
@@ -58,66 +57,23 @@ PTAP_Y  = (0.0, 19.1)             # bottoms of the outer ring sides
 SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
 
 
-class ShortDrawing(Drawing):
-    """A drawing that keeps its via1 places, so tracks end at their last via."""
-
-    def __init__(self, *args):
-        super().__init__(*args)
-        self.via_x = {}
-
-    def via1(self, x, y):
-        super().via1(x, y)
-        self.via_x.setdefault(round(y, 3), []).append(x)
-
-    def short_track(self, net, y):
-        ends = self.via_x.get(round(y, 3), []) + ([STRAPS[net]] if net in STRAPS else [])
-        self.track(net, y, min(ends) - PAD / 2, max(ends) + PAD / 2)
-
-
 def build(out_path):
     import gdstk
 
-    drawing = ShortDrawing(gdstk, pcells(gdstk, UNITS), "jerra_powerdown", X_TRACK)
+    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_powerdown", X_TRACK)
 
-    # device rows and their tracks
-    extents = {}
-    lines = []
-    for spec in ROWS:
-        extents[spec["name"]] = drawing.row(spec)
-        for net, entry in list(spec["tracks"].items()) + list(spec["gates"].items()):
-            lines += [(net, y) for y in heights(entry)]
-    for net, y in lines:
-        if any(abs(y - existing[0]) < 1e-6 for existing in drawing.tracks.get(net, [])):
-            continue
-        if net in SUPPLY_X:
-            drawing.track(net, y, -SUPPLY_X[net], SUPPLY_X[net])
-            drawing.via1(-SUPPLY_X[net], y)
-            drawing.via1(SUPPLY_X[net], y)
-        else:
-            drawing.short_track(net, y)
-
-    # metal3 straps
-    for net, x in STRAPS.items():
-        levels = sorted(y for y, _, _ in drawing.tracks[net])
-        drawing.rect("Metal3", x - TRACK / 2, levels[0] - PAD / 2, x + TRACK / 2, levels[-1] + PAD / 2)
-        for y in levels:
-            drawing.via2(x, y)
+    # device rows and their tracks, metal3 straps
+    extents = {spec["name"]: drawing.row(spec) for spec in ROWS}
+    drawing.row_tracks(ROWS, SUPPLY_X, straps=STRAPS)
+    drawing.straps(STRAPS)
 
     # substrate ring, n-well with its ring
-    drawing.ring(X_PTAP, PTAP_Y[0], PTAP_Y[1], substrate=True)
-    drawing.ring(X_NTAP, NTAP_Y[0], NTAP_Y[1], substrate=False)
-    well = X_NTAP + TAP / 2 + 0.8
-    drawing.rect("NWell", -well, NWELL_Y[0], well, NWELL_Y[1])
+    drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y)
     x0, y0, x1, y1 = extents["pmos"]
     drawing.rect("pSD", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.1)
 
-    # thick gate oxide over the whole cell
-    edge = X_PTAP + TAP / 2 + 0.5
-    drawing.rect("TGO", -edge, PTAP_Y[0] - 0.5, edge, PTAP_Y[1] + TAP + 0.5)
-
-    # ports
-    drawing.label("vss", "Metal1", 0.0, PTAP_Y[0] + TAP / 2)
-    drawing.label("vdd", "Metal1", 0.0, NTAP_Y[0] + TAP / 2)
+    # thick gate oxide, ports
+    drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
     for net in ("pd", "pdx", "pdx_b"):
         y, x0, _ = drawing.tracks[net][0]
         drawing.label(net, "Metal2", x0 + PAD / 2, y)

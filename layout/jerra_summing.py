@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import (NMOS_DUMMY, PMOS_DUMMY, TAP, TRACK, PAD, Drawing,  # noqa: E402
+from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, TRACK, Drawing,  # noqa: E402
                    heights, mos, pcells)
 
 # ---------------------------------------------------------------------------
@@ -197,32 +197,18 @@ def build(out_path):
             drawing.via1(SUPPLY_X[net], y)
 
     # metal3 straps
-    for net, x in STRAPS.items():
-        levels = sorted(y for y, _, _ in drawing.tracks[net])
-        drawing.rect("Metal3", x - TRACK / 2, levels[0] - PAD / 2, x + TRACK / 2, levels[-1] + PAD / 2)
-        for y in levels:
-            drawing.via2(x, y)
+    drawing.straps(STRAPS)
 
     # substrate ring and strips, n-well with its ring
-    drawing.ring(X_PTAP, PTAP_Y[0], PTAP_Y[1], substrate=True)
-    for y in PTAP_STRIPS:
-        drawing.tie(-X_PTAP + TAP / 2, y, X_PTAP - TAP / 2, y + TAP, substrate=True)
-    drawing.ring(X_NTAP, NTAP_Y[0], NTAP_Y[1], substrate=False)
-    well = X_NTAP + TAP / 2 + 0.8
-    drawing.rect("NWell", -well, NWELL_Y[0], well, NWELL_Y[1])
+    drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y, PTAP_STRIPS)
     # The kit's pSD reaches 0.4 um past each unit's activ, so the rectangle
     # goes past it to leave no notch between units.
     pmos = [extents[name] for name in ("float_p", "bias_p", "cascode_p", "source_low", "source_high")]
     drawing.rect("pSD", min(e[0] for e in pmos) - 0.3, min(e[1] for e in pmos) - 0.45,
                  max(e[2] for e in pmos) + 0.3, max(e[3] for e in pmos) + 0.45)
 
-    # thick gate oxide over the whole cell
-    edge = X_PTAP + TAP / 2 + 0.5
-    drawing.rect("TGO", -edge, PTAP_Y[0] - 0.5, edge, PTAP_Y[1] + TAP + 0.5)
-
-    # ports
-    drawing.label("vss", "Metal1", 0.0, PTAP_Y[0] + TAP / 2)
-    drawing.label("vdd", "Metal1", 0.0, NTAP_Y[0] + TAP / 2)
+    # thick gate oxide, ports
+    drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
     for net in PORTS_ON_STRAPS:
         levels = [y for y, _, _ in drawing.tracks[net]]
         drawing.label(net, "Metal3", STRAPS[net], (min(levels) + max(levels)) / 2)

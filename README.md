@@ -37,57 +37,72 @@ Each leaf block is one SPICE subcircuit in ip/, and ip/jerra.spice instantiates 
 | jerra_bias | beta multiplier in weak inversion (K = 8, rppd), cascoded core, current-sensing start-up, rhigh level shifts for the cascode gates |
 | jerra_input | PMOS pair, tail MPT and steering MPS in the vdd well, VSTEER from a PMOS diode, 15:16 NMOS steering mirror, NMOS pair, steered-current return into the top folding nodes |
 | jerra_summing | folded cascode with PMOS sources and cascodes, low-voltage cascoded NMOS mirror, floating class-AB control with replica diode stacks |
-| jerra_output | common-source MPO and MNO, 1.6 pF cap_cmim Miller capacitors with 1 kOhm rppd zero resistors, power-down gate clamps |
+| jerra_output | common-source MPO and MNO with their 1/35 class-AB replicas MPD1 and MND1, 1.6 pF cap_cmim Miller capacitors with 1 kOhm rppd zero resistors, power-down gate clamps |
 | jerra_powerdown | two HV inverters buffering pd into pdx and pdx_b |
 
 ## 2 Layout
 
-jerra_input is drawn by layout/jerra_input.py, which places the kit's own PCells and wires them. MP1, MP2 and the steering MPS are common-centroid over two rows in one n-well at vdd, with the tail MPT beside them. MN1 and MN2 are common-centroid, the steering mirror MN3, MN4 and MN4c and the return mirror MPD, MPR1 and MPR2 are interdigitated, and every row ends in dummies. The cell measures 73 um by 98 um. Its picture is doc/plots/jerra_input_layout.png, and the design notes describe the floorplan. The other four blocks are simulated as their schematics.
+Every leaf is drawn by its own script in layout/, which places the kit's own PCells and wires them. layout/cells.py holds what the scripts share: the PCell call, the rows of unit fingers, the tie rings and the port labels. Every matched row ends in dummies, and every block ties its substrate and well inside itself. The blocks are listed below, and their pictures are doc/plots/CELL_layout.png.
+
+| Cell | Size (um) | Matching |
+|---|---|---|
+| jerra_input | 73 x 98 | MP1, MP2 and the steering MPS common-centroid over two rows in one n-well at vdd with the tail MPT beside them, MN1 and MN2 common-centroid, the steering and return mirrors interdigitated |
+| jerra_summing | 68 x 68 | the top sources MP3 and MP4 and the mirror MN5 and MN6 common-centroid over two rows each, MND2 and MPD2 inside the MNC and MPC arrays, room for the dual's channel switches beside MP3 and MP4 |
+| jerra_output | 82 x 64 | MPO and MNO as rows of 35 unit fingers with their replicas MPD1 and MND1 at the centre, the two Miller capacitors below with their bottom plates on out |
+| jerra_bias | 113 x 64 | MN1 and MN2 of the K = 8 pair common-centroid over two rows of 36 units, the rppd and rhigh resistors with their markers |
+| jerra_powerdown | 22 x 21 | the two inverters in one row each |
+
+The whole amplifier simulates the five extractions. The bias is simulated from Magic's extraction with its parallel fingers joined into devices by layout/fingers.py (`make extracted`), because its 32 single-finger MN2 units defeat ngspice's DC operating point. The design notes, section 20, give the cause. The top-level wiring of ip/jerra.spice is still estimated.
 
 ## 3 Results
 
-Every figure below comes from run G, the sign-off of `.ci/run` on 2026-12-25 at commit c6050ba, whose transistor figures equal those of run C, the sign-off of the drawn core earlier that day. Each is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The whole-amplifier figures simulate the extracted jerra_input with the schematics of the other blocks, which carry junction areas and estimated wire loads. The runs are listed in the next table.
+Every figure below comes from run K, the sign-off of `.ci/run` on a clean clone on 2026-12-25, with the five drawn leaves simulated from their extractions and the top-level wiring estimated. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
-| C | `signoff run signoff/jerra_input.toml`, verdict SIGNOFF PASS | drawn and extracted jerra_input | 2026-12-25 |
-| C | `signoff run signoff/jerra.toml`, verdict SIGNOFF OPEN, only the model row open | extracted jerra_input, schematic elsewhere | 2026-12-25 |
-| E | `signoff sim signoff/jerra.toml model --corner tt,ss_cold,ff_hot` | model, and extracted jerra_input with schematic elsewhere | 2026-12-25 |
-| G | `signoff run signoff/jerra_input.toml`, verdict SIGNOFF PASS | drawn and extracted jerra_input | 2026-12-25 |
-| G | `signoff run signoff/jerra.toml`, verdict SIGNOFF PASS | model, and extracted jerra_input with schematic elsewhere | 2026-12-25 |
+| H | `signoff run signoff/jerra.toml`, every row met, model bench run apart | extracted jerra_input, the other four leaves as schematics after the replicas moved | 2026-12-25 |
+| J | `signoff run signoff/jerra.toml`, verdict SIGNOFF PASS | five extracted leaves | 2026-12-25 |
+| K | `.ci/run`, verdict SIGNOFF PASS for every configuration in signoff/ | five extracted leaves | 2026-12-25 |
+| L | `make crossings` | five extracted leaves | 2026-12-25 |
+| M | `signoff sim signoff/jerra.toml idd --corner tt,ss_cold,ff_hot` | five extracted leaves | 2026-12-25 |
+| N | `make curves`, with `make records` | five extracted leaves | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency | at least 15 MHz | 19.81 MHz | ss_cold | extracted jerra_input | met | G |
-| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 66.0 deg | ff_hot, vicm VDD-0.3 V | extracted jerra_input | met | G |
-| Open-loop gain | at least 70 dB | 80.9 dB | ff_hot | extracted jerra_input | met | G |
-| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.214 mV | ff_hot | extracted jerra_input | met | G |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | G |
-| Wake-up to 0.1% in a follower | at most 2 us | 0.208 us | ss_cold | extracted jerra_input | met | G |
-| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.573 mA | tt | extracted jerra_input | met | G |
-| Model unity-gain frequency against the transistors | at most 10% | 0.74% | ss_cold | model against extracted jerra_input | met | G |
-| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.442 mV | ff_hot | extracted jerra_input | met | G |
-| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.14 mV | tt | extracted jerra_input | met | G |
-| Output leakage in power-down | at most 100 nA | 6.83 nA | ff_hot | extracted jerra_input | met | G |
-| Bias start-up, later of a 10 us ramp and a 100 ns step | at most 5 us | 1.23 us | ss_cold | schematic of jerra_bias | met | G |
-| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.7 nV/rtHz | ff_hot | extracted jerra_input | met | G |
-| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0141 uA | ff_hot | extracted jerra_input | met | G |
+| Unity-gain frequency | at least 15 MHz | 19.84 MHz | ss_cold | five extracted leaves | met | K |
+| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 66.0 deg | ff_hot, vicm VDD-0.3 V | five extracted leaves | met | K |
+| Open-loop gain | at least 70 dB | 81.3 dB | ff_hot | five extracted leaves | met | K |
+| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.199 mV | ff_hot | five extracted leaves | met | K |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.19 mV | tt | five extracted leaves | met | K |
+| Wake-up to 0.1% in a follower | at most 2 us | 0.252 us | ss_cold | five extracted leaves | met | K |
+| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.584 mA | tt | five extracted leaves | met | K |
+| Model unity-gain frequency against the transistors | at most 10% | 1.04% | ff_hot | model against five extracted leaves | met | K |
+| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.419 mV | ff_hot | five extracted leaves | met | K |
+| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.13 mV | tt | five extracted leaves | met | K |
+| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | five extracted leaves | met | K |
+| Bias start-up, later of a 10 us ramp and a 100 ns step | at most 5 us | 1.42 us | ss_cold | five extracted leaves | met | K |
+| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | five extracted leaves | met | K |
+| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0143 uA | ff_hot | five extracted leaves | met | K |
 
 The project adds rows of its own, which are listed below.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 63.4 deg | ff_hot, vicm 2.3 V | extracted jerra_input | met | G |
-| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.64 mV | ff_hot | extracted jerra_input | met | G |
-| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.90 mV | ss_cold | extracted jerra_input | met | G |
-| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met | G |
-| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 10.5 um | layout | drawn jerra_input | met | G |
-| LU.b and wide-metal spacing violations | 0 | 0 | layout | drawn jerra_input | met | G |
-| Kit DRC errors, LVS against the schematic | 0, match | 0, match | layout | drawn jerra_input | met | G |
+| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 63.2 deg | ff_hot, vicm 2.3 V | five extracted leaves | met | K |
+| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.19 mV | ss_cold | five extracted leaves | met | K |
+| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.43 mV | ss_cold | five extracted leaves | met | K |
+| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met | K |
+| Summing stage current at its pins, 85 uA to 210 uA | 85 to 210 uA | 98.7 to 182.9 uA | ss_cold, ff_hot | extracted jerra_summing | met | K |
+| Output stage quiescent current at its vdd pin | 200 to 650 uA | 247.2 to 526.9 uA | ss_cold, ff_hot | extracted jerra_output | met | K |
+| Bias block supply current at its vdd pin | 15 to 45 uA | 18.8 to 34.6 uA | ss_cold, ff_hot | extracted jerra_bias | met | K |
+| Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met | K |
+| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 12.2 um | jerra_bias | drawn blocks | met | K |
+| LU.b and wide-metal spacing violations | 0 | 0 | every block | drawn blocks | met | K |
+| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met | K |
 
-The start-up bench times the bias block alone, so its figure does not depend on the layout. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves and the model's figures beside the transistors'.
+The start-up bench times the bias block alone. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. With the output held at mid-supply, the supply current reaches 0.945 mA at ff_hot where the NMOS pair conducts, and 0.811 mA at ff_hot and mid-supply (runs K and M), above the 0.8 mA that the specification states at tt only. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the drawn blocks and the model's figures beside the transistors'.
 
 ## 4 Use
 
@@ -96,11 +111,11 @@ On a fresh machine with the tools of section 5, the two commands below install t
     python3 -m pip install pytest numpy gdstk matplotlib
     make test
 
-The default target builds the gm/ID tables into build/gmid/, draws jerra_input into build/gds/ and runs every bench once at the typical corner.
+The default target builds the gm/ID tables into build/gmid/, draws every block into build/gds/, writes the bias netlist with joined fingers into build/extracted/ and runs every bench once at the typical corner.
 
     make
 
-The layout alone is drawn by `make layout`, and its picture is remade by `make plots`. The crossing corners (slow and fast at 85 C and 2.7 V, passives against transistors) are run outside CI by their own target, whose results are recorded in doc/design_notes.rst.
+The layouts alone are drawn by `make layout`, and their pictures are remade by `make plots`. The crossing corners (slow and fast at 85 C and 2.7 V, passives against transistors) are run outside CI by their own target, whose results are recorded in doc/design_notes.rst.
 
     make crossings
 
@@ -117,12 +132,12 @@ The project needs the following tools. CI installs the Python packages and the D
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off of every row over the corners and mismatch, DRC, LVS and extraction of the drawn core |
+| signoff | sign-off of every row over the corners and mismatch, DRC, LVS and extraction of the drawn blocks |
 | ngspice 45 | every simulation, with the kit's OSDI models |
-| KLayout | the kit's PCells and DRC deck, the layout picture |
+| KLayout | the kit's PCells and DRC deck, the layout pictures |
 | Magic and netgen | extraction and LVS, called by signoff |
 | IHP SG13G2 kit 0.3.0 | sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim models and PCells |
-| Python 3 with numpy, gdstk, matplotlib and pytest | gm/ID tables, layout, rule measurement, waveform measurements, the model, datasheet curves, unit tests |
+| Python 3 with numpy, gdstk, matplotlib and pytest | gm/ID tables, layout, rule measurement, joined fingers, device probes by net, waveform measurements, the model, datasheet curves, unit tests |
 | make, patch | build targets, planted faults |
 
 ## 6 Repository
@@ -132,10 +147,10 @@ The files are organised as shown below.
 | Folder | Contents |
 |---|---|
 | ip/ | jerra.spice (top level) and one file for each leaf cell |
-| layout/ | jerra_input.py (the drawn input core), rules.py (LU.b and wide-metal spacing), plot.py (layout picture) |
-| benches/ | one ngspice deck for each figure group, measure.py for the wake-up and tracking figures, block benches under benches/blocks/, datasheet curve decks and plot.py under benches/curves/ |
+| layout/ | one script for each drawn block, cells.py (what the scripts share), fingers.py (parallel fingers of an extraction joined), rules.py (LU.b and wide-metal spacing), plot.py (layout pictures) |
+| benches/ | one ngspice deck for each figure group, probe.py (runs a deck whose device currents are found by their nets), spice.py (netlist reading and ngspice runs), measure.py for the wake-up and tracking figures, block benches under benches/blocks/, datasheet curve decks and plot.py under benches/curves/ |
 | model/ | jerra_model.py (the model's equations), bench.py (its block runs and the transistor comparison), decks/ (its block decks) |
 | sizing/ | gmid.py, which builds gm/ID tables from ngspice sweeps |
-| signoff/ | jerra.toml, jerra_input.toml, the copied jerra.limits.toml, pending |
+| signoff/ | jerra.toml (the whole amplifier), one configuration of kind analog for each drawn block, the copied jerra.limits.toml, pending |
 | doc/ | datasheet.rst, design_review.rst, design_notes.rst, plots/ |
 | tests/ | pytest tests, tests/cases/, tests/faults/ |
