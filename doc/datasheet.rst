@@ -467,8 +467,9 @@ offsets, which the model's area law leaves out.
 
 The model and a spot check on the transistors give the figures below at tt
 and mid-supply against the load capacitance, with 10 kOhm in parallel (run
-F, ``make records``). The phase margin falls to 55 deg near 39 pF, so the
-macro is specified for 10 pF.
+N, ``make records``). The phase margin falls to 55 deg near 35 pF, so the
+macro is specified for 10 pF. At 20 pF the transistors read 60.8 deg with
+vicm at VDD-0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -478,28 +479,28 @@ macro is specified for 10 pF.
      - Phase margin (deg)
      - Source
    * - 10
-     - 23.04
-     - 78.2
+     - 22.95
+     - 76.3
      - model
    * - 20
-     - 21.67
-     - 67.5
+     - 21.60
+     - 65.6
      - model
    * - 20
-     - 21.64
-     - 67.4
+     - 21.71
+     - 66.7
      - transistors, ac with cload 20 pF
    * - 30
-     - 20.17
-     - 59.5
+     - 20.11
+     - 57.8
      - model
    * - 50
-     - 17.63
-     - 49.1
+     - 17.58
+     - 47.5
      - model
    * - 100
-     - 13.74
-     - 36.3
+     - 13.71
+     - 35.0
      - model
 
 9.2 Common-mode range and handover

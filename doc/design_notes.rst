@@ -831,6 +831,19 @@ causes and fixes.
        16 fF.
      - The tracks are reordered with vss between ncasc and ncore, which
        leaves 8 fF and 0.9 fF.
+   * - idd, startup and the model bench would read no value on an
+       extracted output stage or bias, and the block benches of the summing
+       stage, the output stage and the bias probed devices by name.
+     - An extraction renumbers its devices, so @n.xdut.xout.xmpo and
+       @n.xdut.xmn7 no longer exist.
+     - ac.sp no longer reads the output pair, and idd and startup run
+       through benches/probe.py, which finds each device by its gate and
+       channel nets and sums its fingers. The block benches read at the
+       blocks' pins.
+   * - The model bench failed at every corner after the replicas moved.
+     - model/decks/miller.sp still instantiated jerra_output with nine
+       nodes against its eleven ports.
+     - The deck gives pd1 and nd1.
 
 20 Operating point of the extracted bias
 ========================================
