@@ -64,14 +64,24 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# every configuration, even when one fails, the whole amplifier last
-CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+# every configuration, even when one fails
+# The drawn blocks' own configurations are short and run side by side, each
+# into its own log, which is printed whole once all have ended. The whole
+# amplifier runs last, on every core.
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: tables layout extracted
-	@status=0; \
-	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; \
+	status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	    cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
 # model records at tt with one transistor spot check each, outside CI

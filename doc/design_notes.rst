@@ -1012,3 +1012,89 @@ listed in the datasheet.
 22 Crossings with five extracted blocks
 =======================================
 
+``make crossings`` ran the shortest benches once with all five blocks
+extracted (run L, 36 minutes), at ss with 85 C and 2.7 V (ss_hot_low), ff
+with 85 C and 2.7 V (ff_hot_low), and passives set against the transistors
+(ss_cold_bcs, ff_hot_wcs). Every row those benches feed is met at every
+crossing, and every block keeps working, as the next table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Unity-gain frequency (MHz)
+     - 20.91
+     - 29.90
+     - 30.24
+     - 19.94
+   * - Worst phase margin of the three vicm (deg)
+     - 71.3
+     - 64.2
+     - 66.3
+     - 73.2
+   * - Worst phase margin of the sweep (deg)
+     - 70.9
+     - 62.6
+     - 65.4
+     - 71.6
+   * - Open-loop gain (dB)
+     - 91.4
+     - 82.2
+     - 98.1
+     - 82.1
+   * - Offset shift (mV)
+     - 0.063
+     - 0.196
+     - 0.050
+     - 0.166
+   * - Wake-up (us)
+     - 0.222
+     - 0.173
+     - 0.197
+     - 0.254
+   * - Follower settled error (mV)
+     - 0.102
+     - 0.357
+     - 0.054
+     - 0.599
+   * - Bias start-up (us)
+     - 1.891
+     - 1.429
+     - 1.637
+     - 0.713
+   * - Bias block supply current (uA)
+     - 27.7
+     - 34.2
+     - 23.6
+     - 27.9
+   * - Handover (V)
+     - 1.337
+     - 1.381
+     - 1.392
+     - 2.353
+   * - Summed pair gm, highest over lowest
+     - 1.120
+     - 1.138
+     - 1.130
+     - 1.033
+   * - Summing stage current (uA)
+     - 147.6
+     - 181.0
+     - 123.4
+     - 149.3
+   * - Output stage quiescent current (uA)
+     - 341.9
+     - 458.0
+     - 305.6
+     - 440.4
+
+The lowest phase margin of any crossing, 62.6 deg at ff_hot_low with vicm
+1.4 V inside the steering transition, lies 0.6 deg below ff_hot's 63.2 deg,
+because the low supply puts the handover at mid-supply where the summed
+transconductance peaks (29.9 MHz). The highest unity-gain frequency, 30.5 MHz
+at ss_cold_bcs, comes from the low resistance and capacitance of the bcs
+passives. No crossing is added as a row.
