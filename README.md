@@ -62,7 +62,7 @@ Every figure below comes from run K, the sign-off of `.ci/run` on a clean clone 
 |---|---|---|---|
 | H | `signoff run signoff/jerra.toml`, every row met, model bench run apart | extracted jerra_input, the other four leaves as schematics after the replicas moved | 2026-12-25 |
 | J | `signoff run signoff/jerra.toml`, verdict SIGNOFF PASS | five extracted leaves | 2026-12-25 |
-| K | `.ci/run`, verdict SIGNOFF PASS for every configuration in signoff/ | five extracted leaves | 2026-12-25 |
+| K | `.ci/run` on a clean clone of commit d9b6ed4 with an empty HOME, 13 minutes, verdict SIGNOFF PASS for every configuration in signoff/ | five extracted leaves | 2026-12-25 |
 | L | `make crossings` | five extracted leaves | 2026-12-25 |
 | M | `signoff sim signoff/jerra.toml idd --corner tt,ss_cold,ff_hot` | five extracted leaves | 2026-12-25 |
 | N | `make curves`, with `make records` | five extracted leaves | 2026-12-25 |
