@@ -740,7 +740,8 @@ and the port labels), and jerra_input.py draws the same GDS through it as
 before. Every block has a substrate ring, an n-well ring around its PMOS
 rows, TGO over the whole cell and every port labelled on metal. The
 drawings are listed in the next table, with the figures of their own
-configurations in run K.
+configurations in run K. jerra_input also keeps an empty place beside MPT
+in its n-well, 9.5 um by 7 um, for the dual's channel switch.
 
 .. list-table::
    :header-rows: 1

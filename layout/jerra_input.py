@@ -33,6 +33,10 @@ X_TRACK   = 31.0     # signal tracks run from -X_TRACK to X_TRACK
 X_NTAP    = 32.5     # centre of the n-well ring sides
 X_PTAP    = 35.5     # centre of the outer substrate ring sides
 
+# Room left empty beside MPT, inside the n-well, for the channel switch of
+# the dual (x0, y0, x1, y1)
+SWITCH_ROOM = (-30.5, 52.2, -21.0, 59.3)
+
 
 # ---------------------------------------------------------------------------
 # Rows
@@ -148,6 +152,9 @@ def build(out_path):
 
     # device rows and their tracks, metal3 straps
     extents = {spec["name"]: drawing.row(spec) for spec in ROWS}
+    for name, (x0, y0, x1, y1) in extents.items():
+        if x0 < SWITCH_ROOM[2] and SWITCH_ROOM[0] < x1 and y0 < SWITCH_ROOM[3] and SWITCH_ROOM[1] < y1:
+            sys.exit(f"jerra_input.py: row {name} enters the switch room")
     drawing.row_tracks(ROWS, SUPPLY_X, first=[(net, y) for net, levels in SHIELDS.items() for y in levels])
     drawing.straps(STRAPS)
 

@@ -46,7 +46,7 @@ Every leaf is drawn by its own script in layout/, which places the kit's own PCe
 
 | Cell | Size (um) | Matching |
 |---|---|---|
-| jerra_input | 73 x 98 | MP1, MP2 and the steering MPS common-centroid over two rows in one n-well at vdd with the tail MPT beside them, MN1 and MN2 common-centroid, the steering and return mirrors interdigitated |
+| jerra_input | 73 x 98 | MP1, MP2 and the steering MPS common-centroid over two rows in one n-well at vdd with the tail MPT beside them, MN1 and MN2 common-centroid, the steering and return mirrors interdigitated, room for the dual's channel switch beside MPT |
 | jerra_summing | 68 x 68 | the top sources MP3 and MP4 and the mirror MN5 and MN6 common-centroid over two rows each, MND2 and MPD2 inside the MNC and MPC arrays, room for the dual's channel switches beside MP3 and MP4 |
 | jerra_output | 82 x 64 | MPO and MNO as rows of 35 unit fingers with their replicas MPD1 and MND1 at the centre, the two Miller capacitors below with their bottom plates on out |
 | jerra_bias | 113 x 64 | MN1 and MN2 of the K = 8 pair common-centroid over two rows of 36 units, the rppd and rhigh resistors with their markers |
