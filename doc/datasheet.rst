@@ -110,11 +110,11 @@ maximum are taken over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs), and the
 typical figure is the one at tt. Every figure comes from the transistors of
 the five drawn leaves, each simulated from its extraction, with the
-estimated top-level wiring of ip/jerra.spice. Run K is the sign-off of
-.ci/run on a clean clone of 2026-12-25, with the verdict SIGNOFF PASS for
-every configuration. Run M is ``signoff sim signoff/jerra.toml idd`` at the
-three corners on the same netlists. The steering handover is the model's
-(run K, model bench).
+estimated top-level wiring of ip/jerra.spice. Run O is the sign-off of
+.ci/run on a clean clone of commit 577fa73 on 2026-12-25, with the verdict
+SIGNOFF PASS for every configuration. Run M is ``signoff sim
+signoff/jerra.toml idd`` at the three corners on the same netlists. The
+steering handover is the model's (run O, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ three corners on the same netlists. The steering handover is the model's
      - 26.92
      - MHz
      - >= 15
-     - K
+     - O
    * - Phase margin
      - vicm 0.3 V, mid-supply, VDD-0.3 V
      - 66.0
@@ -143,7 +143,7 @@ three corners on the same netlists. The steering handover is the model's
      - 83.8
      - deg
      - >= 55
-     - K
+     - O
    * - Phase margin, common-mode sweep
      - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, worst point
      - 63.2
@@ -151,7 +151,7 @@ three corners on the same netlists. The steering handover is the model's
      - 73.7
      - deg
      - >= 55
-     - K
+     - O
    * - Open-loop gain
      - at 10 Hz
      - 81.3
@@ -159,7 +159,7 @@ three corners on the same netlists. The steering handover is the model's
      - 99.5
      - dB
      - >= 70
-     - K
+     - O
    * - Systematic offset shift
      - vicm -0.1 V to VDD+0.1 V, nominal devices
      - 0.030
@@ -167,7 +167,7 @@ three corners on the same netlists. The steering handover is the model's
      - 0.199
      - mV
      - <= 1.5
-     - K
+     - O
    * - Offset sigma
      - 30 mismatch samples, mid-supply
      - 1.16
@@ -175,7 +175,7 @@ three corners on the same netlists. The steering handover is the model's
      - 1.19
      - mV
      - <= 3
-     - K
+     - O
    * - Offset sigma, PMOS pair
      - 30 samples, vicm 0.3 V
      - 1.17
@@ -183,7 +183,7 @@ three corners on the same netlists. The steering handover is the model's
      - 1.19
      - mV
      - <= 3
-     - K
+     - O
    * - Offset sigma, NMOS pair
      - 30 samples, vicm VDD-0.3 V
      - 1.39
@@ -191,7 +191,7 @@ three corners on the same netlists. The steering handover is the model's
      - 1.43
      - mV
      - <= 3
-     - K
+     - O
    * - Supply current
      - 3.0 V, 27 C, tt only
      -
@@ -199,7 +199,7 @@ three corners on the same netlists. The steering handover is the model's
      -
      - mA
      - <= 0.8
-     - K
+     - O
    * - Supply current, every corner
      - mid-supply
      - 0.406
@@ -215,7 +215,7 @@ three corners on the same netlists. The steering handover is the model's
      - 0.945
      - mA
      -
-     - K
+     - O
    * - Follower settled error
      - vicm 0.2 V, mid-supply, VDD-0.2 V
      - 0.041
@@ -223,7 +223,7 @@ three corners on the same netlists. The steering handover is the model's
      - 0.419
      - mV
      - <= 5
-     - K
+     - O
    * - Follower tracking error
      - triangle over the handover, power-down cycled, tt only
      -
@@ -231,7 +231,7 @@ three corners on the same netlists. The steering handover is the model's
      -
      - mV
      - <= 5
-     - K
+     - O
    * - Steering handover
      - vicm of equal pair currents
      - 1.451
@@ -239,7 +239,7 @@ three corners on the same netlists. The steering handover is the model's
      - 2.267
      - V
      -
-     - K
+     - O
 
 The model's unity-gain frequency is compared with the transistors' at each
 corner in section 8.
@@ -294,7 +294,7 @@ their rails and the output is high-impedance. The figures are listed below.
      - 0.252
      - us
      - <= 2
-     - K
+     - O
    * - Output leakage
      - pd high
      - 0.0042
@@ -302,7 +302,7 @@ their rails and the output is high-impedance. The figures are listed below.
      - 5.04
      - nA
      - <= 100
-     - K
+     - O
    * - Bias start-up
      - later of a 10 us ramp and a 100 ns supply step
      - 0.678
@@ -310,7 +310,7 @@ their rails and the output is high-impedance. The figures are listed below.
      - 1.416
      - us
      - <= 5
-     - K
+     - O
    * - Supply current in power-down (stretch)
      - 85 C
      - 0.0090
@@ -318,7 +318,7 @@ their rails and the output is high-impedance. The figures are listed below.
      - 0.0143
      - uA
      - <= 1
-     - K
+     - O
 
 .. figure:: plots/jerra_wakeup.png
 
@@ -330,7 +330,7 @@ their rails and the output is high-impedance. The figures are listed below.
 Every leaf is drawn by its own script in layout/ from the kit's PCells,
 with dummies at the ends of every matched row, a substrate ring and an
 n-well ring inside the block, and every port labelled on metal. Each block
-passes the kit's DRC and LVS and its own configuration in run K, and every
+passes the kit's DRC and LVS and its own configuration in run O, and every
 figure of this datasheet simulates the five extractions. The blocks are
 listed in the next table.
 
@@ -395,7 +395,7 @@ summed input transconductance, the offset against the common mode, the dc
 gain, the poles and the Miller zero, the unity-gain frequency and phase
 margin as the crossover of the full transfer function, the input noise and
 the offset sigma. Its parameters come from block runs at the same corner
-(model/bench.py). The model and the transistors of run K are compared in
+(model/bench.py). The model and the transistors of run O are compared in
 the next table.
 
 .. list-table::
@@ -512,7 +512,7 @@ VDD-1.3 V and moves with the process (1.45 V at ss_cold and 2.27 V at
 ff_hot), so mid-supply lies in the PMOS region at every corner. Across the
 handover the offset steps by 0.03 mV to 0.20 mV. The summed pair
 transconductance at 0.3 V, mid-supply and VDD-0.3 V stays within a factor
-of 1.06 (gm_spread of signoff/jerra_input.toml, run K).
+of 1.06 (gm_spread of signoff/jerra_input.toml, run O).
 
 Near the rails the output stage loses gain into 10 kOhm, so the
 unity-gain frequency of the follower falls. It read 15.4 MHz at vicm 2.9 V
@@ -524,7 +524,7 @@ mid-supply only. The curve of section 5 shows it on the five extractions.
 ------------------
 
 The supply current is specified at 3.0 V, 27 C and tt, where it reads
-0.584 mA (run K). At mid-supply it reads 0.406 mA at ss_cold and 0.811 mA at
+0.584 mA (run O). At mid-supply it reads 0.406 mA at ss_cold and 0.811 mA at
 ff_hot (run M), so the ff_hot corner is above 0.8 mA.
 
 The current also rises where the NMOS pair conducts, because the steered
@@ -532,14 +532,14 @@ tail is then mirrored twice more (MN4c and MPD, then MPR1 and MPR2) and the
 class-AB stacks run at a higher level. With the output held at mid-supply
 by the offset bench's servo, the highest supply current over the
 common-mode sweep from -0.1 V to VDD+0.1 V reads 0.684 mA at tt, 0.473 mA
-at ss_cold and 0.945 mA at ff_hot, each at vicm VDD+0.1 V (run K, offset).
+at ss_cold and 0.945 mA at ff_hot, each at vicm VDD+0.1 V (run O, offset).
 No row of the specification covers these cases, and the circuit is not yet
 changed for them.
 
 10 Stretch rows
 ===============
 
-The two stretch rows are met at every corner, as listed below (run K).
+The two stretch rows are met at every corner, as listed below (run O).
 
 .. list-table::
    :header-rows: 1

@@ -21,9 +21,12 @@ have all five blocks extracted: J is ``signoff run signoff/jerra.toml`` and
 K the sign-off of .ci/run on a clean clone, which also runs every block's
 own configuration. Run L is ``make crossings``, run M ``signoff sim
 signoff/jerra.toml idd`` at the three corners and run N ``make curves``,
-all with the five extractions and all of 2026-12-25. Every other figure
-names the bench and corner that made it, run with ``signoff sim``, and says
-which blocks were schematics.
+all with the five extractions and all of 2026-12-25. Run O is the sign-off
+of .ci/run on a clean clone of commit 577fa73, after the empty places for
+the dual's switches were left in jerra_input and jerra_summing, and it
+repeated every figure of run K. Every other figure names the bench and
+corner that made it, run with ``signoff sim``, and says which blocks were
+schematics.
 
 1 Loop gain read on a railed amplifier
 ======================================

@@ -233,7 +233,9 @@ the drawn input core (R-a) and the case that each drawn block's matching
 answers are listed below. Run J is ``signoff run signoff/jerra.toml`` of
 2026-12-25 with all five leaves extracted, and run K is the sign-off of
 .ci/run on a clean clone of the same day, which gives every configuration
-in signoff/ its verdict.
+in signoff/ its verdict. Run O repeated run K on a clean clone of commit
+577fa73, with the empty places for the dual's switches, and gave the same
+figures and verdicts.
 
 .. list-table::
    :header-rows: 1

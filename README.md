@@ -56,7 +56,7 @@ The whole amplifier simulates the five extractions. The bias is simulated from M
 
 ## 3 Results
 
-Every figure below comes from run K, the sign-off of `.ci/run` on a clean clone on 2026-12-25, with the five drawn leaves simulated from their extractions and the top-level wiring estimated. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The runs are listed in the next table.
+Every figure below comes from run O, the sign-off of `.ci/run` on a clean clone of commit 577fa73 on 2026-12-25, with the five drawn leaves simulated from their extractions and the top-level wiring estimated. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
@@ -66,47 +66,48 @@ Every figure below comes from run K, the sign-off of `.ci/run` on a clean clone 
 | L | `make crossings` | five extracted leaves | 2026-12-25 |
 | M | `signoff sim signoff/jerra.toml idd --corner tt,ss_cold,ff_hot` | five extracted leaves | 2026-12-25 |
 | N | `make curves`, with `make records` | five extracted leaves | 2026-12-25 |
+| O | `.ci/run` on a clean clone of commit 577fa73 with an empty HOME, 11 minutes, verdict SIGNOFF PASS for every configuration in signoff/, every figure equal to run K's | five extracted leaves | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency | at least 15 MHz | 19.84 MHz | ss_cold | five extracted leaves | met | K |
-| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 66.0 deg | ff_hot, vicm VDD-0.3 V | five extracted leaves | met | K |
-| Open-loop gain | at least 70 dB | 81.3 dB | ff_hot | five extracted leaves | met | K |
-| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.199 mV | ff_hot | five extracted leaves | met | K |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.19 mV | tt | five extracted leaves | met | K |
-| Wake-up to 0.1% in a follower | at most 2 us | 0.252 us | ss_cold | five extracted leaves | met | K |
-| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.584 mA | tt | five extracted leaves | met | K |
-| Model unity-gain frequency against the transistors | at most 10% | 1.04% | ff_hot | model against five extracted leaves | met | K |
-| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.419 mV | ff_hot | five extracted leaves | met | K |
-| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.13 mV | tt | five extracted leaves | met | K |
-| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | five extracted leaves | met | K |
-| Bias start-up, later of a 10 us ramp and a 100 ns step | at most 5 us | 1.42 us | ss_cold | five extracted leaves | met | K |
-| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | five extracted leaves | met | K |
-| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0143 uA | ff_hot | five extracted leaves | met | K |
+| Unity-gain frequency | at least 15 MHz | 19.84 MHz | ss_cold | five extracted leaves | met || O |
+| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 66.0 deg | ff_hot, vicm VDD-0.3 V | five extracted leaves | met || O |
+| Open-loop gain | at least 70 dB | 81.3 dB | ff_hot | five extracted leaves | met || O |
+| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.199 mV | ff_hot | five extracted leaves | met || O |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.19 mV | tt | five extracted leaves | met || O |
+| Wake-up to 0.1% in a follower | at most 2 us | 0.252 us | ss_cold | five extracted leaves | met || O |
+| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.584 mA | tt | five extracted leaves | met || O |
+| Model unity-gain frequency against the transistors | at most 10% | 1.04% | ff_hot | model against five extracted leaves | met || O |
+| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.419 mV | ff_hot | five extracted leaves | met || O |
+| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.13 mV | tt | five extracted leaves | met || O |
+| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | five extracted leaves | met || O |
+| Bias start-up, later of a 10 us ramp and a 100 ns step | at most 5 us | 1.42 us | ss_cold | five extracted leaves | met || O |
+| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | five extracted leaves | met || O |
+| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0143 uA | ff_hot | five extracted leaves | met || O |
 
 The project adds rows of its own, which are listed below.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 63.2 deg | ff_hot, vicm 2.3 V | five extracted leaves | met | K |
-| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.19 mV | ss_cold | five extracted leaves | met | K |
-| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.43 mV | ss_cold | five extracted leaves | met | K |
-| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met | K |
-| Summing stage current at its pins, 85 uA to 210 uA | 85 to 210 uA | 98.7 to 182.9 uA | ss_cold, ff_hot | extracted jerra_summing | met | K |
-| Output stage quiescent current at its vdd pin | 200 to 650 uA | 247.2 to 526.9 uA | ss_cold, ff_hot | extracted jerra_output | met | K |
-| Bias block supply current at its vdd pin | 15 to 45 uA | 18.8 to 34.6 uA | ss_cold, ff_hot | extracted jerra_bias | met | K |
-| Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met | K |
-| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 12.2 um | jerra_bias | drawn blocks | met | K |
-| LU.b and wide-metal spacing violations | 0 | 0 | every block | drawn blocks | met | K |
-| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met | K |
+| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 63.2 deg | ff_hot, vicm 2.3 V | five extracted leaves | met || O |
+| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.19 mV | ss_cold | five extracted leaves | met || O |
+| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.43 mV | ss_cold | five extracted leaves | met || O |
+| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met || O |
+| Summing stage current at its pins, 85 uA to 210 uA | 85 to 210 uA | 98.7 to 182.9 uA | ss_cold, ff_hot | extracted jerra_summing | met || O |
+| Output stage quiescent current at its vdd pin | 200 to 650 uA | 247.2 to 526.9 uA | ss_cold, ff_hot | extracted jerra_output | met || O |
+| Bias block supply current at its vdd pin | 15 to 45 uA | 18.8 to 34.6 uA | ss_cold, ff_hot | extracted jerra_bias | met || O |
+| Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met || O |
+| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 12.2 um | jerra_bias | drawn blocks | met || O |
+| LU.b and wide-metal spacing violations | 0 | 0 | every block | drawn blocks | met || O |
+| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met || O |
 
-The start-up bench times the bias block alone. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. With the output held at mid-supply, the supply current reaches 0.945 mA at ff_hot where the NMOS pair conducts, and 0.811 mA at ff_hot and mid-supply (runs K and M), above the 0.8 mA that the specification states at tt only. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the drawn blocks and the model's figures beside the transistors'.
+The start-up bench times the bias block alone. The highest unity-gain frequency of the common-mode sweep is 31.1 MHz, at ff_hot with vicm 2.3 V. With the output held at mid-supply, the supply current reaches 0.945 mA at ff_hot where the NMOS pair conducts, and 0.811 mA at ff_hot and mid-supply (runs O and M), above the 0.8 mA that the specification states at tt only. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the drawn blocks and the model's figures beside the transistors'.
 
 ## 4 Use
 
-On a fresh machine with the tools of section 5, the two commands below install the Python packages and run the unit tests and both sign-offs. They are the steps of `.ci/run`.
+On a fresh machine with the tools of section 5, the two commands below install the Python packages and run the unit tests and the sign-off of every configuration in signoff/. They are the steps of `.ci/run`.
 
     python3 -m pip install pytest numpy gdstk matplotlib
     make test
