@@ -337,12 +337,31 @@ class Drawing:
         well = x_ntap + TAP / 2 + 0.8
         self.rect("NWell", -well, nwell_y[0], well, nwell_y[1])
 
+    def psd_over(self, extents, side, below, above):
+        """One pSD rectangle over the pmos rows' extents, past them by side,
+        below and above."""
+        self.rect("pSD", min(e[0] for e in extents) - side, min(e[1] for e in extents) - below,
+                  max(e[2] for e in extents) + side, max(e[3] for e in extents) + above)
+
     def oxide_and_supplies(self, x_ptap, ptap_y, ntap_y):
         """Thick gate oxide over the whole cell, vss and vdd labelled on the rings."""
         edge = x_ptap + TAP / 2 + 0.5
         self.rect("TGO", -edge, ptap_y[0] - 0.5, edge, ptap_y[1] + TAP + 0.5)
         self.label("vss", "Metal1", 0.0, ptap_y[0] + TAP / 2)
         self.label("vdd", "Metal1", 0.0, ntap_y[0] + TAP / 2)
+
+    # ---------------------------------------------------------------- ports
+    def label_tracks(self, nets, inset):
+        """A metal2 port label on each net's first track, inset from its left end."""
+        for net in nets:
+            y, x0, _ = self.tracks[net][0]
+            self.label(net, "Metal2", x0 + inset, y)
+
+    def label_straps(self, nets, straps):
+        """A metal3 port label on each net's strap, midway along its tracks."""
+        for net in nets:
+            levels = [y for y, _, _ in self.tracks[net]]
+            self.label(net, "Metal3", straps[net], (min(levels) + max(levels)) / 2)
 
     # ---------------------------------------------------------------- output
     def write(self, out_path):

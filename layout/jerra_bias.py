@@ -210,14 +210,11 @@ def build(out_path):
     # substrate ring and strips, n-well with its ring
     drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y, PTAP_STRIPS)
     pmos = [extents[name] for name in ("pmos", "pullup")]
-    drawing.rect("pSD", min(e[0] for e in pmos) - 0.5, min(e[1] for e in pmos) - 0.5,
-                 max(e[2] for e in pmos) + 0.5, max(e[3] for e in pmos) + 0.1)
+    drawing.psd_over(pmos, 0.5, 0.5, 0.1)
 
     # thick gate oxide, ports
     drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
-    for net in ("vbp", "vbpc", "vbn", "vbnc", "pdx", "pdx_b"):
-        y, x0, _ = drawing.tracks[net][0]
-        drawing.label(net, "Metal2", x0 + PAD / 2, y)
+    drawing.label_tracks(("vbp", "vbpc", "vbn", "vbnc", "pdx", "pdx_b"), PAD / 2)
 
     drawing.write(out_path)
 

@@ -161,17 +161,12 @@ def build(out_path):
     # substrate ring and strips, n-well with its ring
     drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y, PTAP_STRIPS)
     pmos = [extents[name] for name in ("tail_p", "vsteer_p", "pair_p_low", "pair_p_high", "ret_p")]
-    drawing.rect("pSD", min(e[0] for e in pmos) - 0.3, min(e[1] for e in pmos) - 0.1,
-                 max(e[2] for e in pmos) + 0.3, max(e[3] for e in pmos) + 0.1)
+    drawing.psd_over(pmos, 0.3, 0.1, 0.1)
 
     # thick gate oxide, ports
     drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
-    for net in ("inp", "inn", "fp1", "fp2", "fn1", "fn2"):
-        levels = [y for y, _, _ in drawing.tracks[net]]
-        drawing.label(net, "Metal3", STRAPS[net], (min(levels) + max(levels)) / 2)
-    for net in ("vbp", "vbn", "pdx", "pdx_b"):
-        y, x0, _ = drawing.tracks[net][0]
-        drawing.label(net, "Metal2", x0 + 0.5, y)
+    drawing.label_straps(("inp", "inn", "fp1", "fp2", "fn1", "fn2"), STRAPS)
+    drawing.label_tracks(("vbp", "vbn", "pdx", "pdx_b"), 0.5)
 
     drawing.write(out_path)
 

@@ -185,15 +185,12 @@ def build(out_path):
     # substrate ring and strip, n-well with its ring
     drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y, [PTAP_STRIP])
     pmos = [extents["out_p"], extents["clamp_p"]]
-    drawing.rect("pSD", min(e[0] for e in pmos) - 0.3, min(e[1] for e in pmos) - 0.4,
-                 max(e[2] for e in pmos) + 0.3, max(e[3] for e in pmos) + 0.1)
+    drawing.psd_over(pmos, 0.3, 0.4, 0.1)
 
     # thick gate oxide, ports
     drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
     drawing.label("out", "Metal5", OUT_STRAPS[0], band_y)
-    for net in ("gp", "gn", "pd1", "nd1", "pdx", "pdx_b"):
-        y, x0, _ = drawing.tracks[net][0]
-        drawing.label(net, "Metal2", x0 + PAD / 2, y)
+    drawing.label_tracks(("gp", "gn", "pd1", "nd1", "pdx", "pdx_b"), PAD / 2)
     for side, net in ((-1, "cp"), (1, "cn")):
         drawing.label(net, "Metal1", side * ZERO_X, ZERO_Y - 0.28)
 

@@ -69,14 +69,11 @@ def build(out_path):
 
     # substrate ring, n-well with its ring
     drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y)
-    x0, y0, x1, y1 = extents["pmos"]
-    drawing.rect("pSD", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.1)
+    drawing.psd_over([extents["pmos"]], 0.5, 0.5, 0.1)
 
     # thick gate oxide, ports
     drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
-    for net in ("pd", "pdx", "pdx_b"):
-        y, x0, _ = drawing.tracks[net][0]
-        drawing.label(net, "Metal2", x0 + PAD / 2, y)
+    drawing.label_tracks(("pd", "pdx", "pdx_b"), PAD / 2)
 
     drawing.write(out_path)
 

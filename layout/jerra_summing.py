@@ -204,17 +204,12 @@ def build(out_path):
     # The kit's pSD reaches 0.4 um past each unit's activ, so the rectangle
     # goes past it to leave no notch between units.
     pmos = [extents[name] for name in ("float_p", "bias_p", "cascode_p", "source_low", "source_high")]
-    drawing.rect("pSD", min(e[0] for e in pmos) - 0.3, min(e[1] for e in pmos) - 0.45,
-                 max(e[2] for e in pmos) + 0.3, max(e[3] for e in pmos) + 0.45)
+    drawing.psd_over(pmos, 0.3, 0.45, 0.45)
 
     # thick gate oxide, ports
     drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
-    for net in PORTS_ON_STRAPS:
-        levels = [y for y, _, _ in drawing.tracks[net]]
-        drawing.label(net, "Metal3", STRAPS[net], (min(levels) + max(levels)) / 2)
-    for net in PORTS_ON_TRACKS:
-        y, x0, _ = drawing.tracks[net][0]
-        drawing.label(net, "Metal2", x0 + 0.5, y)
+    drawing.label_straps(PORTS_ON_STRAPS, STRAPS)
+    drawing.label_tracks(PORTS_ON_TRACKS, 0.5)
 
     drawing.write(out_path)
 
