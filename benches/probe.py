@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import BenchError, figures_of, read_subckts, run  # noqa: E402,F401
+from spice import BenchError, compose_text, figures_of, read_subckts, run  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -74,15 +74,11 @@ def expand(deck, cells, root=ROOT):
 
 def compose(deck, header, netlist, saved):
     """Title, the corner's header and cells, a save line for each probe, the deck."""
-    lines = deck.splitlines()
-    head = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-
     # Any save line limits ngspice to what is saved, so a deck that saves
     # nothing itself keeps every vector beside the probes.
-    if saved and not SAVE.search(deck):
-        head.append(".save all")
-    head += [f".save {vector}" for vector in saved]
-    return "\n".join(head + lines[1:]) + "\n"
+    saves = [".save all"] if saved and not SAVE.search(deck) else []
+    saves += [f".save {vector}" for vector in saved]
+    return compose_text(deck, header, netlist, "\n".join(saves))
 
 
 def main(argv):

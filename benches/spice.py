@@ -52,8 +52,13 @@ def read_subckts(text):
 
 # ================================================================ ngspice
 def compose(deck, header, netlist, extra=""):
-    """The deck's title, the corner's header and cells, extra lines, then the deck."""
-    lines = Path(deck).read_text().splitlines()
+    """The deck file's title, the corner's header and cells, extra lines, then the deck."""
+    return compose_text(Path(deck).read_text(), header, netlist, extra)
+
+
+def compose_text(text, header, netlist, extra=""):
+    """As compose, for a deck already read."""
+    lines = text.splitlines()
     head = [lines[0], f'.include "{header}"', f'.include "{netlist}"', *extra.splitlines()]
     return "\n".join(head + lines[1:]) + "\n"
 
