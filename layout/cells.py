@@ -236,13 +236,19 @@ class Drawing:
             else:
                 self.track(net, y)
 
+    def strap(self, net, x, y0, y1):
+        """A vertical metal3 line with a via2 on every track of its net that
+        it crosses."""
+        self.rect("Metal3", x - TRACK / 2, min(y0, y1) - PAD / 2, x + TRACK / 2, max(y0, y1) + PAD / 2)
+        for y, left, right in self.tracks.get(net, []):
+            if min(y0, y1) - 1e-6 <= y <= max(y0, y1) + 1e-6 and left <= x <= right:
+                self.via2(x, y)
+
     def straps(self, straps):
         """A vertical metal3 strap for each net over all of its tracks."""
         for net, x in straps.items():
-            levels = sorted(y for y, _, _ in self.tracks[net])
-            self.rect("Metal3", x - TRACK / 2, levels[0] - PAD / 2, x + TRACK / 2, levels[-1] + PAD / 2)
-            for y in levels:
-                self.via2(x, y)
+            levels = [y for y, _, _ in self.tracks[net]]
+            self.strap(net, x, min(levels), max(levels))
 
     # ---------------------------------------------------------------- rows
     # Each row is one kind of unit. The pattern gives one letter per unit; the
@@ -250,21 +256,29 @@ class Drawing:
     # whose letter is D is a dummy, tied wholly to the row's supply. Rows with
     # flip = True have their gates below the activ. Tracks are absolute
     # heights of the metal2 lines that the units of the row reach.
-    def row(self, spec):
+    def places(self, spec):
+        """(unit name, letter, left edge) of each unit of a row, and its span."""
         names = spec.get("units") or [spec["unit"]] * len(spec["pattern"])
         widths = [self.units[name]["width"] for name in names]
         span = sum(widths) + UNIT_GAP * (len(widths) - 1)
         x = snap(spec.get("offset", -span / 2))
-        unit_heights = [self.units[name]["height"] for name in names]
+        found = []
+        for name, letter in zip(names, spec["pattern"]):
+            found.append((name, letter, x))
+            x = snap(x + self.units[name]["width"] + UNIT_GAP)
+        return found, span
+
+    def row(self, spec):
+        found, span = self.places(spec)
+        unit_heights = [self.units[name]["height"] for name, _, _ in found]
         low, high = spec["bottom"], spec["bottom"] + max(unit_heights)
         if spec["flip"]:
             low -= PAD_HIGH
         else:
             high += PAD_HIGH
-        extent = (x, low, x + span, high)
-        for name, letter in zip(names, spec["pattern"]):
+        extent = (found[0][2], low, found[0][2] + span, high)
+        for name, letter, x in found:
             self.unit(spec, name, x, spec["legend"][letter], letter == "D")
-            x = snap(x + self.units[name]["width"] + UNIT_GAP)
         return extent
 
     def unit(self, spec, name, x, nets, dummy):
@@ -349,6 +363,14 @@ class Drawing:
         self.rect("TGO", -edge, ptap_y[0] - 0.5, edge, ptap_y[1] + TAP + 0.5)
         self.label("vss", "Metal1", 0.0, ptap_y[0] + TAP / 2)
         self.label("vdd", "Metal1", 0.0, ntap_y[0] + TAP / 2)
+
+    def keep_clear(self, extents, rooms):
+        """Stops when a row enters one of the rooms (x0, y0, x1, y1) kept empty."""
+        for name, (x0, y0, x1, y1) in extents.items():
+            for left, bottom, right, top in rooms:
+                if x0 < right and left < x1 and y0 < top and bottom < y1:
+                    sys.exit(f"{self.top.name}: row {name} enters the room kept at "
+                             f"({left}, {bottom}, {right}, {top})")
 
     # ---------------------------------------------------------------- ports
     def label_tracks(self, nets, inset):

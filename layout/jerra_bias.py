@@ -8,8 +8,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import (LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, UNIT_GAP, Drawing,  # noqa: E402
-                   heights, mos, pcells, snap)
+from cells import (LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, heights, mos,  # noqa: E402
+                   pcells)
 
 # ---------------------------------------------------------------------------
 # Devices, drawn by the kit
@@ -179,17 +179,13 @@ def resistors(drawing, lines):
 
 def thin_sources(drawing, spec):
     """Widens the metal1 under the source via of units thinner than it."""
-    names = spec.get("units") or [spec["unit"]] * len(spec["pattern"])
-    widths = [drawing.units[name]["width"] for name in names]
-    x = spec.get("offset", -(sum(widths) + UNIT_GAP * (len(widths) - 1)) / 2)
-    for name, letter in zip(names, spec["pattern"]):
+    for name, letter, x in drawing.places(spec)[0]:
         unit = drawing.units[name]
         if unit["height"] < 2 * PAD and letter != "D":
             left, right = unit["strips"][0]
             centre = x + (left + right) / 2
             track = heights(spec["tracks"][spec["legend"][letter][2]])[0]
             drawing.rect("Metal1", centre - PAD / 2, track - 0.2, centre + PAD / 2, track + 0.2)
-        x = snap(x + unit["width"] + UNIT_GAP)
 
 
 def build(out_path):

@@ -152,9 +152,7 @@ def build(out_path):
 
     # device rows and their tracks, metal3 straps
     extents = {spec["name"]: drawing.row(spec) for spec in ROWS}
-    for name, (x0, y0, x1, y1) in extents.items():
-        if x0 < SWITCH_ROOM[2] and SWITCH_ROOM[0] < x1 and y0 < SWITCH_ROOM[3] and SWITCH_ROOM[1] < y1:
-            sys.exit(f"jerra_input.py: row {name} enters the switch room")
+    drawing.keep_clear(extents, [SWITCH_ROOM])
     drawing.row_tracks(ROWS, SUPPLY_X, first=[(net, y) for net, levels in SHIELDS.items() for y in levels])
     drawing.straps(STRAPS)
 

@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, TRACK, Drawing,  # noqa: E402
+from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing,  # noqa: E402
                    heights, mos, pcells, snap)
 
 # ---------------------------------------------------------------------------
@@ -100,14 +100,6 @@ def top_via(drawing, x, y):
     drawing.rect("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
-def strap(drawing, net, x, y0, y1):
-    """A vertical metal3 line with a via2 on every track of its net it crosses."""
-    drawing.rect("Metal3", x - TRACK / 2, min(y0, y1) - PAD / 2, x + TRACK / 2, max(y0, y1) + PAD / 2)
-    for y, left, right in drawing.tracks.get(net, []):
-        if min(y0, y1) - 1e-6 <= y <= max(y0, y1) + 1e-6 and left <= x <= right:
-            drawing.via2(x, y)
-
-
 def build(out_path):
     import gdstk
 
@@ -140,8 +132,8 @@ def build(out_path):
     gp_x = snap(clamp_p[0] + sum(drawing.units["clamp_p"]["strips"][1]) / 2)
     drawing.track("gn", 40.6, extents["out_n"][2], gn_x + PAD / 2)
     drawing.track("gp", 56.9, extents["out_p"][2], gp_x + PAD / 2)
-    strap(drawing, "gn", gn_x, 40.6, 43.0)
-    strap(drawing, "gp", gp_x, 50.1, 56.9)
+    drawing.strap("gn", gn_x, 40.6, 43.0)
+    drawing.strap("gp", gp_x, 50.1, 56.9)
 
     # replica diodes, drain to gate at the replica
     # Each output row is named after its unit.
@@ -155,13 +147,13 @@ def build(out_path):
         drawing.via2(drain, band)
         drawing.rect("Metal2", drain - STACK_PAD / 2, band - STACK_PAD / 2,
                      drain + STACK_PAD / 2, band + STACK_PAD / 2)
-        strap(drawing, net, drain, band, gate)
+        drawing.strap(net, drain, band, gate)
 
     # out straps, from the nmos drains through the pmos drains and down to
     # the metal5 band over the capacitors
     band_y = (OUT_BAND[0] + OUT_BAND[1]) / 2
     for x in OUT_STRAPS:
-        strap(drawing, "out", x, band_y, 54.1)
+        drawing.strap("out", x, band_y, 54.1)
         stack(drawing, x, band_y, "Metal3", "Metal5")
 
     # Miller capacitors, bottom plates on out

@@ -37,8 +37,8 @@ X_PTAP  = 33.0     # centre of the outer substrate ring sides
 # Room for the dual's local power-down switches of MP3 and MP4, one unit
 # wide at each end of the source rows, inside the well. Nothing is drawn
 # here yet; the vdd tracks of the source rows already run through it.
-SWITCH_ROOM = {"mp3": (-28.0, -22.9), "mp4": (22.9, 28.0)}
-SWITCH_ROOM_Y = (47.5, 61.8)
+# (x0, y0, x1, y1)
+SWITCH_ROOM = {"mp3": (-28.0, 47.5, -22.9, 61.8), "mp4": (22.9, 47.5, 28.0, 61.8)}
 
 # ---------------------------------------------------------------------------
 # Rows
@@ -184,10 +184,7 @@ def build(out_path):
 
     # device rows, clear of the switch room
     extents = {spec["name"]: drawing.row(spec) for spec in ROWS}
-    for name, (x0, y0, x1, y1) in extents.items():
-        for left, right in SWITCH_ROOM.values():
-            if x0 < right and left < x1 and y0 < SWITCH_ROOM_Y[1] and SWITCH_ROOM_Y[0] < y1:
-                sys.exit(f"jerra_summing.py: row {name} enters the switch room")
+    drawing.keep_clear(extents, SWITCH_ROOM.values())
 
     # tracks
     for (net, y), (x0, x1) in sorted(track_spans(extents).items(), key=lambda item: item[0][1]):
