@@ -211,6 +211,16 @@ class Drawing:
         self.rect("Metal2", x0, y - TRACK / 2, x1, y + TRACK / 2)
         self.tracks.setdefault(net, []).append((y, x0, x1))
 
+    def has_track(self, net, y):
+        return any(abs(y - existing[0]) < 1e-6 for existing in self.tracks.get(net, []))
+
+    def supply_track(self, net, y, half):
+        """A supply track out to the ring sides at -half and half, with a
+        via1 down to each side."""
+        self.track(net, y, -half, half)
+        self.via1(-half, y)
+        self.via1(half, y)
+
     def short_track(self, net, y, straps):
         """A track from its first to its last via1 or strap."""
         ends = self.via_x.get(round(y, 3), []) + ([straps[net]] if net in straps else [])
@@ -225,12 +235,10 @@ class Drawing:
             for net, entry in list(spec["tracks"].items()) + list(spec["gates"].items()):
                 lines += [(net, y) for y in heights(entry)]
         for net, y in lines:
-            if any(abs(y - existing[0]) < 1e-6 for existing in self.tracks.get(net, [])):
+            if self.has_track(net, y):
                 continue
             if net in supply_x:
-                self.track(net, y, -supply_x[net], supply_x[net])
-                self.via1(-supply_x[net], y)
-                self.via1(supply_x[net], y)
+                self.supply_track(net, y, supply_x[net])
             elif straps is not None:
                 self.short_track(net, y, straps)
             else:

@@ -115,12 +115,10 @@ def build(out_path):
         x0, _, x1, _ = extents[spec["name"]]
         for net, entry in list(spec["tracks"].items()) + list(spec["gates"].items()):
             for y in heights(entry):
-                if any(abs(y - existing[0]) < 1e-6 for existing in drawing.tracks.get(net, [])):
+                if drawing.has_track(net, y):
                     continue
                 if net in SUPPLY_X:
-                    drawing.track(net, y, -SUPPLY_X[net], SUPPLY_X[net])
-                    drawing.via1(-SUPPLY_X[net], y)
-                    drawing.via1(SUPPLY_X[net], y)
+                    drawing.supply_track(net, y, SUPPLY_X[net])
                 elif net in ("pd1", "nd1"):
                     continue    # replica lines are drawn short, at the replica
                 else:

@@ -188,10 +188,10 @@ def build(out_path):
 
     # tracks
     for (net, y), (x0, x1) in sorted(track_spans(extents).items(), key=lambda item: item[0][1]):
-        drawing.track(net, y, x0, x1)
         if net in SUPPLY_X:
-            drawing.via1(-SUPPLY_X[net], y)
-            drawing.via1(SUPPLY_X[net], y)
+            drawing.supply_track(net, y, SUPPLY_X[net])
+        else:
+            drawing.track(net, y, x0, x1)
 
     # metal3 straps
     drawing.straps(STRAPS)
