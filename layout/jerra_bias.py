@@ -157,7 +157,7 @@ def rotated(box, x, y):
     return (x - y1, y + x0, x - y0, y + x1)
 
 
-def resistors(drawing, lines):
+def resistors(drawing):
     for name, x, y, left_net, right_net in RESISTORS:
         unit = drawing.units[name]
         drawing.place(name, x, y, rotation=math.pi / 2)
@@ -174,7 +174,6 @@ def resistors(drawing, lines):
             track = RESISTOR_TRACKS[net]
             drawing.rect("Metal1", x0, y0, x1, track + PAD / 2)
             drawing.via1((x0 + x1) / 2, track)
-    lines += list(RESISTOR_TRACKS.items())
 
 
 def thin_sources(drawing, spec):
@@ -194,13 +193,12 @@ def build(out_path):
     drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_bias", X_TRACK)
 
     # device rows and their tracks, metal3 straps
-    lines = []
-    resistors(drawing, lines)
+    resistors(drawing)
     extents = {}
     for spec in ROWS:
         extents[spec["name"]] = drawing.row(spec)
         thin_sources(drawing, spec)
-    drawing.row_tracks(ROWS, SUPPLY_X, first=lines, straps=STRAPS)
+    drawing.row_tracks(ROWS, SUPPLY_X, first=RESISTOR_TRACKS.items(), straps=STRAPS)
     drawing.straps(STRAPS)
 
     # substrate ring and strips, n-well with its ring
