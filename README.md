@@ -56,7 +56,7 @@ The whole amplifier simulates the five extractions. The bias is simulated from M
 
 ## 3 Results
 
-Every figure below comes from run O, the sign-off of `.ci/run` on a clean clone of commit 577fa73 on 2026-12-25, with the five drawn leaves simulated from their extractions and the top-level wiring estimated. Runs P and Q repeated it on clean clones of commits fa1639e and 2d95208, whose drawings and decks are the same, and gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The runs are listed in the next table.
+Every figure below comes from run O, the sign-off of `.ci/run` on a clean clone of commit 577fa73 on 2026-12-25, with the five drawn leaves simulated from their extractions and the top-level wiring estimated. Runs P, Q and R repeated it on clean clones of commits fa1639e, 2d95208 and 2da9c14, whose drawings and decks are the same, and gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
@@ -69,6 +69,7 @@ Every figure below comes from run O, the sign-off of `.ci/run` on a clean clone 
 | O | `.ci/run` on a clean clone of commit 577fa73 with an empty HOME, 11 minutes, verdict SIGNOFF PASS for every configuration in signoff/, every figure equal to run K's | five extracted leaves | 2026-12-25 |
 | P | `.ci/run` on a clean clone of commit fa1639e with an empty HOME, 24 minutes on another machine than run O's, verdict SIGNOFF PASS for every configuration in signoff/, every figure equal to run O's | five extracted leaves | 2026-12-25 |
 | Q | `.ci/run` on a clean clone of commit 2d95208 with an empty HOME, 10 minutes, verdict SIGNOFF PASS for every configuration in signoff/, every figure equal to run O's | five extracted leaves | 2026-12-25 |
+| R | `.ci/run` on a clean clone of commit 2da9c14 with an empty HOME, 10 minutes, verdict SIGNOFF PASS for every configuration in signoff/, every figure equal to run O's | five extracted leaves | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
