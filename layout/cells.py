@@ -147,12 +147,16 @@ def read_units(gdstk, path, names):
     return units
 
 
-def pcells(gdstk, units):
-    """Draws every unit through the kit and reads it back."""
+def pcells(gdstk, units, block):
+    """Draws every unit through the kit and reads it back. Each unit's cell
+    carries the block's name, so that two blocks placed in one macro never
+    share a cell name."""
+    named = {f"{block}_{name}": spec for name, spec in units.items()}
     with tempfile.TemporaryDirectory() as scratch:
         path = os.path.join(scratch, "units.gds")
-        run_klayout(units, path)
-        return read_units(gdstk, path, set(units))
+        run_klayout(named, path)
+        found = read_units(gdstk, path, set(named))
+    return {name: found[f"{block}_{name}"] for name in units}
 
 
 # ---------------------------------------------------------------------------
@@ -162,7 +166,7 @@ def pcells(gdstk, units):
 class Drawing:
     def __init__(self, gdstk, units, name, x_track):
         self.gdstk = gdstk
-        self.units = units
+        self.units = pcells(gdstk, units, name)
         self.top = gdstk.Cell(name)
         self.x_track = x_track    # signal tracks run from -x_track to x_track
         self.tracks = {}          # net -> list of (y, x0, x1)

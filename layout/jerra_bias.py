@@ -8,8 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import (LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, heights, mos,  # noqa: E402
-                   pcells)
+from cells import LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, heights, mos  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Devices, drawn by the kit
@@ -190,7 +189,7 @@ def thin_sources(drawing, spec):
 def build(out_path):
     import gdstk
 
-    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_bias", X_TRACK)
+    drawing = Drawing(gdstk, UNITS, "jerra_bias", X_TRACK)
 
     # device rows and their tracks, metal3 straps
     resistors(drawing)

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing,  # noqa: E402
-                   heights, mos, pcells, snap)
+                   heights, mos, snap)
 
 # ---------------------------------------------------------------------------
 # Kit devices
@@ -103,7 +103,7 @@ def top_via(drawing, x, y):
 def build(out_path):
     import gdstk
 
-    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_output", X_PTAP)
+    drawing = Drawing(gdstk, UNITS, "jerra_output", X_PTAP)
 
     # device rows
     extents = {}

@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, mos, pcells  # noqa: E402
+from cells import NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, mos  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Unit transistors, drawn by the kit
@@ -60,7 +60,7 @@ SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
 def build(out_path):
     import gdstk
 
-    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_powerdown", X_TRACK)
+    drawing = Drawing(gdstk, UNITS, "jerra_powerdown", X_TRACK)
 
     # device rows and their tracks, metal3 straps
     extents = {spec["name"]: drawing.row(spec) for spec in ROWS}

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, TRACK, Drawing,  # noqa: E402
-                   heights, mos, pcells)
+                   heights, mos)
 
 # ---------------------------------------------------------------------------
 # Unit transistors, drawn by the kit
@@ -180,7 +180,7 @@ def track_spans(extents):
 def build(out_path):
     import gdstk
 
-    drawing = Drawing(gdstk, pcells(gdstk, UNITS), "jerra_summing", X_TRACK)
+    drawing = Drawing(gdstk, UNITS, "jerra_summing", X_TRACK)
 
     # device rows, clear of the switch room
     extents = {spec["name"]: drawing.row(spec) for spec in ROWS}
