@@ -58,6 +58,10 @@ BAR_HIGH  = 0.62
 PAD_LOW   = 0.28     # metal1 over the gate contacts
 PAD_HIGH  = 0.54
 TAP       = 1.0      # tie width
+STACK_PAD = 0.4      # metal pad of a stacked via, over the minimum area
+
+STACK_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+STACK_CUTS   = ["Via1", "Via2", "Via3", "Via4"]
 
 PMOS_DUMMY = ("vdd", "vdd", "vdd")
 NMOS_DUMMY = ("vss", "vss", "vss")
@@ -166,7 +170,7 @@ def pcells(gdstk, units, block):
 class Drawing:
     def __init__(self, gdstk, units, name, x_track):
         self.gdstk = gdstk
-        self.units = pcells(gdstk, units, name)
+        self.units = pcells(gdstk, units, name) if units else {}
         self.top = gdstk.Cell(name)
         self.x_track = x_track    # signal tracks run from -x_track to x_track
         self.tracks = {}          # net -> list of (y, x0, x1)
@@ -208,6 +212,21 @@ class Drawing:
 
     def via2(self, x, y):
         self.via("Via2", "Metal2", "Metal3", x, y)
+
+    def stack(self, x, y, lowest, highest):
+        """Stacked vias from one metal to another at one point, each pad at
+        least the minimum metal area."""
+        low, high = STACK_METALS.index(lowest), STACK_METALS.index(highest)
+        for index in range(low, high):
+            self.via(STACK_CUTS[index], STACK_METALS[index], STACK_METALS[index + 1], x, y)
+        for metal in STACK_METALS[low:high + 1]:
+            self.rect(metal, x - STACK_PAD / 2, y - STACK_PAD / 2, x + STACK_PAD / 2, y + STACK_PAD / 2)
+
+    def top_via(self, x, y):
+        """Metal5 to TopMetal1, with the TopMetal1 pad at its minimum width."""
+        self.rect("Metal5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        self.rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.rect("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
     def track(self, net, y, x0=None, x1=None):
         x0 = -self.x_track if x0 is None else x0

@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing,  # noqa: E402
+from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, STACK_PAD, Drawing,  # noqa: E402
                    heights, mos, snap)
 
 # ---------------------------------------------------------------------------
@@ -75,31 +75,6 @@ SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
 # Metal3 straps from the nmos to the pmos drains and down to the capacitors
 OUT_STRAPS = [-28.0, -20.0, -12.0, -4.0, 4.0, 12.0, 20.0, 28.0]
 
-# ---------------------------------------------------------------------------
-# Drawing helpers
-# ---------------------------------------------------------------------------
-
-STACK_PAD = 0.4      # metal pad of a stacked via, over the minimum area
-
-
-def stack(drawing, x, y, lowest, highest):
-    """Stacked vias from one metal to another at one point."""
-    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    cuts = ["Via1", "Via2", "Via3", "Via4"]
-    low, high = metals.index(lowest), metals.index(highest)
-    for index in range(low, high):
-        drawing.via(cuts[index], metals[index], metals[index + 1], x, y)
-    for metal in metals[low:high + 1]:
-        drawing.rect(metal, x - STACK_PAD / 2, y - STACK_PAD / 2, x + STACK_PAD / 2, y + STACK_PAD / 2)
-
-
-def top_via(drawing, x, y):
-    """Metal5 to TopMetal1, with the TopMetal1 pad at its minimum width."""
-    drawing.rect("Metal5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    drawing.rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    drawing.rect("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-
-
 def build(out_path):
     import gdstk
 
@@ -152,7 +127,7 @@ def build(out_path):
     band_y = (OUT_BAND[0] + OUT_BAND[1]) / 2
     for x in OUT_STRAPS:
         drawing.strap("out", x, band_y, 54.1)
-        stack(drawing, x, band_y, "Metal3", "Metal5")
+        drawing.stack(x, band_y, "Metal3", "Metal5")
 
     # Miller capacitors, bottom plates on out
     # Each top plate (cp1, cn1) is the first terminal in LVS, so the bottom
@@ -167,8 +142,8 @@ def build(out_path):
     for side in (-1, 1):
         x = side * ZERO_X
         drawing.place("zero", x - 1.0, ZERO_Y)
-        stack(drawing, x, ZERO_HEAD, "Metal1", "Metal5")
-        top_via(drawing, x, ZERO_HEAD)
+        drawing.stack(x, ZERO_HEAD, "Metal1", "Metal5")
+        drawing.top_via(x, ZERO_HEAD)
         inner = side * (MILLER_X + PLATE - 1.0)
         drawing.rect("TopMetal1", x, ZERO_HEAD - 0.82, inner, ZERO_HEAD + 0.82)
 
