@@ -213,13 +213,14 @@ class Drawing:
     def via2(self, x, y):
         self.via("Via2", "Metal2", "Metal3", x, y)
 
-    def stack(self, x, y, lowest, highest):
+    def stack(self, x, y, lowest, highest, landing=False):
         """Stacked vias from one metal to another at one point, each pad at
-        least the minimum metal area."""
+        least the minimum metal area. A landing on a leaf's own track or
+        strap keeps the via's pad there, no wider than the track."""
         low, high = STACK_METALS.index(lowest), STACK_METALS.index(highest)
         for index in range(low, high):
             self.via(STACK_CUTS[index], STACK_METALS[index], STACK_METALS[index + 1], x, y)
-        for metal in STACK_METALS[low:high + 1]:
+        for metal in STACK_METALS[low + landing:high + 1]:
             self.rect(metal, x - STACK_PAD / 2, y - STACK_PAD / 2, x + STACK_PAD / 2, y + STACK_PAD / 2)
 
     def top_via(self, x, y):
