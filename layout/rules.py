@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# rules.py   LU.b tie distance and wide-metal spacing of a GDS cell
+# rules.py   LU.b, wide-metal spacing and supply continuity of a GDS cell
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -475,10 +475,220 @@ def wide_spacing(layer, polygons, exclude):
 
 
 # ---------------------------------------------------------------------------
+# Supply continuity
+# ---------------------------------------------------------------------------
+
+STACK = [
+    #    metal        drawing     text
+    ("Metal1",     (8, 0),     (8, 25)),
+    ("Metal2",     (10, 0),    (10, 25)),
+    ("Metal3",     (30, 0),    (30, 25)),
+    ("Metal4",     (50, 0),    (50, 25)),
+    ("Metal5",     (67, 0),    (67, 25)),
+    ("TopMetal1",  (126, 0),   (126, 25)),
+    ("TopMetal2",  (134, 0),   (134, 25)),
+]
+
+VIAS = [
+    #    via          drawing     below        above
+    ("Via1",       (19, 0),    "Metal1",    "Metal2"),
+    ("Via2",       (29, 0),    "Metal2",    "Metal3"),
+    ("Via3",       (49, 0),    "Metal3",    "Metal4"),
+    ("Via4",       (66, 0),    "Metal4",    "Metal5"),
+    ("TopVia1",    (125, 0),   "Metal5",    "TopMetal1"),
+    ("TopVia2",    (133, 0),   "TopMetal1", "TopMetal2"),
+]
+
+BIN_UM = 1.0             # spatial bin of the overlap search
+
+
+def boxes(polygons, name):
+    """Polygons of one layer as rectangles (x0, y0, x1, y1) in grid units."""
+    rows = []
+    for polygon in polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        area = (x1 - x0) * (y1 - y0)
+        if len(polygon.points) == 4 and abs(polygon.area() - area) <= 1e-9 * max(1.0, area):
+            rows.append((x0, y0, x1, y1))
+            continue
+        levels = list(np.unique(polygon.points[:, 1])[1:-1])
+        slabs = gdstk.slice(polygon, levels, "y", precision=GRID_UM) if levels else [[polygon]]
+        for slab in slabs:
+            for piece in slab:
+                (x0, y0), (x1, y1) = piece.bounding_box()
+                area = (x1 - x0) * (y1 - y0)
+                if abs(piece.area() - area) > 1e-6 * max(1.0, area):
+                    raise RulesError(f"{name} shape at {first_point(polygon)} is not Manhattan, "
+                                     f"supply continuity is not measured")
+                rows.append((x0, y0, x1, y1))
+    table = np.rint(np.array(rows, dtype=float).reshape(-1, 4) / GRID_UM).astype(np.int64)
+    return table[(table[:, 2] > table[:, 0]) & (table[:, 3] > table[:, 1])]
+
+
+def bins(table, size):
+    """Every (bin, rectangle) membership, sorted by bin."""
+    low = table[:, :2] // size
+    count = table[:, 2:] // size - low + 1
+    total = count[:, 0] * count[:, 1]
+    owner = np.repeat(np.arange(len(table)), total)
+    local = np.arange(total.sum()) - np.repeat(np.cumsum(total) - total, total)
+    column = low[owner, 0] + local % count[owner, 0]
+    row = low[owner, 1] + local // count[owner, 0]
+    key = (column << 32) + row
+    order = np.argsort(key, kind="stable")
+    return key[order], owner[order]
+
+
+def box_pairs(first, second=None):
+    """Rectangle pairs whose closed boxes meet, with the size of the overlap.
+
+    Each pair is kept in exactly one bin, the one that holds the lower left
+    corner of the overlap, so pairs that share several bins come once.
+    """
+    same = second is None
+    if same:
+        second = first
+    empty = np.zeros(0, dtype=np.int64)
+    if not len(first) or not len(second):
+        return empty, empty, empty, empty
+    size = round(BIN_UM / GRID_UM)
+    first_keys, first_owner = bins(first, size)
+    second_keys, second_owner = bins(second, size)
+    start = np.searchsorted(second_keys, first_keys, "left")
+    count = np.searchsorted(second_keys, first_keys, "right") - start
+    local = np.arange(count.sum()) - np.repeat(np.cumsum(count) - count, count)
+    i = np.repeat(first_owner, count)
+    j = second_owner[np.repeat(start, count) + local]
+    key = np.repeat(first_keys, count)
+
+    x0 = np.maximum(first[i, 0], second[j, 0])
+    y0 = np.maximum(first[i, 1], second[j, 1])
+    width = np.minimum(first[i, 2], second[j, 2]) - x0
+    height = np.minimum(first[i, 3], second[j, 3]) - y0
+    keep = (width >= 0) & (height >= 0) & ((((x0 // size) << 32) + y0 // size) == key)
+    if same:
+        keep &= i < j
+    return i[keep], j[keep], width[keep], height[keep]
+
+
+def components(count, first, second):
+    """Root of every node once the pairs are joined (hook and compress)."""
+    parent = np.arange(count)
+    while True:
+        a, b = parent[first], parent[second]
+        moved = a != b
+        if not moved.any():
+            return parent
+        first, second = first[moved], second[moved]
+        np.minimum.at(parent, np.maximum(a, b)[moved], np.minimum(a, b)[moved])
+        while True:
+            above = parent[parent]
+            if np.array_equal(above, parent):
+                break
+            parent = above
+
+
+def conductors(shapes):
+    """Metal and via rectangles, their layer offsets and the root of each."""
+    tables, offsets, total = {}, {}, 0
+    for name, layer, _ in STACK:
+        tables[name] = boxes(shapes.get(layer, []), name)
+    for name, layer, _, _ in VIAS:
+        tables[name] = boxes(shapes.get(layer, []), name)
+    for name, table in tables.items():
+        offsets[name] = total
+        total += len(table)
+
+    # one layer's rectangles join where they share an edge or overlap
+    firsts, seconds = [], []
+    for name, _, _ in STACK:
+        i, j, width, height = box_pairs(tables[name])
+        joined = (width > 0) | (height > 0)
+        firsts.append(i[joined] + offsets[name])
+        seconds.append(j[joined] + offsets[name])
+
+    # a via cut joins the metals it overlaps with some area
+    for name, _, below, above in VIAS:
+        for metal in (below, above):
+            i, j, width, height = box_pairs(tables[name], tables[metal])
+            joined = (width > 0) & (height > 0)
+            firsts.append(i[joined] + offsets[name])
+            seconds.append(j[joined] + offsets[metal])
+
+    first = np.concatenate(firsts) if firsts else np.zeros(0, dtype=np.int64)
+    second = np.concatenate(seconds) if seconds else np.zeros(0, dtype=np.int64)
+    return tables, offsets, components(total, first, second)
+
+
+def parse_supplies(text):
+    supplies = [name.strip() for name in text.split(",")]
+    for name in supplies:
+        if not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise RulesError(f"--supplies {text}: '{name}' is no net name")
+    if len({name.lower() for name in supplies}) != len(supplies):
+        raise RulesError(f"--supplies {text}: a net is named twice")
+    return supplies
+
+
+def supply_labels(cell, supplies):
+    """(supply, metal, x, y, in top cell) of every supply label on a metal's text."""
+    names = {name.lower(): name for name in supplies}
+    metals = {text: name for name, _, text in STACK}
+    placed = [(label, True) for label in cell.get_labels(depth=0)]
+    for reference in cell.references:
+        placed += [(label, False) for label in reference.get_labels()]
+    found = []
+    for label, top in placed:
+        metal = metals.get((label.layer, label.texttype))
+        supply = names.get(label.text.strip().lower())
+        if metal and supply:
+            x, y = label.origin
+            found.append((supply, metal, x, y, top))
+    return found
+
+
+def continuity(shapes, cell, path, supplies):
+    labels = supply_labels(cell, supplies)
+    for supply in supplies:
+        if not any(found[0] == supply for found in labels):
+            raise RulesError(f"{path}: cell {cell.name} has no {supply} label on any metal")
+        if not any(found[0] == supply and found[4] for found in labels):
+            raise RulesError(f"{path}: cell {cell.name} has {supply} labels in sub-cells only, "
+                             f"no pin label in the cell itself")
+
+    tables, offsets, roots = conductors(shapes)
+
+    # every labelled piece and the pieces that hold a pin
+    nets, pins = defaultdict(set), defaultdict(set)
+    for supply, metal, x, y, top in labels:
+        px, py = round(x / GRID_UM), round(y / GRID_UM)
+        table = tables[metal]
+        under = np.nonzero((table[:, 0] <= px) & (px <= table[:, 2]) &
+                           (table[:, 1] <= py) & (py <= table[:, 3]))[0]
+        if not len(under):
+            raise RulesError(f"{path}: {supply} label at ({x:.3f}, {y:.3f}) lies on no {metal}")
+        for root in set(roots[under + offsets[metal]].tolist()):
+            nets[root].add(supply)
+            if top:
+                pins[supply].add(root)
+
+    figures = {}
+    apart = 0
+    for supply in supplies:
+        pieces = {root for root, held in nets.items() if supply in held}
+        figures[f"{supply}_pieces"] = len(pieces)
+        figures[f"{supply}_apart"] = len(pieces - pins[supply])
+        apart += figures[f"{supply}_apart"]
+    figures["supply_apart"] = apart
+    figures["supply_shorts"] = sum(len(held) > 1 for held in nets.values())
+    return figures
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
-def measure(path, cell_name=None, netlist=None):
+def measure(path, cell_name=None, netlist=None, supplies=None):
     library = read_library(path)
     cell = pick_cell(library, path, cell_name)
     if netlist is not None:
@@ -488,6 +698,7 @@ def measure(path, cell_name=None, netlist=None):
         if not shapes.get(key):
             raise RulesError(f"{path}: cell {cell.name} has no {LAYER_NAMES[key]} "
                              f"({key[0]}/{key[1]}) shapes")
+    joined = continuity(shapes, cell, path, supplies) if supplies else {}
 
     figures = latchup(shapes)
     total = 0
@@ -497,6 +708,7 @@ def measure(path, cell_name=None, netlist=None):
         total += part[f"{layer}_wide_violations"]
         figures.update(part)
     figures["wide_violations"] = total
+    figures.update(joined)
     return figures
 
 
@@ -516,27 +728,41 @@ figures, one "name = number" a line:
   LAYER_wide_violations   facing edge pairs closer than their rule
   wide_violations         sum over the layers
 LAYER is metal1 (M1.e, M1.f), metal2 to metal5 (Mn.e, Mn.f) or topmetal2
-(TM2.bR). A file, cell or layer that can't be read exits 2 with one line on
-stderr, and so do a netlist without the cell and a non-Manhattan N+ area or
-metal layer."""
+(TM2.bR).
+
+with --supplies, for each supply S and then in total:
+  S_pieces                pieces of metal, joined through vias alone, that
+                          carry an S label anywhere in the hierarchy
+  S_apart                 those not joined to a piece with an S label in the
+                          measured cell itself (its pin)
+  supply_apart            sum of S_apart
+  supply_shorts           pieces with labels of two supplies
+
+A file, cell or layer that can't be read exits 2 with one line on stderr, and
+so do a netlist without the cell, a non-Manhattan N+ area or metal layer, a
+supply with no pin label and a supply label on no metal."""
 
 
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="rules.py",
-        description="LU.b substrate-tie distance and wide-metal spacing of a GDS cell.",
+        description="LU.b substrate-tie distance, wide-metal spacing and supply continuity "
+                    "of a GDS cell.",
         epilog=FIGURES,
         formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="cell to measure, flattened (default: the top cell)")
     parser.add_argument("--netlist", help="SPICE netlist that must hold the cell as a subcircuit")
+    parser.add_argument("--supplies", metavar="NET,NET",
+                        help="supply nets whose metal must reach their pins (for example vdd,vss)")
     return parser
 
 
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
-        figures = measure(args.gds, args.cell, args.netlist)
+        supplies = parse_supplies(args.supplies) if args.supplies is not None else None
+        figures = measure(args.gds, args.cell, args.netlist, supplies)
     except RulesError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 2
