@@ -20,10 +20,22 @@ LAYERS = {
     "NWell":     (31, 0),
     "IND":       (27, 0),
     "Metal1":    (8, 0),
+    "Via1":      (19, 0),
+    "Metal2":    (10, 0),
+    "Via2":      (29, 0),
     "Metal3":    (30, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2":   (133, 0),
     "TopMetal2": (134, 0),
 }
+TEXT_TYPE = 25
 
+PLACE  = (10, 20)   # the sub-cell's origin in the top cell
 TOL_UM = 1e-3
 
 
@@ -32,17 +44,30 @@ TOL_UM = 1e-3
 # ---------------------------------------------------------------------------
 
 def write_gds(lines, path):
-    # one rectangle a line, "LAYER x0 y0 x1 y1" in um, placed in a sub-cell
+    # one rectangle a line, "LAYER x0 y0 x1 y1" in um, placed in a sub-cell,
+    # or a label, "LABEL net LAYER x y top|sub", on that layer's text, where
+    # top puts it in the top cell over the same point of the sub-cell
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     core = library.new_cell("core")
+    top = library.new_cell("jerra_input")
     for line in lines:
         words = line.split("#")[0].split()
-        if words:
-            layer, datatype = LAYERS[words[0]]
-            x0, y0, x1, y1 = map(float, words[1:])
-            core.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-    top = library.new_cell("jerra_input")
-    top.add(gdstk.Reference(core, (10, 20)))
+        if not words:
+            continue
+        if words[0] == "LABEL":
+            net, name, x, y, place = words[1:]
+            x, y = float(x), float(y)
+            if place == "top":
+                top.add(gdstk.Label(net, (x + PLACE[0], y + PLACE[1]),
+                                    layer=LAYERS[name][0], texttype=TEXT_TYPE))
+            else:
+                assert place == "sub", line
+                core.add(gdstk.Label(net, (x, y), layer=LAYERS[name][0], texttype=TEXT_TYPE))
+            continue
+        layer, datatype = LAYERS[words[0]]
+        x0, y0, x1, y1 = map(float, words[1:])
+        core.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    top.add(gdstk.Reference(core, PLACE))
     library.write_gds(path)
     return path
 
@@ -57,8 +82,11 @@ def run_script(*args):
     return result.returncode, figures, result.stderr
 
 
-def run_case(tmp_path, case, *args, reverse=False):
-    lines = (CASES / case).read_text().splitlines()
+def run_case(tmp_path, case, *args, reverse=False, drop=()):
+    # drop leaves out the lines that hold every word of one of its entries,
+    # comments included
+    lines = [line for line in (CASES / case).read_text().splitlines()
+             if not any(set(entry.split()) <= set(line.split()) for entry in drop)]
     if reverse:
         lines.reverse()
     return run_script(write_gds(lines, tmp_path / "case.gds"), *args)
@@ -150,6 +178,103 @@ def test_wide_worst_is_by_margin(tmp_path, reverse):
     assert figures["metal3_wide_space_um"] == pytest.approx(0.50, abs=1e-6)
     assert figures["metal3_wide_rule_um"] == pytest.approx(0.60, abs=1e-6)
     assert figures["metal3_wide_violations"] == 1
+
+
+# ---------------------------------------------------------------------------
+# Supply continuity
+# ---------------------------------------------------------------------------
+
+SUPPLY_FIGURES = ("vdd_pieces", "vdd_apart", "vss_pieces", "vss_apart",
+                  "supply_apart", "supply_shorts")
+
+
+def supply_figures(figures):
+    return tuple(figures[name] for name in SUPPLY_FIGURES)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_supply_stack_is_one_piece(tmp_path, reverse):
+    code, figures, _ = run_case(tmp_path, "supply_stack.txt", "--supplies", "vdd,vss",
+                                reverse=reverse)
+    assert code == 0
+    assert supply_figures(figures) == (1, 0, 1, 0, 0, 0)
+
+
+@pytest.mark.parametrize("via, vdd_apart", [
+    ("Via1", 1), ("Via2", 1), ("Via3", 1), ("Via4", 1), ("TopVia1", 0), ("TopVia2", 0),
+])
+def test_supply_stack_needs_every_via(tmp_path, via, vdd_apart):
+    # the vss label is two pieces from its pin once one step loses its via
+    code, figures, _ = run_case(tmp_path, "supply_stack.txt", "--supplies", "vdd,vss",
+                                drop=(via,))
+    assert code == 0
+    assert supply_figures(figures) == (1 + vdd_apart, vdd_apart, 2, 1, 1 + vdd_apart, 0)
+
+
+@pytest.mark.parametrize("supplies", ["vdd,vss", "vss,vdd"])
+@pytest.mark.parametrize("cut, expected", [
+    ((),                             (1, 0, 1, 0, 0, 0)),
+    (("bridge vss",),                (1, 0, 2, 1, 1, 0)),
+    (("bridge vdd",),                (2, 1, 1, 0, 1, 0)),
+    (("bridge vdd", "bridge vss"),   (2, 1, 2, 1, 2, 0)),
+])
+def test_supply_cut_is_on_its_own_net(tmp_path, supplies, cut, expected):
+    code, figures, _ = run_case(tmp_path, "supply_two.txt", "--supplies", supplies, drop=cut)
+    assert code == 0
+    assert supply_figures(figures) == expected
+
+
+@pytest.mark.parametrize("drop, expected", [
+    ((),               (1, 0, 1, 0, 0, 0)),
+    (("crossing",),    (1, 0, 2, 1, 1, 0)),
+])
+def test_supply_crossing_joins_through_its_via(tmp_path, drop, expected):
+    code, figures, _ = run_case(tmp_path, "supply_cross.txt", "--supplies", "vdd,vss", drop=drop)
+    assert code == 0
+    assert supply_figures(figures) == expected
+
+
+def test_supply_short(tmp_path):
+    code, figures, _ = run_case(tmp_path, "supply_short.txt", "--supplies", "vdd,vss")
+    assert code == 0
+    assert supply_figures(figures) == (1, 0, 1, 0, 0, 1)
+
+
+def test_supply_figures_only_when_asked(tmp_path):
+    code, figures, _ = run_case(tmp_path, "supply_two.txt")
+    assert code == 0
+    assert not set(SUPPLY_FIGURES) & set(figures)
+    code, asked, _ = run_case(tmp_path, "supply_two.txt", "--supplies", "vdd,vss")
+    assert code == 0
+    assert list(asked)[:len(figures)] == list(figures)
+    assert list(asked)[len(figures):] == list(SUPPLY_FIGURES)
+
+
+@pytest.mark.parametrize("case, supplies, word", [
+    ("supply_no_pin.txt",    "vdd,vss",     "vss"),
+    ("supply_two.txt",       "vdd,vss,vcc", "vcc"),
+    ("supply_off_metal.txt", "vdd,vss",     "vss"),
+    ("supply_two.txt",       "vdd,,vss",    "--supplies"),
+    ("supply_two.txt",       "vdd,VDD",     "--supplies"),
+])
+def test_supply_without_pin_or_metal_fails(tmp_path, case, supplies, word):
+    code, figures, message = run_case(tmp_path, case, "--supplies", supplies)
+    assert (code, figures) == (2, {})
+    assert word in message
+    assert len(message.splitlines()) == 1
+
+
+@pytest.mark.parametrize("garble", ["absent", "text", "truncated"])
+def test_supply_garbled_gds_fails(tmp_path, garble):
+    path = tmp_path / "garbled.gds"
+    if garble == "text":
+        path.write_text("Metal1 0 0 1 1\n")
+    elif garble == "truncated":
+        whole = write_gds((CASES / "supply_two.txt").read_text().splitlines(), path).read_bytes()
+        path.write_bytes(whole[:len(whole) // 2])
+    code, figures, message = run_script(path, "--supplies", "vdd,vss")
+    assert (code, figures) == (2, {})
+    assert len(message.splitlines()) == 1
 
 
 # ---------------------------------------------------------------------------
