@@ -479,7 +479,7 @@ def wide_spacing(layer, polygons, exclude):
 # ---------------------------------------------------------------------------
 
 STACK = [
-    #    metal        drawing     text
+    # metal        drawing     text
     ("Metal1",     (8, 0),     (8, 25)),
     ("Metal2",     (10, 0),    (10, 25)),
     ("Metal3",     (30, 0),    (30, 25)),
@@ -490,7 +490,7 @@ STACK = [
 ]
 
 VIAS = [
-    #    via          drawing     below        above
+    # via          drawing     below        above
     ("Via1",       (19, 0),    "Metal1",    "Metal2"),
     ("Via2",       (29, 0),    "Metal2",    "Metal3"),
     ("Via3",       (49, 0),    "Metal3",    "Metal4"),

@@ -44,9 +44,10 @@ TOL_UM = 1e-3
 # ---------------------------------------------------------------------------
 
 def write_gds(lines, path):
-    # one rectangle a line, "LAYER x0 y0 x1 y1" in um, placed in a sub-cell,
-    # or a label, "LABEL net LAYER x y top|sub", on that layer's text, where
-    # top puts it in the top cell over the same point of the sub-cell
+    # one shape a line in a sub-cell, "LAYER x0 y0 x1 y1" a rectangle in um
+    # and "LAYER x0 y0 x1 y1 x2 y2 ..." a polygon, or a label, "LABEL net
+    # LAYER x y top|sub", on that layer's text, where top puts it in the top
+    # cell over the same point of the sub-cell
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     core = library.new_cell("core")
     top = library.new_cell("jerra_input")
@@ -65,8 +66,12 @@ def write_gds(lines, path):
                 core.add(gdstk.Label(net, (x, y), layer=LAYERS[name][0], texttype=TEXT_TYPE))
             continue
         layer, datatype = LAYERS[words[0]]
-        x0, y0, x1, y1 = map(float, words[1:])
-        core.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+        numbers = list(map(float, words[1:]))
+        if len(numbers) == 4:
+            core.add(gdstk.rectangle(numbers[:2], numbers[2:], layer=layer, datatype=datatype))
+        else:
+            points = list(zip(numbers[0::2], numbers[1::2]))
+            core.add(gdstk.Polygon(points, layer=layer, datatype=datatype))
     top.add(gdstk.Reference(core, PLACE))
     library.write_gds(path)
     return path
@@ -234,6 +239,16 @@ def test_supply_crossing_joins_through_its_via(tmp_path, drop, expected):
     assert supply_figures(figures) == expected
 
 
+def test_supply_polygons_cut_into_rectangles(tmp_path):
+    code, figures, _ = run_case(tmp_path, "supply_polygon.txt", "--supplies", "vdd,vss")
+    assert code == 0
+    assert supply_figures(figures) == (1, 0, 1, 0, 0, 0)
+    code, figures, _ = run_case(tmp_path, "supply_polygon.txt", "--supplies", "vdd,vss",
+                                drop=("Via1",))
+    assert code == 0
+    assert supply_figures(figures) == (2, 1, 2, 1, 2, 0)
+
+
 def test_supply_short(tmp_path):
     code, figures, _ = run_case(tmp_path, "supply_short.txt", "--supplies", "vdd,vss")
     assert code == 0
@@ -256,6 +271,7 @@ def test_supply_figures_only_when_asked(tmp_path):
     ("supply_off_metal.txt", "vdd,vss",     "vss"),
     ("supply_two.txt",       "vdd,,vss",    "--supplies"),
     ("supply_two.txt",       "vdd,VDD",     "--supplies"),
+    ("supply_diagonal.txt",  "vdd,vss",     "Manhattan"),
 ])
 def test_supply_without_pin_or_metal_fails(tmp_path, case, supplies, word):
     code, figures, message = run_case(tmp_path, case, "--supplies", supplies)

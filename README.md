@@ -151,7 +151,7 @@ The files are organised as shown below.
 | Folder | Contents |
 |---|---|
 | ip/ | jerra.spice (top level) and one file for each leaf cell |
-| layout/ | one script for each drawn block, cells.py (what the scripts share), fingers.py (parallel fingers of an extraction joined), rules.py (LU.b and wide-metal spacing), plot.py (layout pictures) |
+| layout/ | one script for each drawn block, cells.py (what the scripts share), fingers.py (parallel fingers of an extraction joined), rules.py (LU.b, wide-metal spacing and supply continuity), plot.py (layout pictures) |
 | benches/ | one ngspice deck for each figure group, probe.py (runs a deck whose device currents are found by their nets), spice.py (netlist reading and ngspice runs), measure.py for the wake-up and tracking figures, block benches under benches/blocks/, datasheet curve decks and plot.py under benches/curves/ |
 | model/ | jerra_model.py (the model's equations), bench.py (its block runs and the transistor comparison), decks/ (its block decks) |
 | sizing/ | gmid.py, which builds gm/ID tables from ngspice sweeps |
