@@ -9,7 +9,7 @@ BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
 
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tables layout extracted plots typical crossings records curves test unit signoff clean
+.PHONY: all tables layout plots typical crossings records curves test unit signoff clean
 
 all: tables layout typical
 
@@ -20,25 +20,31 @@ tables:
 # drawn blocks, built from source
 CELLS := jerra_input jerra_summing jerra_output jerra_bias jerra_powerdown
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: build/gds/jerra.gds build/extracted/jerra.joined.spice
 
 build/gds/%.gds: layout/%.py layout/cells.py
 	$(PYTHON) $< $@
 
-# the bias as simulated in the whole amplifier
-extracted: build/extracted/jerra_bias.joined.spice
+# the macro, its abstract and its extraction with the bias's fingers joined
+build/gds/jerra.gds: layout/jerra.py layout/cells.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) layout/jerra.py $@
 
-build/extracted/jerra_bias.joined.spice: build/gds/jerra_bias.gds ip/jerra_bias.spice layout/fingers.py
+build/extracted/jerra.spice: build/gds/jerra.gds $(wildcard ip/*.spice)
+	signoff extract signoff/jerra_macro.toml
+
+build/extracted/jerra_bias.spice: build/gds/jerra_bias.gds ip/jerra_bias.spice
 	signoff extract signoff/jerra_bias.toml
-	$(PYTHON) layout/fingers.py build/extracted/jerra_bias.spice $@
 
-plots: $(CELLS:%=doc/plots/%_layout.png)
+build/extracted/jerra.joined.spice: build/extracted/jerra.spice build/extracted/jerra_bias.spice layout/fingers.py
+	$(PYTHON) layout/fingers.py build/extracted/jerra.spice $@ xbias build/extracted/jerra_bias.spice
+
+plots: $(CELLS:%=doc/plots/%_layout.png) doc/plots/jerra_layout.png
 
 doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # every bench once at the typical corner, then the rows they judge
-typical: layout extracted
+typical: layout
 	@rm -rf build/signoff/jerra.sim.*
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -52,7 +58,7 @@ CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSS_BENCHES  := ac offset wakeup follower startup pmsweep \
                   block_bias block_input block_summing block_output
 
-crossings: layout extracted
+crossings: layout
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(CROSS_BENCHES); do \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
@@ -70,7 +76,7 @@ unit:
 # amplifier runs last, on every core.
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: tables layout extracted
+signoff: tables layout
 	@mkdir -p build/logs; \
 	status=0; pids=""; \
 	for config in $(BLOCK_CONFIGS); do \
@@ -88,7 +94,7 @@ signoff: tables layout extracted
 MODEL_RUN := build/signoff/jerra.sim.model/spec/model/tt/parameters.json
 RECORDS   := offset noise load
 
-records: layout extracted
+records: layout
 	@signoff sim $(CONFIG) model --corner tt
 	@mkdir -p build/model
 	@for record in $(RECORDS); do \

@@ -2,6 +2,7 @@
 * jerra.spice   Jerra rail-to-rail op amp, top level
 * ---------------------------------------------------------------------------
 
+* leaves, which LVS of the drawn macro compares
 .include jerra_powerdown.spice
 .include jerra_bias.spice
 .include jerra_input.spice

@@ -47,9 +47,40 @@ def device(words):
     return (drain, gate, source, bulk, model, params["w"], params["l"], extra), params
 
 
-def join(text):
+def is_mos(words):
+    return words[0].lower().startswith("x") and len(words) > 5 and words[5].lower() in MOS
+
+
+def leaf_groups(text, prefix):
+    """Finger counts of each device of a leaf's extraction, its inner nets
+    named as in a flat extraction of the level above (x1/n becomes x1_n)."""
+    counts, ports = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            if ports is not None:
+                raise FingerError("the leaf holds more than one subcircuit")
+            ports = {word.lower() for word in words[2:]}
+        elif ports is not None and is_mos(words):
+            # Dummies tied wholly to a supply stay as drawn, because every
+            # leaf draws them alike and no net tells whose they are.
+            if len({net.lower() for net in words[1:5]}) == 1:
+                continue
+            nets = [net if net.lower() in ports else f"{prefix}_{net}" for net in words[1:5]]
+            key, _ = device([words[0], *nets, *words[5:]])
+            counts[key] = counts.get(key, 0) + 1
+    if not counts:
+        raise FingerError("the leaf holds no MOS device")
+    return counts
+
+
+def join(text, only=None):
     """The netlist with every group of fingers on the same nets and of the same
-    width and length written as one device of that many fingers."""
+    width and length written as one device of that many fingers. With only,
+    the finger counts of one leaf, just that leaf's groups are joined, and
+    each must be found whole."""
     out, groups, inside = [], {}, False
     for line in text.splitlines():
         words = line.split()
@@ -58,13 +89,19 @@ def join(text):
             raise FingerError("continued lines are not read")
         if head == ".subckt":
             inside = True
-        if inside and head.startswith("x") and len(words) > 5 and words[5].lower() in MOS:
+        if inside and words and is_mos(words):
             key, params = device(words)
-            groups.setdefault(key, []).append(params)
-            continue
+            if only is None or key in only:
+                groups.setdefault(key, []).append(params)
+                continue
         if head == ".ends":
             if not inside:
                 raise FingerError(".ends without .subckt")
+            for key, count in (only or {}).items():
+                found = len(groups.get(key, []))
+                if found != count:
+                    raise FingerError(f"{found} fingers {' '.join(key[:5])} w={key[5]} l={key[6]} "
+                                      f"where the leaf has {count}")
             for index, (key, fingers) in enumerate(groups.items()):
                 drain, gate, source, bulk, model, width, length, extra = key
                 count = len(fingers)
@@ -80,13 +117,17 @@ def join(text):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: fingers.py EXTRACTED.spice OUT.spice", file=sys.stderr)
+    if len(argv) not in (3, 5):
+        print("usage: fingers.py EXTRACTED.spice OUT.spice [INSTANCE LEAF.spice]", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:
             text = handle.read()
-        joined = join(text)
+        only = None
+        if len(argv) == 5:
+            with open(argv[4]) as handle:
+                only = leaf_groups(handle.read(), argv[3].lower())
+        joined = join(text, only)
     except (OSError, FingerError) as error:
         print(f"fingers.py: {error}", file=sys.stderr)
         return 1
