@@ -87,3 +87,63 @@ def test_command_writes_the_joined_netlist(tmp_path):
     text = out.read_text()
     assert text.startswith("* joined by layout/fingers.py")
     assert text.count("XF") == 4
+
+
+# ---------------------------------------------------------------------------
+# One leaf's fingers in a flat netlist
+# ---------------------------------------------------------------------------
+
+def leaf_only():
+    only = fingers.leaf_groups((CASES / "leaf.spice").read_text(), "xbias")
+    return fingers.join((CASES / "macro.spice").read_text(), only)
+
+
+def test_only_the_leafs_fingers_join():
+    text = leaf_only()
+    found = devices(text)
+    pair = found[("vss", "bias", "xbias_out", "vss", "sg13_hv_nmos", "2u")]
+    assert pair["ng"] == "2"
+    # X2's 2p junction sits on vss, the drain of the joined device
+    assert float(pair["ad"]) == pytest.approx(3e-12)
+    assert float(pair["as"]) == pytest.approx(2e-12)
+    assert found[("bias", "bias", "vss", "vss", "sg13_hv_nmos", "2u")]["ng"] == "1"
+    assert len(found) == 2
+
+    # the other block's mirror and every dummy stay as extracted
+    assert "X1 a bias vss vss" in text and "X5 a bias vss vss" in text
+    assert text.count("vss vss vss vss sg13_hv_nmos") == 2
+    assert "C0 xbias_out vss 2f" in text
+
+
+def test_a_leaf_group_missing_or_split_fails():
+    only = fingers.leaf_groups((CASES / "leaf.spice").read_text(), "xbias")
+    text = (CASES / "macro.spice").read_text()
+    with pytest.raises(fingers.FingerError):
+        fingers.join(text.replace("X2 vss bias xbias_out", "X2 vss bias xbias_other"), only)
+    with pytest.raises(fingers.FingerError):
+        fingers.join(text.replace("X1 a bias vss", "X1 xbias_out bias vss"), only)
+
+
+def test_a_wrong_instance_name_finds_nothing():
+    only = fingers.leaf_groups((CASES / "leaf.spice").read_text(), "xin")
+    with pytest.raises(fingers.FingerError):
+        fingers.join((CASES / "macro.spice").read_text(), only)
+
+
+@pytest.mark.parametrize("text", [
+    "* no subcircuit\nX0 d g s vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=4u pd=4u\n",
+    ".subckt a d\nX0 d d vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=4u pd=4u\n.ends a\n"
+    ".subckt b d\n.ends b\n",
+    ".subckt a d\nR0 d vss 1k\n.ends a\n",
+])
+def test_garbled_leaf_fails(text):
+    with pytest.raises(fingers.FingerError):
+        fingers.leaf_groups(text, "xbias")
+
+
+def test_command_joins_one_leaf(tmp_path):
+    out = tmp_path / "out.spice"
+    assert fingers.main(["fingers.py", str(CASES / "macro.spice"), str(out),
+                         "xbias", str(CASES / "leaf.spice")]) == 0
+    assert out.read_text().count("XF") == 2
+    assert fingers.main(["fingers.py", str(CASES / "macro.spice"), str(out), "xbias"]) == 2
