@@ -12,7 +12,7 @@ import zlib
 WIDTH  = 640      # the height follows the cell, up to LONGEST
 LONGEST = 840
 SHOWN  = ["1/0", "5/0", "8/0", "10/0", "30/0", "31/0", "14/0",   # activ to metal3, wells
-          "50/0", "67/0", "36/0", "128/0"]                       # metal4, metal5, MIM, poly resistors
+          "50/0", "67/0", "126/0", "36/0", "128/0"]              # metal4, metal5, topmetal1, MIM, poly resistors
 
 
 def render(gds, png):
