@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import BenchError, compose_text, figures_of, read_subckts, run  # noqa: E402,F401
+from spice import (BenchError, compose_text, drop_cells, figures_of, read_subckts,  # noqa: E402,F401
+                   run)
 
 ROOT = Path(__file__).resolve().parent.parent
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -56,8 +57,8 @@ def current(cells, path, cell, drain, gate, source):
 
 # ================================================================ deck
 def expand(deck, cells, root=ROOT):
-    """The deck with every term replaced, its includes made absolute, and the
-    vectors to save."""
+    """The deck with every term replaced, its includes of the netlist's own
+    cells dropped and the others made absolute, and the vectors to save."""
     saved = []
 
     def replace(match):
@@ -65,7 +66,7 @@ def expand(deck, cells, root=ROOT):
         saved.extend(vector for vector in vectors if vector not in saved)
         return expression
 
-    text = TERM.sub(replace, deck)
+    text = TERM.sub(replace, drop_cells(deck, cells, root))
     if "{current" in text:
         raise BenchError("a {current ...} term that is not PATH CELL DRAIN GATE SOURCE")
     text = INCLUDE.sub(lambda m: f"{m.group(1)}{Path(root, m.group(2))}", text)

@@ -50,6 +50,28 @@ def read_subckts(text):
     return subckts
 
 
+INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.I)
+
+
+def drop_cells(text, cells, root):
+    """The deck without its includes of cells that the netlist already holds.
+
+    The decks include ip/jerra.spice for the macro, which in an extracted
+    netlist is one flat subcircuit of the same name. ngspice would keep the
+    first definition and warn, so the copy is dropped, as signoff does.
+    """
+    kept = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            path = Path(root, match.group(1))
+            defined = set(read_subckts(path.read_text())) if path.is_file() else set()
+            if defined and defined <= set(cells):
+                continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 # ================================================================ ngspice
 def compose(deck, header, netlist, extra=""):
     """The deck file's title, the corner's header and cells, extra lines, then the deck."""
