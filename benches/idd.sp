@@ -19,13 +19,13 @@ rinp  cm   inp  1k
 xdut  vdd 0 inp out out pd jerra
 
 .control
-* MPO's current is found by its nets, as the output stage may be extracted
+* MPO's current is found by its nets in the flat macro
 save i(vdd) v(vdd) v(out)
 
 * mid-supply, the specified case
 tran 10n 8u
 meas tran isup avg i(vdd) from=7u to=8u
-let i_mpo = {current xdut.xout jerra_output out gp vdd}
+let i_mpo = {current xdut jerra out gp vdd}
 meas tran iqp  avg i_mpo from=7u to=8u
 let idd_ma = -1e3*isup
 let iq_mid_ua = 1e6*iqp
@@ -36,7 +36,7 @@ echo "iq_out_mid_ua = $&iq_mid_ua"
 alter vcm dc = 0.3
 tran 10n 8u
 meas tran isup_lo avg i(vdd) from=7u to=8u
-let i_mpo = {current xdut.xout jerra_output out gp vdd}
+let i_mpo = {current xdut jerra out gp vdd}
 meas tran iqp_lo  avg i_mpo from=7u to=8u
 let idd_lo_ma = -1e3*isup_lo
 let iq_lo_ua = 1e6*iqp_lo
@@ -47,7 +47,7 @@ let vtop = v(vdd)[0] - 0.3
 alter vcm dc = $&vtop
 tran 10n 8u
 meas tran isup_hi avg i(vdd) from=7u to=8u
-let i_mpo = {current xdut.xout jerra_output out gp vdd}
+let i_mpo = {current xdut jerra out gp vdd}
 meas tran iqp_hi  avg i_mpo from=7u to=8u
 let idd_hi_ma = -1e3*isup_hi
 let iq_hi_ua = 1e6*iqp_hi

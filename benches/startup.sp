@@ -2,31 +2,26 @@ Jerra bias start-up after a 10 us supply ramp and a 100 ns supply step
 * ---------------------------------------------------------------------------
 * startup.sp   bias start-up and injector release on supply ramp and step
 * ---------------------------------------------------------------------------
+.include ip/jerra.spice
 
 * ================================================================ supply
-* 0 to vdd in trise, with the bias awake all the way (pdx at vss, pdx_b at vdd)
+* 0 to vdd in trise, with pd held low all the way
 .param trise = 10u
-vdd    vdd 0 pwl(0 0 {trise} {vdd})
+vdd   vdd  0    pwl(0 0 {trise} {vdd})
+vpd   pdin 0    0
+rpd   pdin pd   100
 
-xdut vdd 0 0 vdd vbp vbpc vbn vbnc jerra_bias
+* ================================================================ follower
+* Mid-supply follows the ramp. The bias is loaded by the stages that it
+* feeds, so their gates and start-up currents are the real ones.
+emid  mid  0    vdd 0 0.5
+cload out  0    10p
+rload out  mid  10k
+rinp  mid  inp  1k
 
-* ================================================================ loads
-* Next stage as real devices, lumped by unit, on the same ramp: 40 PU on
-* vbp, 30 PCU on vbpc, 10 NU on vbn, 30 NCU on vbnc.
+xdut  vdd 0 inp out out pd jerra
 
-* 30 folded branches
-xlpu   pcas   vbp   vdd  vdd  sg13_hv_pmos w=180u l=2u ng=30 as=36p   ad=34.2p ps=204u  pd=191.4u
-xlpcu  nmir   vbpc  pcas vdd  sg13_hv_pmos w=180u l=1u ng=30 as=36p   ad=34.2p ps=204u  pd=191.4u
-xlncu  nmir   vbnc  ncas 0    sg13_hv_nmos w=60u  l=1u ng=30 as=12p   ad=11.4p ps=76u   pd=71.4u
-xlnu   ncas   nmir  0    0    sg13_hv_nmos w=60u  l=2u ng=30 as=12p   ad=11.4p ps=76u   pd=71.4u
-
-* 10 PU and 10 NU, each into a resistor that drops 0.5 V at Iu
-xlpu10 pload  vbp   vdd  vdd  sg13_hv_pmos w=60u  l=2u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-rlpu10 pload  0     10k
-xlnu10 nload  vbn   0    0    sg13_hv_nmos w=20u  l=2u ng=10 as=4.4p  ad=3.8p  ps=28.4u pd=23.8u
-rlnu10 vdd    nload 10k
-
-.save v(vdd) v(vbp) v(vbpc) v(vbn) v(vbnc)
+.save v(vdd) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc)
 
 .control
 
@@ -47,17 +42,17 @@ foreach rise 10u 100n
   let t_edge = $rise
   let t_end  = $t_stop
   * injector current out of pcore through MN7, core current of MN1
-  let i_inj  = abs({current xdut jerra_bias pcore pdx_b inject})
-  let i_core = {current xdut jerra_bias ncore ncore vss}
+  let i_inj  = abs({current xdut jerra xbias_pcore pdx_b xbias_inject})
+  let i_core = {current xdut jerra xbias_ncore xbias_ncore vss}
 
   * final state, from the last microsecond
-  meas tran vdd_v    avg v(vdd)  from=$t_tail to=$t_stop
-  meas tran vbp_v    avg v(vbp)  from=$t_tail to=$t_stop
-  meas tran vbpc_v   avg v(vbpc) from=$t_tail to=$t_stop
-  meas tran vbn_v    avg v(vbn)  from=$t_tail to=$t_stop
-  meas tran vbnc_v   avg v(vbnc) from=$t_tail to=$t_stop
-  meas tran inj_end  avg i_inj   from=$t_tail to=$t_stop
-  meas tran core_end avg i_core  from=$t_tail to=$t_stop
+  meas tran vdd_v    avg v(vdd)        from=$t_tail to=$t_stop
+  meas tran vbp_v    avg v(xdut.vbp)   from=$t_tail to=$t_stop
+  meas tran vbpc_v   avg v(xdut.vbpc)  from=$t_tail to=$t_stop
+  meas tran vbn_v    avg v(xdut.vbn)   from=$t_tail to=$t_stop
+  meas tran vbnc_v   avg v(xdut.vbnc)  from=$t_tail to=$t_stop
+  meas tran inj_end  avg i_inj         from=$t_tail to=$t_stop
+  meas tran core_end avg i_core        from=$t_tail to=$t_stop
 
   * settling
   * Unsettled is any of: an output outside 2% of its final value (vbp and
@@ -66,10 +61,10 @@ foreach rise 10u 100n
   * condition catches a core that never starts, whose levels sit at the rails.
   let vsg_p  = vdd_v - vbp_v
   let vsg_pc = vdd_v - vbpc_v
-  let out_p  = abs(v(vdd) - v(vbp)  - vsg_p)  gt 0.02 * vsg_p
-  let out_pc = abs(v(vdd) - v(vbpc) - vsg_pc) gt 0.02 * vsg_pc
-  let out_n  = abs(v(vbn)  - vbn_v)  gt 0.02 * vbn_v
-  let out_nc = abs(v(vbnc) - vbnc_v) gt 0.02 * vbnc_v
+  let out_p  = abs(v(vdd) - v(xdut.vbp)  - vsg_p)  gt 0.02 * vsg_p
+  let out_pc = abs(v(vdd) - v(xdut.vbpc) - vsg_pc) gt 0.02 * vsg_pc
+  let out_n  = abs(v(xdut.vbn)  - vbn_v)  gt 0.02 * vbn_v
+  let out_nc = abs(v(xdut.vbnc) - vbnc_v) gt 0.02 * vbnc_v
   let firing = i_inj ge 0.01 * i_core
   let dead   = i_core lt 0.25u
   let unsettled = (out_p + out_pc + out_n + out_nc + firing + dead) gt 0
