@@ -25,10 +25,12 @@ xdut  vdd 0 inp inn out pd jerra
 .dc vcm -0.1 {vdd+0.1} 0.01
 
 .control
-save v(inp) v(inn) v(out) v(cm) v(xdut.xin.tailp) v(xdut.fn1) v(xdut.fn2) i(vdd)
+* The tail node goes by its flat name, because model/bench.py runs this
+* deck on the extracted macro without signoff's renaming.
+save v(inp) v(inn) v(out) v(cm) v(xdut.xin_tailp) v(xdut.fn1) v(xdut.fn2) i(vdd)
 run
 let vos_mv = 1e3*(v(inp) - v(inn))
-let vsd_p  = v(xdut.xin.tailp) - v(xdut.fn1)
+let vsd_p  = v(xdut.xin_tailp) - v(xdut.fn1)
 meas dc vos_lo  find vos_mv at=-0.1
 meas dc vsd_lo  find vsd_p at=-0.1
 meas dc fn_lo   find v(xdut.fn1) at=-0.1
