@@ -73,13 +73,14 @@ def expand(deck, cells, root=ROOT):
     return text, saved
 
 
-def compose(deck, header, netlist, saved):
-    """Title, the corner's header and cells, a save line for each probe, the deck."""
+def compose(deck, header, netlist, saved, extra=""):
+    """Title, the corner's header and cells, a save line for each probe, extra
+    lines, the deck."""
     # Any save line limits ngspice to what is saved, so a deck that saves
     # nothing itself keeps every vector beside the probes.
     saves = [".save all"] if saved and not SAVE.search(deck) else []
     saves += [f".save {vector}" for vector in saved]
-    return compose_text(deck, header, netlist, "\n".join(saves))
+    return compose_text(deck, header, netlist, "\n".join(saves + extra.splitlines()))
 
 
 def main(argv):

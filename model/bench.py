@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# bench.py   model parameters from block runs, model against transistors
+# bench.py   model parameters from macro runs, model against transistors
 # ---------------------------------------------------------------------------
 
 import json
@@ -13,12 +13,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import jerra_model  # noqa: E402
-from spice import (FIGURE, BenchError, compose, figures_of, read_subckts,  # noqa: E402,F401
-                   run, value)
+from probe import MOS, compose, expand  # noqa: E402
+from spice import FIGURE, BenchError, figures_of, read_subckts, run, value  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "ip" / "jerra.spice"
 DECKS = ROOT / "model" / "decks"
+CELL = "jerra"
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 
 QUANTITIES = ("gm", "gmb", "gds", "ids", "sid", "sfl", "lp_ef", "cgg", "cgs", "cjd", "cjs")
@@ -26,36 +26,32 @@ FOLD_NODES = ("fn1", "fn2", "fp1", "fp2")
 
 
 # ================================================================ netlists
-def flatten(top, leaves):
-    """MOS devices and capacitors of the top cell, with nets named at the top."""
-    ports, elements = top
+def elements_of(cells):
+    """MOS devices and capacitors of the flat macro, by the nets of its netlist."""
+    if CELL not in cells:
+        raise BenchError(f"no subcircuit {CELL} in the netlist")
     devices, capacitors = [], []
-    for words in elements:
+    for words in cells[CELL][1]:
         name = words[0].lower()
         if name.startswith("c"):
+            if len(words) < 4:
+                raise BenchError(f"capacitor {words[0]} has no value")
             capacitors.append(([words[1].lower(), words[2].lower()], value(words[3])))
-        if not name.startswith("x"):
-            continue
-        cell = next(word.lower() for word in words[1:] if "=" not in word and word.lower() in leaves)
-        leaf_ports, leaf_elements = leaves[cell]
-        nets = [word.lower() for word in words[1:1 + len(leaf_ports)]]
-        local = dict(zip(leaf_ports, nets))
-
-        def net(node):
-            return local.get(node.lower(), f"{name}.{node.lower()}")
-
-        for inner in leaf_elements:
-            kind = inner[0][0].lower()
-            if kind == "c":
-                capacitors.append(([net(inner[1]), net(inner[2])], value(inner[3])))
-            elif kind == "x" and len(inner) > 5 and inner[5].lower() in ("sg13_hv_nmos", "sg13_hv_pmos"):
-                params = dict(word.lower().split("=", 1) for word in inner[6:] if "=" in word)
-                devices.append({
-                    "path": f"{name}.{inner[0].lower()}",
-                    "model": inner[5].lower(),
-                    "drain": net(inner[1]), "gate": net(inner[2]), "source": net(inner[3]),
-                    "width": value(params["w"]), "length": value(params["l"]),
-                })
+        elif name.startswith("x") and len(words) > 5 and words[5].lower() in MOS:
+            try:
+                params = dict(word.lower().split("=", 1) for word in words[6:])
+            except ValueError:
+                raise BenchError(f"a parameter without a value in {words[0]}") from None
+            if "w" not in params or "l" not in params:
+                raise BenchError(f"{words[0]} has no w or l")
+            devices.append({
+                "path": name,
+                "model": words[5].lower(),
+                "drain": words[1].lower(), "gate": words[2].lower(), "source": words[3].lower(),
+                "width": value(params["w"]), "length": value(params["l"]),
+            })
+    if not devices:
+        raise BenchError(f"no MOS device in {CELL}")
     return devices, capacitors
 
 
@@ -70,13 +66,68 @@ def group_of(device):
     fold = next((node for node in (device["drain"], device["source"]) if node in FOLD_NODES), None)
     if gate in ("inn", "inp") and fold:
         return "pair_p" if model.endswith("pmos") else "pair_n"
-    if fold and gate.endswith(".ret"):
+    if fold and gate == "xin_ret":
         return "return"
     if fold and gate == "vbp":
         return "source"
-    if fold and gate.endswith(".nb") and device["drain"] == fold:
+    if fold and gate == "xsum_nb":
         return "mirror"
     return None
+
+
+# ================================================================ miller branches
+def passives_of(words):
+    """Terminals and model of a subcircuit line such as an rppd or a cap_cmim."""
+    bare = [word.lower() for word in words[1:] if "=" not in word]
+    return bare[:-1], bare[-1] if bare else ""
+
+
+def miller_branches(cells):
+    """The Miller branches of the flat macro as a subcircuit jerra_miller.
+
+    A branch is an rppd from gp or gn to an inner net and a cap_cmim from that
+    net to out. Every capacitor on an inner net is kept, and nets other than
+    gp, gn, out and the inner nets are joined into vss, the deck's ac ground.
+    """
+    if CELL not in cells:
+        raise BenchError(f"no subcircuit {CELL} in the netlist")
+    elements = cells[CELL][1]
+    plates, resistors = {}, {}
+    for words in elements:
+        if words[0][0].lower() != "x":
+            continue
+        terminals, model = passives_of(words)
+        if model == "cap_cmim" and len(terminals) == 2 and "out" in terminals:
+            inner = terminals[1] if terminals[0] == "out" else terminals[0]
+            plates.setdefault(inner, []).append(words)
+        elif model == "rppd" and len(terminals) == 3:
+            resistors.setdefault(frozenset(terminals[:2]), []).append(words)
+
+    branches = {}
+    for inner in plates:
+        for gate in ("gp", "gn"):
+            if frozenset((gate, inner)) in resistors:
+                branches.setdefault(gate, []).append(inner)
+    for gate in ("gp", "gn"):
+        if len(branches.get(gate, [])) != 1:
+            raise BenchError(f"{CELL}: {len(branches.get(gate, []))} Miller branches from {gate}, not one")
+    inner_nets = {branches["gp"][0]: "gp", branches["gn"][0]: "gn"}
+
+    def net(node):
+        node = node.lower()
+        return node if node in ("gp", "gn", "out") or node in inner_nets else "vss"
+
+    lines = [".subckt jerra_miller gp gn out vss"]
+    for inner, gate in inner_nets.items():
+        for words in plates[inner] + resistors[frozenset((gate, inner))]:
+            terminals, _ = passives_of(words)
+            rest = words[1 + len(terminals):]
+            lines.append(" ".join([words[0]] + [net(node) for node in terminals] + rest))
+    for words in elements:
+        if words[0][0].lower() == "c" and {words[1].lower(), words[2].lower()} & set(inner_nets):
+            lines.append(" ".join([words[0], net(words[1]), net(words[2]), *words[3:]]))
+    lines.append(".ends jerra_miller")
+    return "\n".join(lines)
 
 
 def node_capacitance(node, devices, readouts, capacitors):
@@ -164,7 +215,7 @@ def point_parameters(vicm, devices, readouts, capacitors, mismatch, rload, cload
         "g_fold_p": total(casc_p, "gm") + total(casc_p, "gmb") + total(casc_p, "gds"),
         "g_fold_n": total(casc_n, "gm") + total(casc_n, "gmb") + total(casc_n, "gds"),
         "c_mirror": sum(node_capacitance(node, devices, readouts, capacitors)
-                        for node in ("xsum.nb", "xsum.na")),
+                        for node in ("xsum_nb", "xsum_na")),
         "g_mirror": total(mirror_diode, "gm"),
         "c_out": cload + sum(node_capacitance(node, devices, readouts, capacitors)
                              for node in ("out", "inn")),
@@ -246,26 +297,32 @@ def main():
     return 0
 
 
+def deck(path, cells, header, netlist, extra=""):
+    """A deck on the flat macro, with its device terms found by their nets."""
+    text, saved = expand(Path(path).read_text(), cells)
+    return compose(text, header, netlist, saved, extra)
+
+
 def measure(folder, header, netlist, vdd, temp, pdk_root):
-    leaves = read_subckts(Path(netlist).read_text())
-    top = read_subckts(TOP.read_text())["jerra"]
-    devices, capacitors = flatten(top, leaves)
+    cells = read_subckts(Path(netlist).read_text())
+    devices, capacitors = elements_of(cells)
     ac_deck = (ROOT / "benches" / "ac.sp").read_text()
     cload = value(find_line(r"^\.param\s+cload\s*=\s*(\S+)", ac_deck, "ac.sp: no cload"))
     rload = value(find_line(r"^rload\s+\S+\s+\S+\s+(\S+)", ac_deck, "ac.sp: no rload"))
 
-    # block runs
+    # macro runs
     points = [("low", 0.3), ("mid", vdd/2), ("high", vdd - 0.3)]
     readout_devices = [d for d in devices
                        if group_of(d) or {d["drain"], d["source"], d["gate"]}
-                       & {"out", "gp", "gn", "fp2", "fn2", "xsum.nb", "xsum.na", "inn"}]
-    stages = run("stages", compose(DECKS / "stages.sp", header, netlist,
-                                   readout_control(readout_devices, points)), folder)
+                       & {"out", "gp", "gn", "fp2", "fn2", "xsum_nb", "xsum_na", "inn"}]
+    stages = run("stages", deck(DECKS / "stages.sp", cells, header, netlist,
+                                readout_control(readout_devices, points)), folder)
     readouts = split_readouts(stages, readout_devices, [label for label, _ in points])
     gp_level, gn_level = need(figures_of(stages), ["gp_mid", "gn_mid"], "stages")
     levels = f".param gp_level={gp_level:.6f} gn_level={gn_level:.6f}"
-    stage_in = figures_of(run("input", compose(DECKS / "input.sp", header, netlist, levels), folder))
-    miller = figures_of(run("miller", compose(DECKS / "miller.sp", header, netlist), folder))
+    stage_in = figures_of(run("input", deck(DECKS / "input.sp", cells, header, netlist, levels), folder))
+    miller = figures_of(run("miller", deck(DECKS / "miller.sp", cells, header, netlist,
+                                           miller_branches(cells)), folder))
 
     # parameter file
     handover, low, high, gm_p, gm_n, gm_handover, vos_p, vos_n = need(
@@ -290,9 +347,9 @@ def measure(folder, header, netlist, vdd, temp, pdk_root):
     model = jerra_model.figures(jerra_model.load_parameters(Path(folder, "parameters.json")))
 
     # transistors at the same corner
-    loop = figures_of(run("ac", compose(ROOT / "benches" / "ac.sp", header, netlist), folder))
-    noise = figures_of(run("noise", compose(ROOT / "benches" / "noise.sp", header, netlist), folder))
-    offset = figures_of(run("offset", compose(ROOT / "benches" / "offset.sp", header, netlist), folder))
+    loop = figures_of(run("ac", deck(ROOT / "benches" / "ac.sp", cells, header, netlist), folder))
+    noise = figures_of(run("noise", deck(ROOT / "benches" / "noise.sp", cells, header, netlist), folder))
+    offset = figures_of(run("offset", deck(ROOT / "benches" / "offset.sp", cells, header, netlist), folder))
     ugf, margin, gain = need(loop, ["ugf_mhz", "pm_deg", "gain_db"], "ac")
     (density,) = need(noise, ["vn_100k_nv"], "noise")
     (shift,) = need(offset, ["shift_mv"], "offset")

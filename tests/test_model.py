@@ -6,6 +6,7 @@ import copy
 import importlib.util
 import json
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
+KIT   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 def load(name):
@@ -189,18 +191,116 @@ def test_values_with_prefixes():
         bench.value("w=1u")
 
 
+def flat(text=None):
+    return bench.read_subckts(text if text is not None else (CASES / "flat.spice").read_text())
+
+
 def test_netlist_roles():
-    leaves = bench.read_subckts((CASES / "cells.spice").read_text())
-    top = bench.read_subckts((CASES / "top.spice").read_text())["amp"]
-    devices, capacitors = bench.flatten(top, leaves)
+    devices, capacitors = bench.elements_of(flat())
     roles = {d["path"]: bench.group_of(d) for d in devices}
-    assert roles == {"xin.x1": "pair_p", "xin.x2": "pair_p", "xin.x3": "pair_n",
-                     "xin.x4": "return", "xsum.xmp3": "source", "xsum.xmn5": "mirror",
-                     "xsum.xmn7": None}
+    assert roles == {"x0": "pair_p", "x1": "pair_p", "x2": "pair_n", "x3": "return",
+                     "x4": "source", "x5": "mirror", "x6": "mirror", "x7": None, "x8": None,
+                     "x9": None}
+    assert {d["path"]: d["width"] for d in devices}["x9"] == pytest.approx(5e-6)
     found = {tuple(nets): c for nets, c in capacitors}
     assert found[("fn2", "vss")] == pytest.approx(30e-15)
-    assert found[("xsum.nb", "vss")] == pytest.approx(15e-15)
+    assert found[("xsum_nb", "vss")] == pytest.approx(15e-15)
     assert found[("fn1", "fn2")] == pytest.approx(0.86776e-15)
+
+
+@pytest.mark.parametrize("line", [
+    "X0 fn1 inn xin_tailp vdd sg13_hv_pmos w=10u l",
+    "X0 fn1 inn xin_tailp vdd sg13_hv_pmos w=10u",
+    "X0 fn1 inn xin_tailp vdd sg13_hv_pmos w=ten l=1u",
+    "Cw0 fn1 fn2",
+    "Cw0 fn1 fn2 one",
+])
+def test_garbled_macro_line_fails(line):
+    text = f".subckt jerra vdd vss inp inn out pd\n{line}\n.ends jerra\n"
+    with pytest.raises(bench.BenchError):
+        bench.elements_of(flat(text))
+
+
+def test_netlist_without_the_macro_fails():
+    leaf = flat(".subckt jerra_bias vdd vss\nX0 a a vss vss sg13_hv_nmos w=1u l=1u\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.elements_of(leaf)
+    with pytest.raises(bench.BenchError):
+        bench.miller_branches(leaf)
+
+# ---------------------------------------------------------------------------
+# Miller branches
+# ---------------------------------------------------------------------------
+
+
+def test_miller_branches_from_the_macro():
+    lines = bench.miller_branches(flat()).splitlines()
+    assert lines[0] == ".subckt jerra_miller gp gn out vss"
+    assert lines[-1] == ".ends jerra_miller"
+    assert sorted(lines[1:-1]) == sorted([
+        "X10 xout_cp1 out cap_cmim w=32.7u l=32.7u",
+        "X11 gp xout_cp1 vss rppd w=2u l=8u b=0",
+        "X12 out xout_cn1 cap_cmim w=32.7u l=32.7u",
+        "X13 xout_cn1 gn vss rppd w=2u l=8u b=0",
+        "Cw3 xout_cp1 vss 10f",
+        "Cw4 vss xout_cn1 5f",
+        "Cw6 xout_cp1 xout_cn1 1f",
+    ])
+
+
+@pytest.mark.parametrize("change", [
+    ("X13 xout_cn1 gn vss rppd w=2u l=8u b=0\n", ""),
+    ("X12 out xout_cn1 cap_cmim w=32.7u l=32.7u\n", ""),
+    ("X11 gp xout_cp1 vss rppd w=2u l=8u b=0\n",
+     "X11 gp xout_cp1 vss rppd w=2u l=8u b=0\nX15 gp xout_cp2 vss rppd w=2u l=8u b=0\n"
+     "X16 xout_cp2 out cap_cmim w=32.7u l=32.7u\n"),
+])
+def test_missing_or_extra_miller_branch_fails(change):
+    text = (CASES / "flat.spice").read_text()
+    assert change[0] in text
+    with pytest.raises(bench.BenchError):
+        bench.miller_branches(flat(text.replace(*change)))
+
+
+# The two 32.7 um plates hold 1.5 fF/um2 each, and the two 4-square rppd
+# zero resistors are read in parallel, so a lost branch doubles rz and
+# halves cc.
+def test_miller_deck_known_answer(tmp_path):
+    (tmp_path / "header.spice").write_text(
+        f".lib {KIT}/models/cornerCAP.lib cap_typ\n.lib {KIT}/models/cornerRES.lib res_typ\n"
+        ".param vdd=3.0\n")
+    (tmp_path / ".spiceinit").write_text(f"osdi {KIT}/osdi/r3_cmc.osdi\n")
+    netlist = CASES / "flat.spice"
+    cells = flat()
+    text = bench.deck(ROOT / "model" / "decks" / "miller.sp", cells, tmp_path / "header.spice",
+                      netlist, bench.miller_branches(cells))
+    figures = bench.figures_of(bench.run("miller", text, tmp_path))
+    assert figures["cc_pf"] == pytest.approx(2*1.5e-3*32.7**2, rel=0.03)
+    assert 400 < figures["rz_ohm"] < 700
+
+# ---------------------------------------------------------------------------
+# Macro decks
+# ---------------------------------------------------------------------------
+
+
+def test_input_deck_finds_the_pair_by_its_nets():
+    text = bench.deck(ROOT / "model" / "decks" / "input.sp", flat(), "/h.spice", "/n.spice",
+                      ".param gp_level=2.2 gn_level=0.75")
+    lines = text.splitlines()
+    assert lines[1:6] == ['.include "/h.spice"', '.include "/n.spice"',
+                          ".save @n.xdut.x0.nsg13_hv_pmos[ids]",
+                          ".save @n.xdut.x1.nsg13_hv_pmos[ids]",
+                          ".param gp_level=2.2 gn_level=0.75"]
+    assert ("let ipair = (@n.xdut.x0.nsg13_hv_pmos[ids]) + (@n.xdut.x1.nsg13_hv_pmos[ids])"
+            in lines)
+    assert "{current" not in text
+
+
+@pytest.mark.parametrize("name", ["ac", "noise", "offset"])
+def test_transistor_decks_drop_the_schematic_macro(name):
+    text = bench.deck(ROOT / "benches" / f"{name}.sp", flat(), "/h.spice", "/n.spice")
+    assert "ip/jerra.spice" not in text
+    assert "xdut  vdd 0 inp" in text
 
 
 def test_missing_readout_fails():

@@ -54,8 +54,68 @@ def test_term_without_device_fails(term):
 
 
 # ---------------------------------------------------------------------------
+# Flat macro
+# ---------------------------------------------------------------------------
+
+def flat():
+    return probe.read_subckts((CASES / "flat.spice").read_text())
+
+
+@pytest.mark.parametrize("term, names", [
+    (("xbias_pcore", "pdx_b", "xbias_inject"), ["x3"]),
+    (("xbias_inject", "pdx_b", "xbias_pcore"), ["x3"]),
+    (("xbias_ncore", "xbias_ncore", "vss"), ["x0", "x1"]),
+    (("vss", "xbias_ncore", "xbias_ncore"), ["x0", "x1"]),
+    (("out", "gp", "vdd"), ["x5", "x6"]),
+])
+def test_flat_terms_by_inner_nets(term, names):
+    _, vectors = probe.current(flat(), "xdut", "jerra", *term)
+    models = {"x5": "pmos", "x6": "pmos"}
+    assert vectors == [f"@n.xdut.{name}.nsg13_hv_{models.get(name, 'nmos')}[ids]" for name in names]
+
+
+@pytest.mark.parametrize("term", [
+    ("xbias.pcore", "pdx_b", "xbias.inject"),
+    ("xbias_pcore", "xbias_pdx_b", "xbias_inject"),
+])
+def test_flat_term_with_schematic_names_fails(term):
+    with pytest.raises(probe.BenchError):
+        probe.current(flat(), "xdut", "jerra", *term)
+
+
+# ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
+
+def schematic_root(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "jerra.spice").write_text(".subckt jerra vdd vss\nxbias vdd vss jerra_bias\n.ends\n")
+    (tmp_path / "ip" / "pair.spice").write_text(".subckt jerra vdd vss\n.ends\n.subckt other a\n.ends\n")
+    return tmp_path
+
+
+def test_expand_drops_the_schematic_of_a_cell_in_the_netlist(tmp_path):
+    root = schematic_root(tmp_path)
+    deck = ("title\n.include ip/jerra.spice\n.include ip/pair.spice\n.include ip/none.spice\n"
+            "let a = {current xdut jerra out gp vdd}\n")
+    text, saved = probe.expand(deck, flat(), root=root)
+    assert text.splitlines() == [
+        "title", f".include {root}/ip/pair.spice", f".include {root}/ip/none.spice",
+        "let a = (@n.xdut.x5.nsg13_hv_pmos[ids] + @n.xdut.x6.nsg13_hv_pmos[ids])"]
+    assert len(saved) == 2
+
+
+def test_expand_keeps_the_schematic_of_a_cell_not_in_the_netlist(tmp_path):
+    root = schematic_root(tmp_path)
+    text, _ = probe.expand("title\n.include ip/jerra.spice\n", cells(), root=root)
+    assert text.splitlines() == ["title", f".include {root}/ip/jerra.spice"]
+
+
+def test_expand_drops_a_quoted_absolute_include(tmp_path):
+    root = schematic_root(tmp_path)
+    text, _ = probe.expand(f'title\n.include "{root}/ip/jerra.spice"\n', flat(), root=root)
+    assert text.splitlines() == ["title"]
+
 
 def test_expand_replaces_terms_and_saves_each_vector_once():
     deck = ("title\n.include ip/jerra.spice\n.include \"/abs/path.spice\"\n"
@@ -78,6 +138,12 @@ def test_compose_puts_saves_after_the_includes():
     text = probe.compose("title\n.save v(a)\nv1 a 0 1\n.end\n", "/h.spice", "/n.spice", ["@n.x.y[ids]"])
     assert text.splitlines() == ["title", '.include "/h.spice"', '.include "/n.spice"',
                                  ".save @n.x.y[ids]", ".save v(a)", "v1 a 0 1", ".end"]
+
+
+def test_compose_puts_extra_lines_after_the_saves():
+    text = probe.compose("title\nv1 a 0 1\n.save v(a)\n.end\n", "/h.spice", "/n.spice",
+                         ["@n.x.y[ids]"], ".param level=1\n.subckt s a\n.ends s")
+    assert text.splitlines()[3:7] == [".save @n.x.y[ids]", ".param level=1", ".subckt s a", ".ends s"]
 
 
 def test_compose_keeps_every_vector_of_a_deck_that_saves_none():

@@ -3,50 +3,42 @@
 * input.sp   tail split, pair transconductances and pair offsets
 * ---------------------------------------------------------------------------
 
-* supplies and bias
-vdd    vdd   0  {vdd}
-vpdx   pdx   0  0
-vpdxb  pdx_b 0  {vdd}
-xbias  vdd 0 pdx pdx_b vbp vbpc vbn vbnc jerra_bias
+* supplies, awake
+vdd    vdd      0    {vdd}
+vpd    pdin     0    0
+rpd    pdin     pd   100
+
+* differential input around the common mode
+vcm    cm       0    0
+vid    inp      cm   1m
+rinn   cm       inn  1
+
+xdut   vdd 0 inp inn out pd jerra
 
 * summing-stage outputs held at the follower's levels
 * model/bench.py sets gp_level and gn_level from the stages run at
 * mid-supply, because the output conductance of the summing stage turns any
-* other level into an offset.
-vgp    gp    0  {gp_level}
-vgn    gn    0  {gn_level}
-
-* differential input around the common mode
-vcm    cm    0  0
-vid    inp   cm 1m
-rinn   cm    inn 1
-
-* pmos pair drain currents
-vmfn1  fn1i  fn1  0
-vmfn2  fn2i  fn2  0
-
-xin    vdd 0 inp inn vbp vbn pdx pdx_b fp1 fp2 fn1i fn2i jerra_input
-xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
-
-* output stage, for the class-AB replicas that close the summing stage's
-* bias stacks
-xout   vdd 0 gp gn gp gn out pdx pdx_b pd1 nd1 jerra_output
-vhalf  mid   0  {vdd/2}
-cload  out   0  10p
-rload  out   mid 10k
+* other level into an offset. The sources reach the macro's gate nets by
+* their flat names, and the output stage hangs on them with its load.
+vgp    xdut.gp  0    {gp_level}
+vgn    xdut.gn  0    {gn_level}
+vhalf  mid      0    {vdd/2}
+cload  out      0    10p
+rload  out      mid  10k
 
 * steering gate override, open until the pairs-alone sweeps
-vforce force 0  0
-rforce force xin.vsteer 1e12
+vforce force    0    0
+rforce force    xdut.xin_vsteer 1e12
 
 .dc vcm -0.1 {vdd+0.1} 0.01
 
 .control
-save i(vgp) i(vgn) i(vmfn1) i(vmfn2) v(vdd)
+save i(vgp) i(vgn) v(vdd)
 
 * ================================================================ tail split
 run
-let ipair = i(vmfn1) + i(vmfn2)
+* pmos pair drain currents, found by their nets
+let ipair = {current xdut jerra fn1 inn xin_tailp} + {current xdut jerra fn2 inp xin_tailp}
 let share = 1 - ipair/ipair[0]
 let iplus = i(vgp) + i(vgn)
 let vtop  = v(vdd)[0]

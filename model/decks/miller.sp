@@ -3,22 +3,17 @@
 * miller.sp   compensation capacitance and zero resistance
 * ---------------------------------------------------------------------------
 
-* supplies, output held at mid-supply
-vdd    vdd   0  {vdd}
-vpdx   pdx   0  0
-vpdxb  pdx_b 0  {vdd}
+* output held at mid-supply, both Miller returns driven together
+* model/bench.py adds jerra_miller, the zero resistors, Miller capacitors
+* and the capacitors on the nets between them, taken from the macro's own
+* netlist. In the macro the returns are the gates gp and gn, whose other
+* loads must not count.
 vout   out   0  {vdd/2}
-
-* output gates parked as in the follower
-vgp    gp    0  {vdd-0.9}
-vgn    gn    0  0.75
-
-* both Miller returns driven together
 vc     c     0  dc {vdd/2} ac 1
 vmcp   c     cp 0
 vmcn   c     cn 0
 
-xout   vdd 0 gp gn cp cn out pdx pdx_b pd1 nd1 jerra_output
+xmiller cp cn out 0 jerra_miller
 
 .control
 save i(vmcp) i(vmcn)

@@ -19,6 +19,5 @@ rinp  cm   inp  1k
 xdut  vdd 0 inp out out pd jerra
 
 * The control section with the device readouts is added by model/bench.py,
-* because the extracted input core's device names are known only from its
-* netlist.
+* because the flat macro's device names are known only from its netlist.
 .end
