@@ -621,11 +621,13 @@ project's row keeps the stricter one.
 15 Model against the transistors
 ================================
 
-The model's bench (model/bench.py) simulates three blocks at the corner: the
-input stage with the extracted jerra_input loaded by the summing stage, the
-follower's operating point with readouts of every signal-path device, and
-the Miller branches alone. It then runs the transistors' ac, noise and
-offset benches at the same corner. Three failures of the first cut are
+The model's bench (model/bench.py) simulates the flat extracted macro at the
+corner three times: the follower's operating point with readouts of every
+signal-path device, the input stage with gp and gn held inside the macro at
+the follower's levels, and the macro's own Miller branches, taken out of its
+netlist by their nets. Devices are found by their flat nets (xsum_nb,
+xin_ret). It then runs the transistors' ac, noise and offset benches at the
+same corner. Three failures of the first cut are
 listed below with their causes and fixes.
 
 .. list-table::
