@@ -56,9 +56,8 @@ INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.I)
 def drop_cells(text, cells, root):
     """The deck without its includes of cells that the netlist already holds.
 
-    The decks include ip/jerra.spice for the macro, which in an extracted
-    netlist is one flat subcircuit of the same name. ngspice would keep the
-    first definition and warn, so the copy is dropped, as signoff does.
+    The decks include ip/jerra.spice, whose hierarchical jerra would clash
+    with the extraction's flat subcircuit of the same name.
     """
     kept = []
     for line in text.splitlines():
