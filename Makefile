@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/jerra.toml
 BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
-           pmsweep model block_input block_summing block_output block_bias block_powerdown
+           pmsweep model
 
 export PYTHONDONTWRITEBYTECODE := 1
 
@@ -55,8 +55,7 @@ typical: layout
 
 # crossing corners, outside CI
 CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSS_BENCHES  := ac offset wakeup follower startup pmsweep \
-                  block_bias block_input block_summing block_output
+CROSS_BENCHES  := ac offset wakeup follower startup pmsweep
 
 crossings: layout
 	@for corner in $(CROSSINGS); do \

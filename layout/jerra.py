@@ -55,10 +55,8 @@ PATHS = [
 
     # output gates and replicas, summing stage to output stage
     ("gp",    "Metal4", [(120.0, 67.4), (163.0, 67.4)]),
-    ("gp",    "Metal5", [(156.0, 67.4), (156.0, 20.89), (157.5, 20.89)]),
     ("gn",    "Metal4", [(122.0, 60.5), (160.0, 60.5)]),
     ("gn",    "Metal5", [(160.0, 60.5), (160.0, 51.1), (232.5, 51.1)]),
-    ("gn",    "Metal4", [(232.5, 51.1), (232.5, 20.89), (230.5, 20.89)]),
     ("pd1",   "Metal4", [(129.8, 61.85), (150.0, 61.85)]),
     ("pd1",   "Metal5", [(150.0, 61.85), (150.0, 68.0)]),
     ("pd1",   "Metal4", [(150.0, 68.0), (192.9, 68.0)]),
@@ -66,8 +64,8 @@ PATHS = [
     ("nd1",   "Metal5", [(152.0, 73.5), (152.0, 50.5)]),
     ("nd1",   "Metal4", [(152.0, 50.5), (192.9, 50.5)]),
 
-    # output pin
-    ("out",   "Metal5", [(228.0, 46.9), (WIDTH - WIRE / 2, 46.9)]),
+    # output pin, from the outermost out strap of the output stage
+    ("out",   "Metal5", [(222.0, 46.95), (WIDTH - WIRE / 2, 46.95)]),
 
     # bias and power-down lines above the summing stage, vss between them
     ("vss",   "Metal4", [(61.0, 104.8), (229.0, 104.8)]),
@@ -126,10 +124,9 @@ LANDINGS = [
     ("fn1",   34.5,  84.0,  "Metal3", "Metal4"), ("fn1", 110.0, 84.0, "Metal3", "Metal4"),
     ("fn2",   40.5,  84.8,  "Metal3", "Metal4"), ("fn2", 118.0, 84.8, "Metal3", "Metal4"),
     ("gp",   120.0,  67.4,  "Metal3", "Metal4"), ("gp",  163.0, 67.4, "Metal2", "Metal4"),
-    ("gp",   156.0,  67.4,  "Metal4", "Metal5"), ("gp",  157.5, 20.89, "Metal1", "Metal5"),
+    ("gp",   156.0,  67.4,  "Metal4", "Metal5"),
     ("gn",   122.0,  60.5,  "Metal3", "Metal4"), ("gn",  160.0, 60.5, "Metal4", "Metal5"),
     ("gn",   162.0,  51.1,  "Metal2", "Metal5"), ("gn",  232.5, 51.1, "Metal4", "Metal5"),
-    ("gn",   230.5,  20.89, "Metal1", "Metal4"),
     ("pd1",  129.8,  61.85, "Metal2", "Metal4"), ("pd1", 150.0, 61.85, "Metal4", "Metal5"),
     ("pd1",  150.0,  68.0,  "Metal4", "Metal5"), ("pd1", 192.9, 68.0, "Metal2", "Metal4"),
     ("nd1",  123.6,  73.5,  "Metal2", "Metal4"), ("nd1", 152.0, 73.5, "Metal4", "Metal5"),
@@ -191,7 +188,13 @@ TIES = [
 ]
 
 PINS = [("inp", "Metal4", 0.2, 66.8), ("inn", "Metal4", 0.2, 66.0),
-        ("pd", "Metal4", 0.2, 116.0), ("out", "Metal5", WIDTH - 0.2, 46.9)]
+        ("pd", "Metal4", 0.2, 116.0), ("out", "Metal5", WIDTH - 0.2, 46.95)]
+
+# The Miller returns, gp into cp and gn into cn at the zero resistors' outer
+# ends: the run down beside the output stage and the layer it takes. The
+# resistors move with the size of the Miller capacitors, so their ends are
+# read from the output stage's own labels.
+RETURNS = [("gp", "cp", 156.0, 67.4, "Metal5"), ("gn", "cn", 232.5, 51.1, "Metal4")]
 
 
 # ---------------------------------------------------------------------------
@@ -199,8 +202,9 @@ PINS = [("inp", "Metal4", 0.2, 66.8), ("inn", "Metal4", 0.2, 66.0),
 # ---------------------------------------------------------------------------
 
 def place_leaves(gdstk, drawing, folder):
-    """References to every leaf, stopping on any cell name met twice."""
-    owner = {}
+    """References to every leaf, stopping on any cell name met twice, and
+    the place of each leaf's port labels in the macro."""
+    owner, ports = {}, {}
     for instance, (cell, x, y, mirrored) in LEAVES.items():
         library = gdstk.read_gds(os.path.join(folder, f"{cell}.gds"))
         for found in library.cells:
@@ -210,6 +214,17 @@ def place_leaves(gdstk, drawing, folder):
             owner[found.name] = cell
         top = next(found for found in library.cells if found.name == cell)
         drawing.top.add(gdstk.Reference(top, (x, y), x_reflection=mirrored))
+        for label in top.labels:
+            local_x, local_y = label.origin
+            ports[instance, label.text] = (x + local_x, y - local_y if mirrored else y + local_y)
+    return ports
+
+
+def returns(drawing, ports):
+    for net, port, x, y, layer in RETURNS:
+        end_x, end_y = ports["xout", port]
+        path(drawing, layer, [(x, y), (x, end_y), (end_x, end_y)], WIRE)
+        drawing.stack(end_x, end_y, "Metal1", layer, landing=True)
 
 
 def path(drawing, layer, corners, width):
@@ -248,7 +263,7 @@ def build(out_path):
     import gdstk
 
     drawing = Drawing(gdstk, {}, "jerra", 0.0)
-    place_leaves(gdstk, drawing, os.path.dirname(os.path.abspath(out_path)))
+    ports = place_leaves(gdstk, drawing, os.path.dirname(os.path.abspath(out_path)))
 
     # signal wiring and shields
     for net, layer, corners in PATHS:
@@ -257,6 +272,7 @@ def build(out_path):
         drawing.stack(x, y, lowest, highest, landing=lowest != "Metal4")
     for x, y in SHIELD_TIES:
         drawing.stack(x, y, "Metal1", "Metal4")
+    returns(drawing, ports)
 
     # supply straps and pins
     supplies(drawing)
