@@ -4,8 +4,9 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/jerra.toml
-BENCHES := ac offset vos wakeup idd noise pdcur follower function startup \
-           pmsweep model block_input block_summing block_output block_bias block_powerdown
+BENCHES := pmsweep vos ac offset wakeup idd noise pdcur follower function startup \
+           model block_input block_summing block_output block_bias block_powerdown
+JOBS    ?= $(shell nproc)
 
 export PYTHONDONTWRITEBYTECODE := 1
 
@@ -38,26 +39,45 @@ doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # every bench once at the typical corner, then the rows they judge
+# The benches run side by side, JOBS at a time and the longest first, each
+# into its own log, which is printed whole once all have ended. Each bench
+# may run two simulations at once, so that vos, with 90 of them, ends
+# before pmsweep and not after it.
 typical: layout extracted
-	@rm -rf build/signoff/jerra.sim.*
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@rm -rf build/signoff/jerra.sim.* build/logs/typical
+	@mkdir -p build/logs/typical; \
+	status=0; \
+	printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -n 1 sh -c \
+	    'signoff sim $(CONFIG) $$1 --corner tt -j 2 > build/logs/typical/$$1.log 2>&1' run || status=1; \
+	for bench in $(BENCHES); do \
+	    cat build/logs/typical/$$bench.log; \
+	done; \
+	exit $$status
 	@echo
 	@head -n 2 $$(ls build/signoff/jerra.sim.*/spec/table.md | head -n 1)
 	@tail -q -n +3 build/signoff/jerra.sim.*/spec/table.md
 
 # crossing corners, outside CI
+# As at the typical corner, side by side into one log each. Each corner of
+# a bench gets its own run folder, since a bench's default one is emptied by
+# every run of that bench.
 CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSS_BENCHES  := ac offset wakeup follower startup pmsweep \
+CROSS_BENCHES  := pmsweep ac offset wakeup follower startup \
                   block_bias block_input block_summing block_output
 
 crossings: layout extracted
-	@for corner in $(CROSSINGS); do \
-	    for bench in $(CROSS_BENCHES); do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
-	    done; \
-	done
+	@rm -rf build/signoff/crossings.sim.* build/logs/crossings
+	@mkdir -p build/logs/crossings; \
+	status=0; \
+	for bench in $(CROSS_BENCHES); do \
+	    for corner in $(CROSSINGS); do echo $$bench $$corner; done; \
+	done | xargs -P $(JOBS) -n 2 sh -c \
+	    'signoff sim benches/crossings.toml $$1 --corner $$2 -j 2 --out build/signoff/crossings.sim.$$1.$$2 \
+	        > build/logs/crossings/$$1.$$2.log 2>&1' run || status=1; \
+	for bench in $(CROSS_BENCHES); do \
+	    for corner in $(CROSSINGS); do cat build/logs/crossings/$$bench.$$corner.log; done; \
+	done; \
+	exit $$status
 
 test: unit signoff
 
