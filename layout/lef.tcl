@@ -94,12 +94,14 @@ proc write_abstract {} {
     property OBS_BBOX $boundary
 
     # ports from the top cell's labels
-    # Every label of a pin's name (two vdd stripes, say) joins its port.
+    # Every label of a pin's name (two vdd stripes, say) joins its port, and
+    # new ports are numbered above those that pin-datatype labels made.
     # findlabel leaves the box where it was when it finds nothing, so the
     # box is parked outside the cell before each search.
     lassign $boundary x0 y0 x1 y1
     set park [list [expr {$x0 - 10}] [expr {$y0 - 10}] [expr {$x0 - 9}] [expr {$y0 - 9}]]
-    set index 1
+    select top cell
+    set index [expr {max([port last], 0) + 1}]
     foreach {name use} $wanted {
         set copies [llength [lsearch -all -exact [findlabel -glob $name] $name]]
         if {$copies == 0} {
@@ -143,6 +145,7 @@ proc write_abstract {} {
     if {[lsort $written] ne [lsort [dict keys $wanted]]} {
         fail "$lef has the pins $written, not [dict keys $wanted]"
     }
+
     # A label on no metal still gives a port, as a 0.01 um square around
     # the label, so each port needs one metal rectangle of real width.
     foreach {name use} $wanted {

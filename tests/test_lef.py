@@ -15,7 +15,7 @@ SCRIPT  = ROOT / "layout" / "lef.tcl"
 CASES   = ROOT / "tests" / "cases" / "lef"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
-# kit layer numbers, drawing and text
+# kit layer numbers, drawing; labels on the text datatype unless a case gives one
 LAYERS = {
     "Metal1":    (8, 0),
     "Metal4":    (50, 0),
@@ -61,7 +61,8 @@ def write_gds(lines, path, labels_below=False):
         if words[0] == "label":
             layer = LAYERS[words[2]][0]
             x, y = map(float, words[3:5])
-            (core if labels_below else top).add(gdstk.Label(words[1], (x, y), layer=layer, texttype=TEXT))
+            texttype = int(words[5]) if len(words) > 5 else TEXT
+            (core if labels_below else top).add(gdstk.Label(words[1], (x, y), layer=layer, texttype=texttype))
         else:
             layer, datatype = LAYERS[words[0]]
             x0, y0, x1, y1 = map(float, words[1:5])
@@ -147,19 +148,23 @@ def test_leaf_pins_from_settings(tmp_path):
 # Failures
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("lines, settings", [
-    (case_lines(drop={"label pd"}), {}),                              # missing label
-    (case_lines(replace={"label out": "label out Metal5 50.0 40.0"}), {}),  # label on no metal
-    (case_lines() + [["label", "vss", "Metal5", "30.0", "40.0"]], {}),   # second label on no metal
-    (case_lines(), {"LEF_CELL": "jerra_nocell"}),                     # no such cell
-    (case_lines(), {"LEF_PINS": "vdd:power vss:supply"}),             # unknown use
+SPARE = [["Metal4", "0.0", "34.0", "3.0", "34.5"], ["label", "spare", "Metal4", "0.2", "34.25", "2"]]
+
+
+@pytest.mark.parametrize("lines, settings, reason", [
+    (case_lines(drop={"label pd"}), {}, "no label pd in the top cell"),
+    (case_lines(replace={"label out": "label out Metal5 50.0 40.0"}), {}, "port of pin out has no metal"),
+    (case_lines() + [["label", "vss", "Metal5", "30.0", "40.0"]], {}, "port of pin vss has no metal"),
+    (case_lines() + SPARE, {}, "has the pins spare"),
+    (case_lines(), {"LEF_CELL": "jerra_nocell"}, "no cell jerra_nocell"),
+    (case_lines(), {"LEF_PINS": "vdd:power vss:supply"}, "bad pin 'vss:supply'"),
 ])
-def test_bad_layout_or_settings_fail(tmp_path, lines, settings):
+def test_bad_layout_or_settings_fail(tmp_path, lines, settings, reason):
     lef = tmp_path / "jerra.lef"
     lef.write_text("stale\n")
     result, lef = run_magic(tmp_path, write_gds(lines, tmp_path / "jerra.gds"), **settings)
     assert result.returncode != 0
-    assert "lef.tcl:" in result.stderr
+    assert reason in result.stderr
     assert not lef.exists()
 
 
