@@ -20,10 +20,12 @@ LAYERS = {
     "Metal1":    (8, 0),
     "Metal4":    (50, 0),
     "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
     "boundary":  (189, 4),
 }
 TEXT = 25
+PIN  = 2
 
 PINS = {
     "vdd": ("INOUT",  "POWER",  "TopMetal1"),
@@ -39,9 +41,9 @@ PINS = {
 # Case file to GDS, and one Magic run
 # ---------------------------------------------------------------------------
 
-def case_lines(drop=(), replace=None):
+def case_lines(drop=(), replace=None, case="macro.txt"):
     lines = []
-    for line in (CASES / "macro.txt").read_text().splitlines():
+    for line in (CASES / case).read_text().splitlines():
         words = line.split("#")[0].split()
         if not words or " ".join(words[:2]) in drop or words[0] in drop:
             continue
@@ -63,6 +65,9 @@ def write_gds(lines, path, labels_below=False):
             x, y = map(float, words[3:5])
             texttype = int(words[5]) if len(words) > 5 else TEXT
             (core if labels_below else top).add(gdstk.Label(words[1], (x, y), layer=layer, texttype=texttype))
+        elif words[0] == "pin":
+            x0, y0, x1, y1 = map(float, words[2:6])
+            top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYERS[words[1]][0], datatype=PIN))
         else:
             layer, datatype = LAYERS[words[0]]
             x0, y0, x1, y1 = map(float, words[1:5])
@@ -133,6 +138,19 @@ def test_every_label_of_a_pin_joins_it(tmp_path):
     body = pin_body(lef.read_text(), "vss")
     assert body.count("PORT") == 2
     assert "RECT 0.000 40.000 60.000 44.000 ;" in body
+
+
+def test_pin_shape_is_the_whole_pin(tmp_path):
+    # a text label's pin is the via-free piece of metal under it
+    lines = case_lines(drop={"pin"}, case="stripe.txt")
+    result, lef = run_magic(tmp_path, write_gds(lines, tmp_path / "text.gds"), LEF_PINS="vdd:power")
+    assert result.returncode == 0, result.stderr
+    assert "RECT 11.000 0.000 39.900 4.000 ;" in pin_body(lef.read_text(), "vdd")
+
+    lines = case_lines(replace={"label vdd": "label vdd TopMetal1 30.0 2.0 2"}, case="stripe.txt")
+    result, lef = run_magic(tmp_path, write_gds(lines, tmp_path / "pin.gds"), LEF_PINS="vdd:power")
+    assert result.returncode == 0, result.stderr
+    assert re.findall(r"RECT .* ;", pin_body(lef.read_text(), "vdd")) == ["RECT 0.000 0.000 60.000 4.000 ;"]
 
 
 def test_leaf_pins_from_settings(tmp_path):
