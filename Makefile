@@ -4,6 +4,8 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/jerra.toml
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := pmsweep vos ac offset wakeup idd noise pdcur follower function startup \
            model
 JOBS    ?= $(shell nproc)
@@ -21,7 +23,7 @@ tables:
 # drawn blocks, built from source
 CELLS := jerra_input jerra_summing jerra_output jerra_bias jerra_powerdown
 
-layout: build/gds/jerra.gds build/extracted/jerra.joined.spice
+layout: build/gds/jerra.gds build/lef/jerra.lef build/extracted/jerra.joined.spice
 
 build/gds/%.gds: layout/%.py layout/cells.py
 	$(PYTHON) $< $@
@@ -29,6 +31,9 @@ build/gds/%.gds: layout/%.py layout/cells.py
 # the macro, its abstract and its extraction with the bias's fingers joined
 build/gds/jerra.gds: layout/jerra.py layout/cells.py $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) layout/jerra.py $@
+
+build/lef/jerra.lef: build/gds/jerra.gds layout/lef.tcl
+	LEF_CELL=jerra LEF_GDS=$< LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 
 build/extracted/jerra.spice: build/gds/jerra.gds $(wildcard ip/*.spice)
 	signoff extract signoff/jerra_macro.toml

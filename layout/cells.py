@@ -38,9 +38,11 @@ LAYER = {
     "TopMetal1": (126, 0),
     "PolyRes":   (128, 0),
     "Vmim":      (129, 0),
+    "prBoundary": (189, 4),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
         "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
+PIN  = {"Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2)}
 
 # ---------------------------------------------------------------------------
 # Rules used in the drawing (um)
@@ -189,6 +191,15 @@ class Drawing:
     def label(self, net, layer, x, y):
         layer_number, texttype = TEXT[layer]
         self.top.add(self.gdstk.Label(net, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        """A pin shape of a macro, its name on the same pin layer, so that the
+        abstract takes the whole shape as the pin."""
+        layer_number, datatype = PIN[layer]
+        self.top.add(self.gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                          layer=layer_number, datatype=datatype))
+        self.top.add(self.gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                      layer=layer_number, texttype=datatype))
 
     def contacts(self, x0, y0, x1, y1):
         columns = max(1, int((x1 - x0 - CONT) / CONT_STEP + 1e-6) + 1)

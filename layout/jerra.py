@@ -187,8 +187,9 @@ TIES = [
     ("vdd", 6.0, 119.3, 103.6),
 ]
 
-PINS = [("inp", "Metal4", 0.2, 66.8), ("inn", "Metal4", 0.2, 66.0),
-        ("pd", "Metal4", 0.2, 116.0), ("out", "Metal5", WIDTH - 0.2, 46.95)]
+# Signal pins, each the first micrometre of its wire at the edge
+PINS = [("inp", "Metal4", 0.0, 66.8), ("inn", "Metal4", 0.0, 66.0),
+        ("pd", "Metal4", 0.0, 116.0), ("out", "Metal5", WIDTH - 1.0, 46.95)]
 
 # The Miller returns, gp into cp and gn into cn at the zero resistors' outer
 # ends: the run down beside the output stage and the layer it takes. The
@@ -256,7 +257,7 @@ def supplies(drawing):
         path(drawing, "Metal5", [(x, upper), (x, lower)], WIRE)
     for net, (low, high) in STRIPE.items():
         drawing.rect("TopMetal1", 0.0, low, WIDTH, high)
-        drawing.label(net, "TopMetal1", 1.0, (low + high) / 2)
+        drawing.pin(net, "TopMetal1", 0.0, low, WIDTH, high)
 
 
 def build(out_path):
@@ -277,7 +278,11 @@ def build(out_path):
     # supply straps and pins
     supplies(drawing)
     for net, layer, x, y in PINS:
-        drawing.label(net, layer, x, y)
+        drawing.pin(net, layer, x, y - WIRE / 2, x + 1.0, y + WIRE / 2)
+
+    # outline, which sets the abstract's size
+    (_, _), (_, top) = drawing.top.bounding_box()
+    drawing.rect("prBoundary", 0.0, 0.0, WIDTH, top)
 
     drawing.write(out_path)
 

@@ -478,15 +478,17 @@ def wide_spacing(layer, polygons, exclude):
 # Supply continuity
 # ---------------------------------------------------------------------------
 
+# A macro's pins carry their names on the pin layer (datatype 2), every
+# other port on the text layer (datatype 25).
 STACK = [
-    # metal        drawing     text
-    ("Metal1",     (8, 0),     (8, 25)),
-    ("Metal2",     (10, 0),    (10, 25)),
-    ("Metal3",     (30, 0),    (30, 25)),
-    ("Metal4",     (50, 0),    (50, 25)),
-    ("Metal5",     (67, 0),    (67, 25)),
-    ("TopMetal1",  (126, 0),   (126, 25)),
-    ("TopMetal2",  (134, 0),   (134, 25)),
+    # metal        drawing     text and pin
+    ("Metal1",     (8, 0),     ((8, 25), (8, 2))),
+    ("Metal2",     (10, 0),    ((10, 25), (10, 2))),
+    ("Metal3",     (30, 0),    ((30, 25), (30, 2))),
+    ("Metal4",     (50, 0),    ((50, 25), (50, 2))),
+    ("Metal5",     (67, 0),    ((67, 25), (67, 2))),
+    ("TopMetal1",  (126, 0),   ((126, 25), (126, 2))),
+    ("TopMetal2",  (134, 0),   ((134, 25), (134, 2))),
 ]
 
 VIAS = [
@@ -633,7 +635,7 @@ def parse_supplies(text):
 def supply_labels(cell, supplies):
     """(supply, metal, x, y, in top cell) of every supply label on a metal's text."""
     names = {name.lower(): name for name in supplies}
-    metals = {text: name for name, _, text in STACK}
+    metals = {text: name for name, _, texts in STACK for text in texts}
     placed = [(label, True) for label in cell.get_labels(depth=0)]
     for reference in cell.references:
         placed += [(label, False) for label in reference.get_labels()]

@@ -34,6 +34,7 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 TEXT_TYPE = 25
+PIN_TYPE  = 2
 
 PLACE  = (10, 20)   # the sub-cell's origin in the top cell
 TOL_UM = 1e-3
@@ -46,8 +47,9 @@ TOL_UM = 1e-3
 def write_gds(lines, path):
     # one shape a line in a sub-cell, "LAYER x0 y0 x1 y1" a rectangle in um
     # and "LAYER x0 y0 x1 y1 x2 y2 ..." a polygon, or a label, "LABEL net
-    # LAYER x y top|sub", on that layer's text, where top puts it in the top
-    # cell over the same point of the sub-cell
+    # LAYER x y top|sub [pin]", on that layer's text or with pin on its pin
+    # layer, where top puts it in the top cell over the same point of the
+    # sub-cell
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     core = library.new_cell("core")
     top = library.new_cell("jerra_input")
@@ -56,14 +58,15 @@ def write_gds(lines, path):
         if not words:
             continue
         if words[0] == "LABEL":
-            net, name, x, y, place = words[1:]
+            net, name, x, y, place = words[1:6]
             x, y = float(x), float(y)
+            texttype = PIN_TYPE if words[6:] == ["pin"] else TEXT_TYPE
             if place == "top":
                 top.add(gdstk.Label(net, (x + PLACE[0], y + PLACE[1]),
-                                    layer=LAYERS[name][0], texttype=TEXT_TYPE))
+                                    layer=LAYERS[name][0], texttype=texttype))
             else:
                 assert place == "sub", line
-                core.add(gdstk.Label(net, (x, y), layer=LAYERS[name][0], texttype=TEXT_TYPE))
+                core.add(gdstk.Label(net, (x, y), layer=LAYERS[name][0], texttype=texttype))
             continue
         layer, datatype = LAYERS[words[0]]
         numbers = list(map(float, words[1:]))
@@ -347,3 +350,11 @@ def test_missing_layer_fails(tmp_path, case, layer):
     code, figures, message = run_case(tmp_path, case)
     assert (code, figures) == (2, {})
     assert layer in message
+
+
+@pytest.mark.parametrize("cut, apart", [((), 0), (("bridge vdd",), 1)])
+def test_pins_named_on_the_pin_layer(tmp_path, cut, apart):
+    code, figures, _ = run_case(tmp_path, "supply_pin.txt", "--supplies", "vdd,vss", drop=cut)
+    assert code == 0
+    assert figures["vdd_apart"] == apart
+    assert figures["vss_apart"] == 0
