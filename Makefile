@@ -9,6 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := pmsweep vos ac offset wakeup idd noise pdcur follower function startup \
            model
 JOBS    ?= $(shell nproc)
+RUNS    ?= 3
 
 export PYTHONDONTWRITEBYTECODE := 1
 
@@ -52,14 +53,14 @@ doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 # every bench once at the typical corner, then the rows they judge
 # The benches run side by side, JOBS at a time and the longest first, each
 # into its own log, which is printed whole once all have ended. Each bench
-# may run two simulations at once, so that vos, with 90 of them, ends
-# before pmsweep and not after it.
+# may run RUNS simulations at once, so that vos, with 90 of them, ends
+# with the two halves of pmsweep and not after them.
 typical: layout
 	@rm -rf build/signoff/jerra.sim.* build/logs/typical
 	@mkdir -p build/logs/typical; \
 	status=0; \
 	printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -n 1 sh -c \
-	    'signoff sim $(CONFIG) $$1 --corner tt -j 2 > build/logs/typical/$$1.log 2>&1' run || status=1; \
+	    'signoff sim $(CONFIG) $$1 --corner tt -j $(RUNS) > build/logs/typical/$$1.log 2>&1' run || status=1; \
 	for bench in $(BENCHES); do \
 	    cat build/logs/typical/$$bench.log; \
 	done; \
@@ -82,7 +83,7 @@ crossings: layout
 	for bench in $(CROSS_BENCHES); do \
 	    for corner in $(CROSSINGS); do echo $$bench $$corner; done; \
 	done | xargs -P $(JOBS) -n 2 sh -c \
-	    'signoff sim benches/crossings.toml $$1 --corner $$2 -j 2 --out build/signoff/crossings.sim.$$1.$$2 \
+	    'signoff sim benches/crossings.toml $$1 --corner $$2 -j $(RUNS) --out build/signoff/crossings.sim.$$1.$$2 \
 	        > build/logs/crossings/$$1.$$2.log 2>&1' run || status=1; \
 	for bench in $(CROSS_BENCHES); do \
 	    for corner in $(CROSSINGS); do cat build/logs/crossings/$$bench.$$corner.log; done; \

@@ -242,7 +242,7 @@ steering handover is the model's (run O, model bench).
      - O
 
 The model's unity-gain frequency is compared with the transistors' at each
-corner in section 8.
+corner in section 9.
 
 5 Typical curves
 ================
@@ -387,7 +387,107 @@ listed in the next table.
 
    The drawn jerra_powerdown.
 
-8 Model
+8 Placing the macro
+===================
+
+The macro jerra is drawn by layout/jerra.py, which places the five leaves
+and wires them on Metal4 and Metal5. Magic writes its abstract,
+build/lef/jerra.lef (CLASS BLOCK), from the same GDS. The outline is
+236 um x 169.1 um (0.0399 mm2), with the origin at its lower left corner.
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Side
+     - Position (um)
+     - Shape
+   * - vdd
+     - TopMetal1
+     - foot, both ends
+     - y 0 to 3
+     - stripe over the whole width
+   * - vss
+     - TopMetal1
+     - foot, both ends
+     - y 4.64 to 7.64
+     - stripe over the whole width
+   * - inp
+     - Metal4
+     - left
+     - y 66.8
+     - 0.3 um wire
+   * - inn
+     - Metal4
+     - left
+     - y 66.0
+     - 0.3 um wire
+   * - pd
+     - Metal4
+     - left
+     - y 116.0
+     - 0.3 um wire
+   * - out
+     - Metal5
+     - right
+     - y 46.95
+     - 0.3 um wire
+
+The abstract obstructs GatPoly, Metal1, Metal2 and Metal3 over the whole
+outline, and Metal4, Metal5 and TopMetal1 over the whole outline except the
+pins, so no chip wire passes over the input pairs, the Miller capacitors or
+the bias. TopMetal2 is left free. The supplies are meant to be reached from
+above, with TopVia2 from a TopMetal2 grid onto the two stripes anywhere
+along the width, or on TopMetal1 at either end. Inside the macro each block
+has its own straps from its tie rings down to the stripes, so the output
+stage's current (up to about 0.7 mA with the load's) shares no metal with
+the input stage or the bias before the pins. The wire loads of inp and inn
+are equal, and out leaves on the side away from them.
+
+The macro passes the kit's DRC and LVS against ip/jerra.spice with its five
+leaves, its abstract passes the LEF check, and its vdd and vss metal,
+joined through vias alone, is one piece each that reaches its pin. Its own
+figures are listed below, from run S (signoff/jerra_macro.toml), which
+simulates Magic's own extraction of the whole macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Kit DRC errors, LVS
+     - 0, match
+     - 0, match
+   * - Supply pieces that do not reach their pin, vdd and vss shorted
+     - 0, 0
+     - 0, 0
+   * - LU.b, farthest point of an N+ area from a substrate tie
+     - 12.2 um
+     - <= 20 um
+   * - Wide-metal spacing violations
+     - 0
+     - 0
+   * - Follower settled error from power-down, worst corner
+     - FOLLOWER_MACRO mV
+     - <= 5 mV
+
+Every figure of sections 4, 6 and 9 simulates the extraction of the whole
+macro, top-level wiring included, with the bias's parallel fingers joined
+into devices (design notes, section 20). The top-level wiring adds 19.3 fF
+to each of fp1 and fp2 and 19.2 fF to each of fn1 and fn2, equal within
+0.2% in each pair.
+
+.. figure:: plots/jerra_layout.png
+
+   The drawn macro: jerra_input at the left, jerra_summing mirrored in the
+   middle, jerra_output at the right, jerra_bias above them and
+   jerra_powerdown at the upper left, with the TopMetal1 pin stripes along
+   the foot.
+
+9 Model
 =======
 
 model/jerra_model.py computes the tail split against the common mode, the
@@ -459,11 +559,11 @@ to 18% high, because the extracted summing and output stages are one
 instance a finger and average the kit's per-instance width and length
 offsets, which the model's area law leaves out.
 
-9 Application notes
-===================
+10 Application notes
+====================
 
-9.1 Load
---------
+10.1 Load
+---------
 
 The model and a spot check on the transistors give the figures below at tt
 and mid-supply against the load capacitance, with 10 kOhm in parallel (run
@@ -503,8 +603,8 @@ vicm at VDD-0.3 V.
      - 35.0
      - model
 
-9.2 Common-mode range and handover
-----------------------------------
+10.2 Common-mode range and handover
+-----------------------------------
 
 The inputs work from -0.1 V to VDD+0.1 V. The PMOS pair holds the tail
 below the handover and the NMOS pair above it. The handover sits near
@@ -520,8 +620,8 @@ at tt, and 14.6 MHz at ss_cold with vicm VDD-0.1 V, with the four other
 blocks as schematics, below the 15 MHz that the specification holds at
 mid-supply only. The curve of section 5 shows it on the five extractions.
 
-9.3 Supply current
-------------------
+10.3 Supply current
+-------------------
 
 The supply current is specified at 3.0 V, 27 C and tt, where it reads
 0.584 mA (run O). At mid-supply it reads 0.406 mA at ss_cold and 0.811 mA at
@@ -536,7 +636,7 @@ at ss_cold and 0.945 mA at ff_hot, each at vicm VDD+0.1 V (run O, offset).
 No row of the specification covers these cases, and the circuit is not yet
 changed for them.
 
-10 Stretch rows
+11 Stretch rows
 ===============
 
 The two stretch rows are met at every corner, as listed below (run O).

@@ -24,9 +24,12 @@ signoff/jerra.toml idd`` at the three corners and run N ``make curves``,
 all with the five extractions and all of 2026-12-25. Run O is the sign-off
 of .ci/run on a clean clone of commit 577fa73, after the empty places for
 the dual's switches were left in jerra_input and jerra_summing, and it
-repeated every figure of run K. Every other figure names the bench and
-corner that made it, run with ``signoff sim``, and says which blocks were
-schematics.
+repeated every figure of run K. Run S is ``signoff run
+signoff/jerra_macro.toml`` on the drawn macro, run T ``signoff run
+signoff/jerra.toml`` on the whole macro's extraction and run U the five
+leaves' own configurations, all of 2026-12-25 on one tree. Every other
+figure names the bench and corner that made it, run with ``signoff sim``,
+and says which blocks were schematics.
 
 1 Loop gain read on a railed amplifier
 ======================================
@@ -1104,3 +1107,217 @@ because the low supply puts the handover at mid-supply where the summed
 transconductance peaks (29.9 MHz). The highest unity-gain frequency, 30.5 MHz
 at ss_cold_bcs, comes from the low resistance and capacitance of the bcs
 passives. No crossing is added as a row.
+
+23 Failures met while assembling the macro
+==========================================
+
+layout/jerra.py places the five leaf drawings as ``make layout`` builds
+them, mirrors jerra_summing top to bottom so that its folding-node straps
+face the input stage's at heights both reach, and wires the top nets with
+straight Metal4 and Metal5 tracks. The failures met on the way are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - jerra_input and jerra_summing both wrote a unit cell mirror_n, of
+       other sizes (review case M2).
+     - Unit cells were named by the unit alone, so a macro holding both
+       GDS would have merged them.
+     - Drawing names every unit cell after its block, and jerra.py stops on
+       any cell name that it meets twice. The flattened geometry of all
+       five leaves is unchanged.
+   * - Kit DRC M2.b at the summing stage's nd1 landing.
+     - A 0.4 um pad of a stacked via on a 0.29 um Metal2 track, at 0.6 um
+       pitch, left 0.2 um to the neighbouring tracks.
+     - A stack that lands on a leaf's own track or strap keeps the via's
+       0.29 um pad there.
+   * - Kit DRC M5.b under the output stage's vdd straps.
+     - Each Metal4 strap ends in two TopVia1 pads 0.8 um wide at 1 um pitch,
+       which left a 0.2 um notch on Metal5.
+     - A Metal5 bar joins both pads.
+   * - The planted fault miller_tenth crashed the macro's build instead of
+       failing its row.
+     - Smaller Miller plates move the zero resistors and shorten the out
+       band on Metal5, so the top-level wires to cp, cn and out ended on
+       nothing and LVS of the macro failed.
+     - jerra.py reads cp and cn from the output stage's own labels, and the
+       out pin starts at the outermost out strap, which every plate size
+       keeps. The fault now fails phase_margin (run T).
+   * - The bias's fingers could not be joined in the flat netlist as in the
+       leaf.
+     - Joining every group would also join the other blocks' fingers and
+       take away their own mismatch draws. Joining only the groups that
+       the bias's leaf extraction holds found its dummies (four terminals
+       on vss, 2u/2u) six times against the leaf's two, since every leaf
+       draws such dummies.
+     - fingers.py joins exactly the leaf's groups, each found whole, with
+       inner nets named xbias_*. Dummies tied wholly to a supply stay as
+       drawn.
+   * - Magic's abstract gave vdd a pin of 19 um out of its 236 um stripe.
+     - A name on the text layer (126/25) makes a pin of the via-free piece
+       of metal under it only.
+     - The pins are drawn on the pin layers (126/2, 67/2, 50/2) with their
+       names there, so the abstract takes each whole shape. layout/rules.py
+       reads names on the pin layers too.
+   * - The five block benches failed in jerra.toml.
+     - They instantiate the leaves, and the flat extraction of the macro
+       holds no leaf subcircuit.
+     - They stay in the leaves' own configurations only. ``make
+       crossings`` now runs the whole-amplifier benches alone, so the block
+       benches' crossing figures are those of run L (section 22). They
+       were not run again, and the leaves' drawings are unchanged.
+
+24 What the top-level wiring moved
+==================================
+
+The table below compares the whole amplifier on the five extracted leaves
+with the estimated top-level wiring of ip/jerra.spice (run O, whose figures
+equal run K's) and on the extraction of the whole macro (run T). The start-up
+bench changed between the two runs. In run O it timed the bias alone with
+lumped loads, and in run T it times the bias inside the macro with pd low,
+loaded by the real stages (review case M1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt leaves
+     - tt macro
+     - ss_cold leaves
+     - ss_cold macro
+     - ff_hot leaves
+     - ff_hot macro
+   * - Unity-gain frequency (MHz)
+     - 23.10
+     - 23.08
+     - 19.84
+     - 19.83
+     - 26.92
+     - 26.89
+   * - Phase margin at mid-supply (deg)
+     - 77.4
+     - 76.9
+     - 80.4
+     - 79.9
+     - 73.0
+     - 72.4
+   * - Phase margin at VDD-0.3 V (deg)
+     - 70.7
+     - 70.2
+     - 74.2
+     - 73.8
+     - 66.0
+     - 65.4
+   * - Worst phase margin of the sweep (deg)
+     - 69.5
+     - 68.9
+     - 73.7
+     - 73.2
+     - 63.2
+     - 62.5
+   * - Open-loop gain (dB)
+     - 93.0
+     - 93.0
+     - 99.5
+     - 99.5
+     - 81.3
+     - 81.3
+   * - Input noise at 100 kHz (nV/rtHz)
+     - 18.07
+     - 18.07
+     - 16.19
+     - 16.19
+     - 18.50
+     - 18.50
+   * - Offset sigma at mid-supply (mV)
+     - 1.19
+     - 1.34
+     - 1.16
+     - 1.32
+     - 1.17
+     - 1.29
+   * - Offset sigma at VDD-0.3 V (mV)
+     - 1.41
+     - 1.43
+     - 1.43
+     - 1.46
+     - 1.39
+     - 1.36
+   * - Offset shift (mV)
+     - 0.063
+     - 0.063
+     - 0.030
+     - 0.030
+     - 0.199
+     - 0.199
+   * - Supply current at mid-supply (mA)
+     - 0.584
+     - 0.584
+     - 0.406
+     - 0.406
+     - 0.811
+     - 0.811
+   * - Wake-up (us)
+     - 0.213
+     - 0.211
+     - 0.252
+     - 0.248
+     - 0.186
+     - 0.184
+   * - Bias start-up (us)
+     - 1.260
+     - 1.745
+     - 1.416
+     - 2.156
+     - 0.678
+     - 0.654
+
+The top-level wiring costs 0.4 deg to 0.6 deg of phase margin at every
+corner at mid-supply and VDD-0.3 V, and 0.5 deg to 0.7 deg at the worst
+point of the sweep (62.5 deg at ff_hot, vicm 2.3 V). Read from the macro's
+extraction less its leaves', the wires add 19 fF to each folding node,
+9 fF to gp, 12 fF to gn, 16 fF to out and 7 fF to each of pd1 and nd1,
+12 fF to 27 fF to each bias line with its shields (20 fF estimated) and
+42 fF and 59 fF to pdx_b and pdx (30 fF estimated). The unity-gain
+frequency, the gain, the noise and the offset shift move by less than
+0.2%. The folding-node pairs
+run side by side on one layer over one span, and their top-level parts
+differ by 0.02 fF (fp1 19.26 fF, fp2 19.28 fF, fn1 19.21 fF, fn2 19.19 fF,
+read from the macro's extraction less its leaves'). The whole nets differ
+by 2.7% (fp) and 0.5% (fn), as the leaves' own drawings already did.
+
+The offset sigma at mid-supply rises by 0.12 mV to 0.16 mV. Its 30 samples
+draw the same fixed seeds, but the flat netlist lists its devices in
+Magic's order, so each device takes other draws than in run O. The change
+is about one standard error of a 30-sample sigma (13%), and the model
+reads 1.34 mV to 1.40 mV at the same corners (run T, model). No other
+cause was looked for. The start-up takes 0.5 us longer at tt and 0.74 us
+longer at ss_cold, because the bias now charges the real gates of every
+stage and the bias lines' wiring, where the old bench lumped them. It keeps
+2.8 us to its row at ss_cold.
+
+The supply drop along the straps was estimated by hand from the kit's
+process specification (Metal4 and Metal5 88 mOhm/sq, TopMetal1 18 mOhm/sq,
+0.4 mA for each of Via1 to Via4, 2 mA/um for Metal4 and Metal5). The output
+stage's highest current, about 0.7 mA at ff_hot with the load's, flows in
+its own two vdd straps (Metal4, 2 um wide, 56 um long, 1.2 Ohm together)
+and two vss straps (Metal5, 2 um wide, 5 um long, 0.12 Ohm together). The
+metal drops about 0.9 mV on vdd and 0.1 mV on vss and carries less than a
+tenth of its current limit. Each strap lands with two vias a layer, so the
+four of each supply carry 0.7 mA against their 1.6 mA limit, and two
+TopVia1 (1.4 mA each) join each strap to its stripe. That drop sits in the
+output stage's own supply and reaches no other block. The only metal that
+the output stage shares with the input stage and the bias is the TopMetal1
+pin stripe, 3 um wide. Fed from its far end, the stripe between the output
+stage's straps and the input stage's carries the output current over about
+180 um, 1.1 Ohm, so the input stage's supply moves by at most 0.8 mV
+against the pin, and by 0.16 mV when the load current swings by 150 uA.
+The bias, fed from the same stripe between them, sees less, and a chip grid
+that drops vias along the stripe removes most of it. The supply rejection
+is not characterised yet, so what such a move does to the offset was not
+computed.
