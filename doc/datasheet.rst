@@ -109,12 +109,12 @@ mid-supply and an input common mode at mid-supply unless stated. Minimum and
 maximum are taken over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs), and the
 typical figure is the one at tt. Every figure comes from the transistors of
-the five drawn leaves, each simulated from its extraction, with the
-estimated top-level wiring of ip/jerra.spice. Run O is the sign-off of
-.ci/run on a clean clone of commit 577fa73 on 2026-12-25, with the verdict
-SIGNOFF PASS for every configuration. Run M is ``signoff sim
-signoff/jerra.toml idd`` at the three corners on the same netlists. The
-steering handover is the model's (run O, model bench).
+the extraction of the whole drawn macro, top-level wiring included, with
+the bias's parallel fingers joined into devices. Run T is ``signoff run
+signoff/jerra.toml`` on that extraction on 2026-12-25, with the verdict
+SIGNOFF PASS. The supply current at every corner is the final supply
+current of its wake-up bench. The steering handover is the model's (run T,
+model bench).
 
 .. list-table::
    :header-rows: 1
@@ -130,28 +130,28 @@ steering handover is the model's (run O, model bench).
      - Run
    * - Unity-gain frequency
      - follower loop gain
-     - 19.84
-     - 23.10
-     - 26.92
+     - 19.83
+     - 23.08
+     - 26.89
      - MHz
      - >= 15
-     - O
+     - T
    * - Phase margin
      - vicm 0.3 V, mid-supply, VDD-0.3 V
-     - 66.0
-     - 77.4
-     - 83.8
+     - 65.4
+     - 76.9
+     - 83.3
      - deg
      - >= 55
-     - O
+     - T
    * - Phase margin, common-mode sweep
      - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, worst point
-     - 63.2
-     - 69.5
-     - 73.7
+     - 62.5
+     - 68.9
+     - 73.2
      - deg
      - >= 55
-     - O
+     - T
    * - Open-loop gain
      - at 10 Hz
      - 81.3
@@ -159,7 +159,7 @@ steering handover is the model's (run O, model bench).
      - 99.5
      - dB
      - >= 70
-     - O
+     - T
    * - Systematic offset shift
      - vicm -0.1 V to VDD+0.1 V, nominal devices
      - 0.030
@@ -167,31 +167,31 @@ steering handover is the model's (run O, model bench).
      - 0.199
      - mV
      - <= 1.5
-     - O
+     - T
    * - Offset sigma
      - 30 mismatch samples, mid-supply
-     - 1.16
-     - 1.19
-     - 1.19
+     - 1.29
+     - 1.34
+     - 1.34
      - mV
      - <= 3
-     - O
+     - T
    * - Offset sigma, PMOS pair
      - 30 samples, vicm 0.3 V
-     - 1.17
-     - 1.18
-     - 1.19
+     - 1.29
+     - 1.33
+     - 1.33
      - mV
      - <= 3
-     - O
+     - T
    * - Offset sigma, NMOS pair
      - 30 samples, vicm VDD-0.3 V
-     - 1.39
-     - 1.41
+     - 1.36
      - 1.43
+     - 1.46
      - mV
      - <= 3
-     - O
+     - T
    * - Supply current
      - 3.0 V, 27 C, tt only
      -
@@ -199,7 +199,7 @@ steering handover is the model's (run O, model bench).
      -
      - mA
      - <= 0.8
-     - O
+     - T
    * - Supply current, every corner
      - mid-supply
      - 0.406
@@ -207,7 +207,7 @@ steering handover is the model's (run O, model bench).
      - 0.811
      - mA
      -
-     - M
+     - T
    * - Supply current, common-mode sweep
      - highest from vicm -0.1 V to VDD+0.1 V, output held at mid-supply
      - 0.473
@@ -215,7 +215,7 @@ steering handover is the model's (run O, model bench).
      - 0.945
      - mA
      -
-     - O
+     - T
    * - Follower settled error
      - vicm 0.2 V, mid-supply, VDD-0.2 V
      - 0.041
@@ -223,7 +223,7 @@ steering handover is the model's (run O, model bench).
      - 0.419
      - mV
      - <= 5
-     - O
+     - T
    * - Follower tracking error
      - triangle over the handover, power-down cycled, tt only
      -
@@ -231,7 +231,7 @@ steering handover is the model's (run O, model bench).
      -
      - mV
      - <= 5
-     - O
+     - T
    * - Steering handover
      - vicm of equal pair currents
      - 1.451
@@ -239,7 +239,7 @@ steering handover is the model's (run O, model bench).
      - 2.267
      - V
      -
-     - O
+     - T
 
 The model's unity-gain frequency is compared with the transistors' at each
 corner in section 9.
@@ -289,36 +289,36 @@ their rails and the output is high-impedance. The figures are listed below.
      - Run
    * - Wake-up
      - follower at mid-supply, pd release to within 0.1%
-     - 0.186
-     - 0.213
-     - 0.252
+     - 0.184
+     - 0.211
+     - 0.248
      - us
      - <= 2
-     - O
+     - T
    * - Output leakage
      - pd high
-     - 0.0042
-     - 0.023
+     - 0.0071
+     - 0.019
      - 5.04
      - nA
      - <= 100
-     - O
+     - T
    * - Bias start-up
      - later of a 10 us ramp and a 100 ns supply step
-     - 0.678
-     - 1.260
-     - 1.416
+     - 0.654
+     - 1.745
+     - 2.156
      - us
      - <= 5
-     - O
+     - T
    * - Supply current in power-down (stretch)
      - 85 C
      - 0.0090
      - 0.0101
-     - 0.0143
+     - 0.0142
      - uA
      - <= 1
-     - O
+     - T
 
 .. figure:: plots/jerra_wakeup.png
 
@@ -330,8 +330,9 @@ their rails and the output is high-impedance. The figures are listed below.
 Every leaf is drawn by its own script in layout/ from the kit's PCells,
 with dummies at the ends of every matched row, a substrate ring and an
 n-well ring inside the block, and every port labelled on metal. Each block
-passes the kit's DRC and LVS and its own configuration in run O, and every
-figure of this datasheet simulates the five extractions. The blocks are
+passes the kit's DRC and LVS and its own configuration in run U, which
+repeated every block figure of run O. The macro that holds them is
+described in section 8. The blocks are
 listed in the next table.
 
 .. list-table::
@@ -494,8 +495,8 @@ model/jerra_model.py computes the tail split against the common mode, the
 summed input transconductance, the offset against the common mode, the dc
 gain, the poles and the Miller zero, the unity-gain frequency and phase
 margin as the crossover of the full transfer function, the input noise and
-the offset sigma. Its parameters come from block runs at the same corner
-(model/bench.py). The model and the transistors of run O are compared in
+the offset sigma. Its parameters come from simulations of the macro's own
+extraction at the same corner (model/bench.py). The model and the transistors of run T are compared in
 the next table.
 
 .. list-table::
@@ -509,19 +510,19 @@ the next table.
      - ff_hot model
      - ff_hot transistors
    * - Unity-gain frequency (MHz)
-     - 22.95
-     - 23.10
-     - 19.66
-     - 19.84
-     - 26.64
-     - 26.92
+     - 22.94
+     - 23.08
+     - 19.65
+     - 19.83
+     - 26.62
+     - 26.89
    * - Phase margin at mid-supply (deg)
-     - 76.3
-     - 77.4
-     - 78.2
-     - 80.4
-     - 73.7
-     - 73.0
+     - 75.9
+     - 76.9
+     - 77.8
+     - 79.9
+     - 73.3
+     - 72.4
    * - Open-loop gain (dB)
      - 92.95
      - 93.04
@@ -538,11 +539,11 @@ the next table.
      - 0.199
    * - Offset sigma at mid-supply (mV)
      - 1.40
-     - 1.19
      - 1.34
-     - 1.16
+     - 1.34
+     - 1.32
      - 1.40
-     - 1.17
+     - 1.29
    * - Input noise at 100 kHz (nV/rtHz)
      - 18.22
      - 18.07
@@ -552,12 +553,11 @@ the next table.
      - 18.50
 
 The unity-gain frequency agrees within 1.1% at every corner, against the
-10% of the specification. The model's offset shift reads 14% to 24% low
-because it weights each pair's offset at mid-supply, while the transistors'
-offset also drifts across each pair's own range. Its offset sigma reads 15%
-to 18% high, because the extracted summing and output stages are one
-instance a finger and average the kit's per-instance width and length
-offsets, which the model's area law leaves out.
+10% of the specification. The model's offset shift reads 14% to 25% low because it weights each pair's offset at
+mid-supply, while the transistors' offset also drifts across each pair's
+own range. Its offset sigma reads 2% to 9% high, because the extracted
+blocks are one instance a finger and average the kit's per-instance width
+and length offsets, which the model's area law leaves out.
 
 10 Application notes
 ====================
@@ -612,7 +612,7 @@ VDD-1.3 V and moves with the process (1.45 V at ss_cold and 2.27 V at
 ff_hot), so mid-supply lies in the PMOS region at every corner. Across the
 handover the offset steps by 0.03 mV to 0.20 mV. The summed pair
 transconductance at 0.3 V, mid-supply and VDD-0.3 V stays within a factor
-of 1.06 (gm_spread of signoff/jerra_input.toml, run O).
+of 1.06 (gm_spread of signoff/jerra_input.toml, run U).
 
 Near the rails the output stage loses gain into 10 kOhm, so the
 unity-gain frequency of the follower falls. It read 15.4 MHz at vicm 2.9 V
@@ -624,22 +624,23 @@ mid-supply only. The curve of section 5 shows it on the five extractions.
 -------------------
 
 The supply current is specified at 3.0 V, 27 C and tt, where it reads
-0.584 mA (run O). At mid-supply it reads 0.406 mA at ss_cold and 0.811 mA at
-ff_hot (run M), so the ff_hot corner is above 0.8 mA.
+0.584 mA (run T). At mid-supply it reads 0.406 mA at ss_cold and 0.811 mA at
+ff_hot (run T, final supply current of the wake-up bench), so the ff_hot
+corner is above 0.8 mA.
 
 The current also rises where the NMOS pair conducts, because the steered
 tail is then mirrored twice more (MN4c and MPD, then MPR1 and MPR2) and the
 class-AB stacks run at a higher level. With the output held at mid-supply
 by the offset bench's servo, the highest supply current over the
 common-mode sweep from -0.1 V to VDD+0.1 V reads 0.684 mA at tt, 0.473 mA
-at ss_cold and 0.945 mA at ff_hot, each at vicm VDD+0.1 V (run O, offset).
+at ss_cold and 0.945 mA at ff_hot, each at vicm VDD+0.1 V (run T, offset).
 No row of the specification covers these cases, and the circuit is not yet
 changed for them.
 
 11 Stretch rows
 ===============
 
-The two stretch rows are met at every corner, as listed below (run O).
+The two stretch rows are met at every corner, as listed below (run T).
 
 .. list-table::
    :header-rows: 1
@@ -658,4 +659,4 @@ The two stretch rows are met at every corner, as listed below (run O).
      - 1 uA
      - 0.0090 uA
      - 0.0101 uA
-     - 0.0143 uA
+     - 0.0142 uA
