@@ -72,21 +72,24 @@ typical: layout
 # crossing corners, outside CI
 # As at the typical corner, side by side into one log each. Each corner of
 # a bench gets its own run folder, since a bench's default one is emptied by
-# every run of that bench.
+# every run of that bench. The block benches run in their leaves' own
+# configurations, since the macro's extraction holds no leaf.
 CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSS_BENCHES  := pmsweep ac offset wakeup follower startup
+CROSS_BLOCKS   := bias input summing output
 
 crossings: layout
 	@rm -rf build/signoff/crossings.sim.* build/logs/crossings
 	@mkdir -p build/logs/crossings; \
 	status=0; \
-	for bench in $(CROSS_BENCHES); do \
-	    for corner in $(CROSSINGS); do echo $$bench $$corner; done; \
-	done | xargs -P $(JOBS) -n 2 sh -c \
-	    'signoff sim benches/crossings.toml $$1 --corner $$2 -j $(RUNS) --out build/signoff/crossings.sim.$$1.$$2 \
-	        > build/logs/crossings/$$1.$$2.log 2>&1' run || status=1; \
-	for bench in $(CROSS_BENCHES); do \
-	    for corner in $(CROSSINGS); do cat build/logs/crossings/$$bench.$$corner.log; done; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSS_BENCHES); do echo benches/crossings.toml $$bench $$corner; done; \
+	    for block in $(CROSS_BLOCKS); do echo benches/crossings_$$block.toml block_$$block $$corner; done; \
+	done | xargs -P $(JOBS) -n 3 sh -c \
+	    'signoff sim $$1 $$2 --corner $$3 -j $(RUNS) --out build/signoff/crossings.sim.$$2.$$3 \
+	        > build/logs/crossings/$$2.$$3.log 2>&1' run || status=1; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSS_BENCHES) $(CROSS_BLOCKS:%=block_%); do cat build/logs/crossings/$$bench.$$corner.log; done; \
 	done; \
 	exit $$status
 

@@ -1167,10 +1167,10 @@ below.
    * - The five block benches failed in jerra.toml.
      - They instantiate the leaves, and the flat extraction of the macro
        holds no leaf subcircuit.
-     - They stay in the leaves' own configurations only. ``make
-       crossings`` now runs the whole-amplifier benches alone, so the block
-       benches' crossing figures are those of run L (section 22). They
-       were not run again, and the leaves' drawings are unchanged.
+     - They stay in the leaves' own configurations. ``make crossings``
+       runs them there, through benches/crossings_BLOCK.toml, which add
+       the crossing corners of benches/crossing_corners.toml to each
+       leaf's configuration.
 
 24 What the top-level wiring moved
 ==================================

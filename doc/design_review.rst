@@ -351,3 +351,101 @@ figures and verdicts.
      - The two inverters drive the real pdx and pdx_b loads of every block
        in the buffer's bench.
      - Run K, buffer_delay of jerra_powerdown (at most 10 ns).
+
+5 Review of the plan for the macro
+==================================
+
+The plan for the placeable macro was reviewed against the landed netlists,
+configurations, drawing scripts, benches, fault patches and the sign-off
+tool's own pages before the macro was drawn (M1 to M5), and the review of
+the drawn leaves left three repairs (R-e, R-f, R-h). They are listed below
+with the runs that cover them. Run S is ``signoff run
+signoff/jerra_macro.toml``, run T ``signoff run signoff/jerra.toml`` on the
+whole macro and run U the five leaves' own configurations, all of
+2026-12-25 on one tree. Run V is the sign-off of .ci/run on a clean clone
+with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Once jerra.toml lists the macro, its flat extraction leaves no leaf
+       subcircuit, so the start-up bench, idd and the model bench, which
+       named jerra_bias, jerra_output and the leaf subcircuits, give no
+       value, and dead_startup_step can no longer be caught.
+     - critical
+     - Every bench of jerra.toml instantiates the macro. The start-up bench
+       runs the follower with pd low, so the real stages load the bias.
+       idd, startup and the model find devices by their flat nets, and the
+       model takes its parameters from runs of the same extraction. The
+       block benches stay in the leaves' configurations.
+     - Run T, every row at every corner, dead_startup and
+       dead_startup_step caught, model_ugf 1.00% at worst.
+   * - M2
+     - jerra_input and jerra_summing both wrote a unit cell mirror_n of
+       other sizes, which a macro holding both GDS would merge.
+     - major
+     - Every unit cell carries its block's name, and layout/jerra.py stops
+       on any cell name that it finds twice.
+     - Run S, DRC and LVS of the macro. Run U, every leaf DRC-clean and
+       LVS-matched with unchanged geometry.
+   * - M3
+     - The macro's own configuration simulates Magic's own extraction,
+       whose single-finger bias defeats the DC operating point, so an ac
+       row there is voided or read on an unsettled bias.
+     - major
+     - Its one row is the follower's settled error, three records that
+       each start in power-down, read at the pins.
+     - Run S, follower_error at three corners.
+   * - M4
+     - The macro's GDS, its LEF and the joined netlist were not rebuilt
+       after a leaf changed, so a fault could be judged on a stale macro.
+     - major
+     - The Makefile states the chain from the five leaf GDS, jerra.py and
+       cells.py to the macro's GDS, its LEF and its extraction, and from
+       ip/*.spice and fingers.py to the joined netlist. Every fault's build
+       remakes the chain with make -B.
+     - Run T, dead_startup, dead_startup_step and miller_tenth caught on
+       the macro. Run S, output_vss_strap_cut and crossed_folding_tracks
+       caught.
+   * - M5
+     - LVS cannot see a supply strap that never reaches its pin, because
+       every leaf ties vss to the substrate and the extraction makes the
+       substrate one node.
+     - major
+     - layout/rules.py measures the vdd and vss metal joined through vias
+       alone, with the rows supply_apart and supply_shorts of the macro's
+       configuration.
+     - Run S, both rows 0. The planted fault output_vss_strap_cut fails
+       supply_apart, and tests/test_rules.py holds known cuts of both
+       supplies and garbled files.
+   * - R-e
+     - After ``make layout`` alone every bench of jerra.toml stopped,
+       because only ``make extracted`` wrote the joined netlist.
+     - major
+     - ``make layout`` builds every file that a configuration in signoff/
+       reads, the macro's GDS, LEF and joined netlist included.
+     - ``make`` in a fresh clone with an empty HOME, 3 min 21 s, every
+       bench at tt met.
+   * - R-f
+     - CI took 14 min 55 s, and the macro adds a configuration with DRC,
+       LVS, extraction, the LEF check and two faults.
+     - major
+     - The macro's configuration runs beside the leaves' (63 s in run S),
+       and pmsweep, the longest bench, runs its points in two interleaved
+       halves side by side. No row, corner or sample was cut.
+     - Run V, CI_TIME on a clean clone.
+   * - R-h
+     - ``make`` ran its 17 benches one after another and took 18 min 1 s.
+     - major
+     - The typical target runs its benches side by side, JOBS at a time,
+       the longest first, each into its own log. ``make crossings`` does
+       the same with one run folder for each bench and corner.
+     - ``make`` in a fresh clone, 3 min 21 s on 8 cores with the table of
+       every row at tt.
