@@ -248,9 +248,10 @@ corner in section 9.
 ================
 
 The curves below come from ``make curves`` (benches/curves/) on the
-transistors of the five extracted leaves (run N), at tt unless the legend
-names the corner, and were drawn by benches/curves/plot.py. The model's
-offset comes from ``make records`` of the same run.
+transistors of the whole macro's extraction (run W, 2026-12-25), at tt
+unless the legend names the corner, and were drawn by
+benches/curves/plot.py. The model's offset comes from ``make records`` of
+the same run.
 
 .. figure:: plots/jerra_open_loop.png
 
@@ -567,9 +568,9 @@ and length offsets, which the model's area law leaves out.
 
 The model and a spot check on the transistors give the figures below at tt
 and mid-supply against the load capacitance, with 10 kOhm in parallel (run
-N, ``make records``). The phase margin falls to 55 deg near 35 pF, so the
-macro is specified for 10 pF. At 20 pF the transistors read 60.8 deg with
-vicm at VDD-0.3 V.
+W, ``make records`` on the whole macro's extraction). The phase margin falls
+to 55 deg near 35 pF, so the macro is specified for 10 pF. At 20 pF the
+transistors read 60.3 deg with vicm at VDD-0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -579,28 +580,28 @@ vicm at VDD-0.3 V.
      - Phase margin (deg)
      - Source
    * - 10
-     - 22.95
-     - 76.3
+     - 22.94
+     - 75.9
      - model
    * - 20
-     - 21.60
-     - 65.6
+     - 21.58
+     - 65.2
      - model
    * - 20
-     - 21.71
-     - 66.7
+     - 21.68
+     - 66.2
      - transistors, ac with cload 20 pF
    * - 30
-     - 20.11
-     - 57.8
+     - 20.09
+     - 57.4
      - model
    * - 50
-     - 17.58
-     - 47.5
+     - 17.55
+     - 47.1
      - model
    * - 100
-     - 13.71
-     - 35.0
+     - 13.68
+     - 34.7
      - model
 
 10.2 Common-mode range and handover
@@ -615,10 +616,11 @@ transconductance at 0.3 V, mid-supply and VDD-0.3 V stays within a factor
 of 1.06 (gm_spread of signoff/jerra_input.toml, run U).
 
 Near the rails the output stage loses gain into 10 kOhm, so the
-unity-gain frequency of the follower falls. It read 15.4 MHz at vicm 2.9 V
-at tt, and 14.6 MHz at ss_cold with vicm VDD-0.1 V, with the four other
-blocks as schematics, below the 15 MHz that the specification holds at
-mid-supply only. The curve of section 5 shows it on the five extractions.
+unity-gain frequency of the follower falls. On the whole macro's
+extraction it reads 15.6 MHz at vicm 2.9 V at tt (run W, the curve of
+section 5). It read 14.6 MHz at ss_cold with vicm VDD-0.1 V with the four
+other blocks as schematics, below the 15 MHz that the specification holds
+at mid-supply only, and was not run again there.
 
 10.3 Supply current
 -------------------

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG     = ROOT / "benches" / "curves.toml"
 RUNS       = ROOT / "build" / "signoff"
 PLOTS      = ROOT / "doc" / "plots"
-SOURCE     = "transistors, five extracted blocks"
+SOURCE     = "transistors, whole macro extracted"
 GENERATOR  = "benches/curves/plot.py"
 MODEL_HEAD = ["vicm_v", "offset_mv"]
 

@@ -65,6 +65,7 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | S | `signoff run signoff/jerra_macro.toml`, verdict SIGNOFF PASS, both faults caught | Magic's own extraction of the whole macro | 2026-12-25 |
 | T | `signoff run signoff/jerra.toml`, 9 minutes, verdict SIGNOFF PASS, three faults caught | whole macro, bias fingers joined | 2026-12-25 |
 | U | `signoff run` of the five leaf configurations side by side, verdict SIGNOFF PASS for each | each leaf's own extraction | 2026-12-25 |
+| W | `make curves`, with `make records`, for the datasheet's curves and load table | whole macro, bias fingers joined | 2026-12-25 |
 | O | `.ci/run` on a clean clone of commit 577fa73, before the macro, for comparison in the design notes | five extracted leaves, top-level wiring estimated | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
