@@ -111,10 +111,10 @@ maximum are taken over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 typical figure is the one at tt. Every figure comes from the transistors of
 the extraction of the whole drawn macro, top-level wiring included, with
 the bias's parallel fingers joined into devices. Run T is ``signoff run
-signoff/jerra.toml`` on that extraction on 2026-12-25, with the verdict
-SIGNOFF PASS. The supply current at every corner is the final supply
-current of its wake-up bench. The steering handover is the model's (run T,
-model bench).
+signoff/jerra.toml`` on that extraction at commit 2dec4fb of 2026-12-25,
+with the verdict SIGNOFF PASS. The supply current at every corner is the
+final supply current of its wake-up bench. The steering handover is the
+model's (run T, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,8 @@ their rails and the output is high-impedance. The figures are listed below.
      - <= 100
      - T
    * - Bias start-up
-     - later of a 10 us ramp and a 100 ns supply step
+     - later of a 10 us ramp and a 100 ns supply step, inside the macro
+       with pd low
      - 0.654
      - 1.745
      - 2.156
@@ -451,8 +452,9 @@ are equal, and out leaves on the side away from them.
 The macro passes the kit's DRC and LVS against ip/jerra.spice with its five
 leaves, its abstract passes the LEF check, and its vdd and vss metal,
 joined through vias alone, is one piece each that reaches its pin. Its own
-figures are listed below, from run S (signoff/jerra_macro.toml), which
-simulates Magic's own extraction of the whole macro.
+figures are listed below, from run S (``signoff run
+signoff/jerra_macro.toml`` at the same commit), which simulates Magic's own
+extraction of the whole macro.
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +475,7 @@ simulates Magic's own extraction of the whole macro.
      - 0
      - 0
    * - Follower settled error from power-down, worst corner
-     - FOLLOWER_MACRO mV
+     - 0.419 mV (ff_hot)
      - <= 5 mV
 
 Every figure of sections 4, 6 and 9 simulates the extraction of the whole
@@ -497,8 +499,8 @@ summed input transconductance, the offset against the common mode, the dc
 gain, the poles and the Miller zero, the unity-gain frequency and phase
 margin as the crossover of the full transfer function, the input noise and
 the offset sigma. Its parameters come from simulations of the macro's own
-extraction at the same corner (model/bench.py). The model and the transistors of run T are compared in
-the next table.
+extraction at the same corner (model/bench.py). The model and the
+transistors of run T are compared in the next table.
 
 .. list-table::
    :header-rows: 1

@@ -27,8 +27,10 @@ the dual's switches were left in jerra_input and jerra_summing, and it
 repeated every figure of run K. Run S is ``signoff run
 signoff/jerra_macro.toml`` on the drawn macro, run T ``signoff run
 signoff/jerra.toml`` on the whole macro's extraction and run U the five
-leaves' own configurations, all of 2026-12-25 on one tree, and run W is
-``make curves`` with ``make records`` on the whole macro. Every other
+leaves' own configurations, all at commit 2dec4fb of 2026-12-25, and run W is
+``make curves`` with ``make records`` on the whole macro. Run V is the
+sign-off of .ci/run on a clean clone of commit 9a91d44, which repeated
+every figure of runs S, T and U. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says which blocks were schematics.
 

@@ -361,9 +361,10 @@ tool's own pages before the macro was drawn (M1 to M5), and the review of
 the drawn leaves left three repairs (R-e, R-f, R-h). They are listed below
 with the runs that cover them. Run S is ``signoff run
 signoff/jerra_macro.toml``, run T ``signoff run signoff/jerra.toml`` on the
-whole macro and run U the five leaves' own configurations, all of
-2026-12-25 on one tree. Run V is the sign-off of .ci/run on a clean clone
-with an empty HOME.
+whole macro and run U the five leaves' own configurations, all at commit
+2dec4fb of 2026-12-25. Run V is the sign-off of .ci/run on a clean clone
+of commit 9a91d44 with an empty HOME, which gave every figure of runs S, T
+and U again.
 
 .. list-table::
    :header-rows: 1
@@ -440,7 +441,8 @@ with an empty HOME.
      - The macro's configuration runs beside the leaves' (63 s in run S),
        and pmsweep, the longest bench, runs its points in two interleaved
        halves side by side. No row, corner or sample was cut.
-     - Run V, CI_TIME on a clean clone.
+     - Run V, 12 min 33 s on a clean clone of commit 9a91d44 with an
+       empty HOME, under the 25 minutes aimed at.
    * - R-h
      - ``make`` ran its 17 benches one after another and took 18 min 1 s.
      - major
