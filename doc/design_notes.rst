@@ -30,7 +30,8 @@ signoff/jerra.toml`` on the whole macro's extraction and run U the five
 leaves' own configurations, all at commit 2dec4fb of 2026-12-25, and run W is
 ``make curves`` with ``make records`` on the whole macro. Run V is the
 sign-off of .ci/run on a clean clone of commit 9a91d44, which repeated
-every figure of runs S, T and U. Every other
+every figure of runs S, T and U, and run X is ``make crossings`` on the
+macro at the same commit. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says which blocks were schematics.
 
@@ -1324,3 +1325,89 @@ The bias, fed from the same stripe between them, sees less, and a chip grid
 that drops vias along the stripe removes most of it. The supply rejection
 is not characterised yet, so what such a move does to the offset was not
 computed.
+
+25 Crossings on the macro
+=========================
+
+``make crossings`` ran again at commit 9a91d44 (run X, 5 min 11 s on 8
+cores, the benches side by side), with the whole-amplifier benches on the
+macro's extraction and each block bench in its leaf's own configuration
+with the crossing corners added. Every row those benches feed is met at
+every crossing, as the next table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Unity-gain frequency (MHz)
+     - 20.89
+     - 29.86
+     - 30.21
+     - 19.92
+   * - Phase margin, three common modes, worst (deg)
+     - 70.8
+     - 63.6
+     - 65.8
+     - 72.7
+   * - Worst phase margin of the sweep (deg)
+     - 70.4
+     - 61.9
+     - 64.7
+     - 71.0
+   * - Open-loop gain (dB)
+     - 91.4
+     - 82.2
+     - 98.1
+     - 82.1
+   * - Offset shift (mV)
+     - 0.063
+     - 0.196
+     - 0.050
+     - 0.166
+   * - Follower settled error (mV)
+     - 0.102
+     - 0.357
+     - 0.054
+     - 0.599
+   * - Wake-up (us)
+     - 0.218
+     - 0.171
+     - 0.194
+     - 0.252
+   * - Bias start-up in the macro (us)
+     - 2.528
+     - 1.381
+     - 2.281
+     - 0.693
+   * - Bias block supply current (uA)
+     - 27.7
+     - 34.2
+     - 23.6
+     - 27.9
+   * - Summed pair gm, highest over lowest
+     - 1.122
+     - 1.137
+     - 1.121
+     - 1.034
+   * - Summing stage current (uA)
+     - 147.4
+     - 180.6
+     - 123.1
+     - 149.1
+   * - Output stage quiescent current (uA)
+     - 338.1
+     - 452.5
+     - 299.8
+     - 435.3
+
+The lowest phase margin of any crossing, 61.9 deg at ff_hot_low inside the
+steering transition, lies 0.7 deg below run L's 62.6 deg, the same step as
+at the sign-off corners (section 24). The start-up at ss_hot_low, 2.53 us,
+is the slowest of any corner and keeps 2.5 us to the row's 5 us. The block
+figures lie within 2% of run L's. Run L ran the block benches with the
+other four leaves extracted, while each leaf's own configuration holds its
+neighbours as schematics. No crossing is added as a row.
