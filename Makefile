@@ -99,9 +99,9 @@ unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration, even when one fails
-# The drawn blocks' own configurations are short and run side by side, each
-# into its own log, which is printed whole once all have ended. The whole
-# amplifier runs last, on every core.
+# The configurations of the drawn leaves and of the macro are short and run
+# side by side, each into its own log, which is printed whole once all have
+# ended. jerra.toml, every row on the whole macro, runs last on every core.
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: tables layout

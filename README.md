@@ -67,6 +67,7 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | U | `signoff run` of the five leaf configurations side by side, verdict SIGNOFF PASS for each | each leaf's own extraction | 2026-12-25 |
 | W | `make curves`, with `make records`, for the datasheet's curves and load table | whole macro, bias fingers joined | 2026-12-25 |
 | V | `.ci/run` on a clean clone of commit 9a91d44 with an empty HOME, 12 min 33 s, 268 unit tests passed and verdict SIGNOFF PASS for all seven configurations in signoff/, every figure equal to runs S, T and U (the sweep's worst point now read from its two halves) | whole macro, and each leaf's own extraction | 2026-12-25 |
+| X | `make crossings` at commit 9a91d44, the four crossing corners, every row met (design notes, section 25) | whole macro, and each leaf's own extraction | 2026-12-25 |
 | O | `.ci/run` on a clean clone of commit 577fa73, before the macro, for comparison in the design notes | five extracted leaves, top-level wiring estimated | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
