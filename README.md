@@ -58,7 +58,7 @@ Every figure simulates the extraction of the whole macro, top-level wiring inclu
 
 ## 3 Results
 
-Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, at commit 2dec4fb of 2026-12-25: run T is `signoff run signoff/jerra.toml`, run S is `signoff run signoff/jerra_macro.toml` and run U is the five leaves' own configurations, each with the verdict SIGNOFF PASS, and run V, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to O, on the leaves with estimated top-level wiring, are described in the design notes, and runs P, Q and R repeated run O on clean clones of later commits. The runs are listed in the next table.
+Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, at commit 2dec4fb of 2026-12-25: run T is `signoff run signoff/jerra.toml`, run S is `signoff run signoff/jerra_macro.toml` and run U is the five leaves' own configurations, each with the verdict SIGNOFF PASS, and runs V and Y, the sign-off of `.ci/run` on clean clones, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to O, on the leaves with estimated top-level wiring, are described in the design notes, and runs P, Q and R repeated run O on clean clones of later commits. The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
@@ -68,6 +68,7 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | W | `make curves`, with `make records`, for the datasheet's curves and load table | whole macro, bias fingers joined | 2026-12-25 |
 | V | `.ci/run` on a clean clone of commit 9a91d44 with an empty HOME, 12 min 33 s, 268 unit tests passed and verdict SIGNOFF PASS for all seven configurations in signoff/, every figure equal to runs S, T and U (the sweep's worst point now read from its two halves) | whole macro, and each leaf's own extraction | 2026-12-25 |
 | X | `make crossings` at commit 9a91d44, the four crossing corners, every row met (design notes, section 25) | whole macro, and each leaf's own extraction | 2026-12-25 |
+| Y | `.ci/run` on a clean clone of commit 4e8d076 with an empty HOME, 12 min 13 s, 272 unit tests passed and verdict SIGNOFF PASS for all seven configurations in signoff/, every figure equal to run V's | whole macro, and each leaf's own extraction | 2026-12-25 |
 | O | `.ci/run` on a clean clone of commit 577fa73, before the macro, for comparison in the design notes | five extracted leaves, top-level wiring estimated | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
