@@ -44,11 +44,14 @@ set pm_min = 1000
 set pm_vicm = 0
 set ugf_max = 0
 set ugf_vicm = 0
+set ugf_min = 1000
+set ugf_low_vicm = 0
 
 * ================================================================ sweep
 * A point fails when its operating point has lost the follower (out more
 * than 10 mV from inp) or when either measure fails. The sentinels below
-* catch a failed measure, which would otherwise keep its last value.
+* catch a failed measure, which would otherwise keep its last value, and a
+* failed point reads as 0 deg and 0 MHz, so that both rows fail with it.
 repeat $steps
   let offset = $index - $half
   let mine = abs(offset - 2*floor(offset/2)) lt 0.5
@@ -79,10 +82,12 @@ repeat $steps
       echo "pmsweep: point at vicm $vicm_now V failed"
       if $failed eq 0
         set pm_vicm = $vicm_now
+        set ugf_low_vicm = $vicm_now
       end
       let failed_now = $failed + 1
       set failed = "$&failed_now"
       set pm_min = 0
+      set ugf_min = 0
     else
       if pm lt $pm_min
         set pm_min = "$&pm"
@@ -91,6 +96,10 @@ repeat $steps
       if ugf gt $ugf_max
         set ugf_max = "$&ugf"
         set ugf_vicm = $vicm_now
+      end
+      if ugf lt $ugf_min
+        set ugf_min = "$&ugf"
+        set ugf_low_vicm = $vicm_now
       end
     end
     let counted = $points + 1
@@ -102,11 +111,12 @@ repeat $steps
 end
 
 * ================================================================ figures
-* A failed point reads as 0 deg, so the sweep fails its row with a figure.
 let pm_min_deg      = $pm_min
 let pm_min_vicm_v   = $pm_vicm
 let ugf_max_mhz     = $ugf_max
 let ugf_max_vicm_v  = $ugf_vicm
+let ugf_min_mhz     = $ugf_min
+let ugf_min_vicm_v  = $ugf_low_vicm
 let failed_points   = $failed
 let sweep_points    = $points
 echo "sweep_points = $&sweep_points"
@@ -115,5 +125,7 @@ echo "pm_min_deg = $&pm_min_deg"
 echo "pm_min_vicm_v = $&pm_min_vicm_v"
 echo "ugf_max_mhz = $&ugf_max_mhz"
 echo "ugf_max_vicm_v = $&ugf_max_vicm_v"
+echo "ugf_min_mhz = $&ugf_min_mhz"
+echo "ugf_min_vicm_v = $&ugf_min_vicm_v"
 .endc
 .end

@@ -14,7 +14,7 @@ xmp2   fn2   inp    tailp vdd sg13_hv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p
 
 * steering mirror
 xmn3   steer steer  vss   vss sg13_hv_nmos w=80u  l=2u   ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  $ gm/ID 11 at 50 uA, VDS,sat 0.18 V under the nmos pair
-xmn4   tailn steer  vss   vss sg13_hv_nmos w=75u  l=2u   ng=15 as=15p ad=15p ps=86u pd=86u  $ 15:16 matches the two sides' unity-gain frequency
+xmn4   tailn steer  vss   vss sg13_hv_nmos w=80u  l=2u   ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  $ 1:1, the nmos side's fp nodes are the slower ones
 
 * nmos pair
 xmn1   fp1   inn    tailn vss sg13_hv_nmos w=120u l=1u   ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  $ gm/ID 20 at 25 uA, 120 um2 for 0.6 mV sigma VT
@@ -23,10 +23,12 @@ xmn2   fp2   inp    tailn vss sg13_hv_nmos w=120u l=1u   ng=12 as=25.8p ad=22.8p
 * steered-current return to the top folding nodes
 * Half the steered tail is fed back into fp1 and fp2, so the summing branches
 * keep their current when the nmos pair draws from the top folding nodes.
-xmn4c  ret   steer  vss   vss sg13_hv_nmos w=75u  l=2u   ng=15 as=15p ad=15p ps=86u pd=86u  $ copy of the nmos pair's tail
-xmpd   ret   ret    vdd   vdd sg13_hv_pmos w=50u  l=1u   ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  $ gm/ID 8 at 50 uA, 0.25 V VSD,sat into fp
-xmpr1  fp1   ret    vdd   vdd sg13_hv_pmos w=25u  l=1u   ng=5  as=5.5p ad=5.5p ps=32.2u pd=32.2u  $ half each
-xmpr2  fp2   ret    vdd   vdd sg13_hv_pmos w=25u  l=1u   ng=5  as=5.5p ad=5.5p ps=32.2u pd=32.2u
+* The reference branch runs at an eighth of the tail and MPR1 and MPR2 copy
+* it four times each, which saves 7/8 of the tail where the nmos pair works.
+xmn4c  ret   steer  vss   vss sg13_hv_nmos w=10u  l=2u   ng=2  as=2.7p ad=1.5p ps=13.08u pd=6.54u  $ an eighth of the tail
+xmpd   ret   ret    vdd   vdd sg13_hv_pmos w=5u   l=1u   ng=1  as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ one unit, 1.25 uA/um as MPR1 and MPR2
+xmpr1  fp1   ret    vdd   vdd sg13_hv_pmos w=20u  l=1u   ng=4  as=4.6p ad=4.6p ps=26.84u pd=26.84u  $ four units, half the tail each
+xmpr2  fp2   ret    vdd   vdd sg13_hv_pmos w=20u  l=1u   ng=4  as=4.6p ad=4.6p ps=26.84u pd=26.84u
 
 * vsteer reference
 * A strongly inverted pmos diode in the vdd well sits about 1.3 V below vdd,

@@ -17,10 +17,12 @@ xmpd1  pd1   pd1    vdd   vdd sg13_hv_pmos w=7u   l=0.4u  ng=1 as=2.38p ad=2.38p
 xmnd1  nd1   nd1    vss   vss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ MNO replica, 1/35
 
 * Miller compensation with zero resistors
-xcc1   cp1   out    cap_cmim w=32.7u l=32.7u                     $ 1.6 pF at 1.5 fF/um2
-xrz1   cp    cp1    vss rppd w=2u l=8u                           $ 1 kOhm, zero in the left half-plane near 130 MHz
-xcc2   cn1   out    cap_cmim w=32.7u l=32.7u
-xrz2   cn    cn1    vss rppd w=2u l=8u
+* The zero sits near the output pole, so the loop keeps its gain at the
+* crossover when the output pair is squeezed 0.1 V from a rail.
+xcc1   cp1   out    cap_cmim w=30.6u l=30.6u                     $ 1.4 pF at 1.5 fF/um2
+xrz1   cp    cp1    vss rppd w=1.5u l=15.5u                      $ 2.7 kOhm, zero in the left half-plane near 50 MHz
+xcc2   cn1   out    cap_cmim w=30.6u l=30.6u
+xrz2   cn    cn1    vss rppd w=1.5u l=15.5u
 
 * power-down clamps
 xmpcl  gp    pdx_b  vdd   vdd sg13_hv_pmos w=4u   l=0.5u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ gp to vdd

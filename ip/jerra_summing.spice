@@ -31,12 +31,12 @@ xmn5   fn1   nb     vss   vss sg13_hv_nmos w=34u  l=2u   ng=17 as=6.76p ad=6.76p
 xmn6   fn2   nb     vss   vss sg13_hv_nmos w=34u  l=2u   ng=17 as=6.76p ad=6.76p ps=42.76u pd=42.76u
 
 * class-AB bias, nmos stack
-xmpab  vbnab vbp    sab   vdd sg13_hv_pmos w=12u  l=2u   ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u  $ 2 PU units, 10 uA
+xmpab  vbnab vbp    sab   vdd sg13_hv_pmos w=9.5u l=2u   ng=2  as=3.23p ad=1.81p ps=20.46u pd=10.3u  $ 7.9 uA, sets the output pair near 240 uA at tt
 xmpabs sab   pdx    vdd   vdd sg13_hv_pmos w=4u   l=0.5u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ power-down switch
 xmnd2  vbnab vbnab  nd1   vss sg13_hv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ MNC replica at a third of its current, over the MNO replica
 
 * class-AB bias, pmos stack
-xmnab  vbpab vbn    snab  vss sg13_hv_nmos w=4u   l=2u   ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ 2 NU units, 10 uA
+xmnab  vbpab vbn    snab  vss sg13_hv_nmos w=3.2u l=2u   ng=2  as=1.09p ad=0.61p ps=7.76u pd=3.96u  $ 8 uA, as MPAB
 xmnabs snab  pdx_b  vss   vss sg13_hv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ power-down switch
 xmpd2  vbpab vbpab  pd1   vdd sg13_hv_pmos w=12u  l=1u   ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u  $ MPC replica at a third of its current, under the MPO replica
 
