@@ -16,10 +16,10 @@ from cells import NMOS_DUMMY, PMOS_DUMMY, Drawing, mos  # noqa: E402
 UNITS = {
     "pair_p":   mos("pmosHV", "20u",  "0.5u", "2"),   # MP1 MP2 MPS, 12 units each
     "tail_p":   mos("pmosHV", "12u",  "2u",   "2"),   # MPT, 5 units
-    "ret_p":    mos("pmosHV", "5u",   "1u",   "1"),   # MPD 10, MPR1 and MPR2 5 each
+    "ret_p":    mos("pmosHV", "5u",   "1u",   "1"),   # MPD 1, MPR1 and MPR2 4 each
     "vsteer_p": mos("pmosHV", "3.5u", "4u",   "1"),   # MPV
     "pair_n":   mos("nmosHV", "20u",  "1u",   "2"),   # MN1 MN2, 6 units each
-    "mirror_n": mos("nmosHV", "5u",   "2u",   "1"),   # MN3 16, MN4 15, MN4c 15
+    "mirror_n": mos("nmosHV", "5u",   "2u",   "1"),   # MN3 16, MN4 16, MN4c 2
     "mnv":      mos("nmosHV", "2u",   "2u",   "1"),
     "mnvs":     mos("nmosHV", "2u",   "0.5u", "1"),
     "mnsd":     mos("nmosHV", "1u",   "0.5u", "1"),
@@ -35,7 +35,7 @@ X_PTAP    = 35.5     # centre of the outer substrate ring sides
 
 # Room left empty beside MPT, inside the n-well, for the channel switch of
 # the dual (x0, y0, x1, y1)
-SWITCH_ROOM = (-30.5, 52.2, -21.0, 59.3)
+SWITCH_ROOM = (-30.5, 40.9, -21.0, 48.0)
 
 
 # ---------------------------------------------------------------------------
@@ -47,83 +47,80 @@ PAIR_P_LEGEND = {"A": ("inn", "fn1", "tailp"), "B": ("inp", "fn2", "tailp"),
                  "S": ("vsteer", "steer", "tailp"), "D": PMOS_DUMMY}
 
 ROWS = [
-    # MN3, MN4, MN4c: the three copies of the steering mirror interleave
-    # unit by unit over three rows, so a gradient in any direction moves
-    # all three together and the 15:16 ratio holds.
-    dict(name="mirror_a", unit="mirror_n", bottom=3.0, flip=False,
-         pattern="D" + "ABCABCABCABCABCA" + "D",
+    # MN3 (A), MN4 (B) and MN4c (C) over two rows facing one gate channel.
+    # Each row is a palindrome with one MN4c unit at its centre, and the
+    # upper row is the lower one with A and B exchanged, so all three
+    # centroids fall on the array's centre and every other column holds one
+    # unit of MN3 and one of MN4.
+    dict(name="mirror_low", unit="mirror_n", bottom=3.0, flip=False,
+         pattern="D" + "ABBAABBA" + "C" + "ABBAABBA" + "D",
          legend=MIRROR_LEGEND,
          tracks={"vss": 3.6, "steer": 4.8, "tailn": 6.0, "ret": 7.2},
          gates={"steer": 9.3}, riser=0.5),
-    dict(name="mirror_b", unit="mirror_n", bottom=10.3, flip=True,
-         pattern="D" + "BCABCABCABCABCA" + "D",
+    dict(name="mirror_high", unit="mirror_n", bottom=10.3, flip=True,
+         pattern="D" + "BAABBAAB" + "C" + "BAABBAAB" + "D",
          legend=MIRROR_LEGEND,
          tracks={"vss": 14.7, "steer": 13.5, "tailn": 12.3, "ret": 11.1},
          gates={"steer": 9.3}, riser=0.5),
-    dict(name="mirror_c", unit="mirror_n", bottom=17.9, flip=False,
-         pattern="D" + "CABCABCABCABCAB" + "D",
-         legend=MIRROR_LEGEND,
-         tracks={"vss": 18.5, "steer": 19.7, "tailn": 20.9, "ret": 22.1},
-         gates={"steer": 24.1}, riser=0.5),
 
     # MN1 (A) and MN2 (B): ABBA repeated puts both centroids at the row's
     # centre, and every unit sees the same neighbours on average.
-    dict(name="pair_n", unit="pair_n", bottom=26.7, flip=False,
+    dict(name="pair_n", unit="pair_n", bottom=17.9, flip=False,
          pattern="D" + "ABBAABBAABBA" + "D",
          legend={"A": ("inn", "fp1", "tailn"), "B": ("inp", "fp2", "tailn"),
                  "D": NMOS_DUMMY},
-         tracks={"vss": 27.4, "fp1": 29.4, "tailn": 31.4, "fp2": 33.4},
-         gates={"inn": 38.4, "inp": 39.0}, riser=0.5),
+         tracks={"vss": 18.6, "fp1": 20.6, "tailn": 22.6, "fp2": 24.6},
+         gates={"inn": 29.6, "inp": 30.2}, riser=0.5),
 
     # vsteer branch and the power-down discharge, reached from below
-    dict(name="small_n", units=["mnv", "mnvs", "mnsd"], bottom=41.8, flip=False,
+    dict(name="small_n", units=["mnv", "mnvs", "mnsd"], bottom=33.5, flip=False,
          offset=12.0, pattern="VSK",
          legend={"V": ("vbn", "vsteer", "sv"), "S": ("pdx_b", "sv", "vss"),
                  "K": ("pdx", "steer", "vss")},
-         tracks={"vss": 39.6, "steer": 40.2, "sv": 40.8, "vsteer": 41.4},
-         gates={"vbn": 45.0, "pdx_b": 45.6, "pdx": 46.2}, riser=0.5),
+         tracks={"vss": 30.8, "steer": 31.9, "sv": 32.5, "vsteer": 33.1},
+         gates={"vbn": 36.7, "pdx_b": 37.3, "pdx": 37.9}, riser=0.5),
 
     # MPT beside the pair, in the same well, as one array with a dummy at
     # each end, and the vsteer diode MPV
-    dict(name="tail_p", unit="tail_p", bottom=53.3, flip=True,
+    dict(name="tail_p", unit="tail_p", bottom=42.0, flip=True,
          pattern="D" + "TTTTT" + "D",
          legend={"T": ("vbp", "tailp", "vdd"), "D": PMOS_DUMMY},
-         tracks={"vdd": 58.3, "tailp": 56.3, "vsteer": 54.3},
-         gates={"vbp": 52.0}, riser=0.5),
-    dict(name="vsteer_p", units=["vsteer_p"], bottom=53.3, flip=True,
+         tracks={"vdd": 47.0, "tailp": 45.0, "vsteer": 43.0},
+         gates={"vbp": 40.7}, riser=0.5),
+    dict(name="vsteer_p", units=["vsteer_p"], bottom=42.0, flip=True,
          offset=22.0, pattern="V",
          legend={"V": ("vsteer", "vsteer", "vdd")},
-         tracks={"vdd": 58.3, "vsteer": 54.3},
-         gates={"vsteer": 51.4}, riser=0.5),
+         tracks={"vdd": 47.0, "vsteer": 43.0},
+         gates={"vsteer": 40.1}, riser=0.5),
 
     # MP1 (A), MP2 (B) and MPS (S) over two rows facing one gate channel.
     # Each row is a palindrome with six units of each device, so all three
     # centroids fall on the array's centre in both directions, and MP1 and
     # MP2 alternate as neighbours through the array.
-    dict(name="pair_p_low", unit="pair_p", bottom=60.3, flip=False,
+    dict(name="pair_p_low", unit="pair_p", bottom=49.0, flip=False,
          pattern="D" + "ABSSBA" + "BSAASB" + "ABSSBA" + "D",
          legend=PAIR_P_LEGEND,
-         tracks={"tailp": 61.3, "fn1": 63.3, "steer": 65.3, "fn2": 67.3, "vdd": 69.3},
-         gates={"inn": 71.5, "vsteer": 72.1, "inp": 72.7}, riser=0.25),
-    dict(name="pair_p_high", unit="pair_p", bottom=73.9, flip=True,
+         tracks={"tailp": 50.0, "fn1": 52.0, "steer": 54.0, "fn2": 56.0, "vdd": 58.0},
+         gates={"inn": 60.2, "vsteer": 60.8, "inp": 61.4}, riser=0.25),
+    dict(name="pair_p_high", unit="pair_p", bottom=62.6, flip=True,
          pattern="D" + "SABBAS" + "ABSSBA" + "SABBAS" + "D",
          legend=PAIR_P_LEGEND,
-         tracks={"tailp": 82.9, "fn2": 80.9, "steer": 78.9, "fn1": 76.9, "vdd": 74.9},
-         gates={"inn": 71.5, "vsteer": 72.1, "inp": 72.7}, riser=0.75),
+         tracks={"tailp": 71.6, "fn2": 69.6, "steer": 67.6, "fn1": 65.6, "vdd": 63.6},
+         gates={"inn": 60.2, "vsteer": 60.8, "inp": 61.4}, riser=0.75),
 
-    # MPD (M) between MPR1 (1) and MPR2 (2); the second half mirrors the
-    # first with 1 and 2 exchanged, so the two copies see one gradient
-    # from opposite sides.
-    dict(name="ret_p", unit="ret_p", bottom=84.9, flip=False,
-         pattern="D" + "1M2M1M2M1M" + "M2M1M2M1M2" + "D",
+    # MPD (M) at the centre between MPR1 (1) and MPR2 (2); the second half
+    # mirrors the first with 1 and 2 exchanged, so the two copies see one
+    # gradient from opposite sides and all three centroids coincide.
+    dict(name="ret_p", unit="ret_p", bottom=73.6, flip=False,
+         pattern="D" + "1212" + "M" + "2121" + "D",
          legend={"M": ("ret", "ret", "vdd"), "1": ("ret", "fp1", "vdd"),
                  "2": ("ret", "fp2", "vdd"), "D": PMOS_DUMMY},
-         tracks={"vdd": [85.35, 89.55], "fp1": 86.4, "ret": 87.45, "fp2": 88.5},
-         gates={"ret": 91.1}, riser=0.5),
+         tracks={"vdd": [74.05, 78.25], "fp1": 75.1, "ret": 76.15, "fp2": 77.2},
+         gates={"ret": 79.8}, riser=0.5),
 ]
 
-# The vss lines at 37.8 and 39.6 shield inn and inp alike from the rest.
-SHIELDS = {"vss": [37.8]}
+# The vss lines at 29.0 and 30.8 shield inn and inp alike from the rest.
+SHIELDS = {"vss": [29.0]}
 
 # Vertical metal3 straps join each net's tracks across rows. Pairs that
 # must match sit mirrored about the centre line.
@@ -137,10 +134,10 @@ STRAPS = {
 }
 
 # Ties
-PTAP_STRIPS = [16.1, 24.9, 46.9]      # bottoms of the substrate strips
-NWELL_Y     = (49.1, 94.4)
-NTAP_Y      = (49.9, 92.6)            # bottoms of the n-well ring sides
-PTAP_Y      = (0.0, 95.6)             # bottoms of the outer ring sides
+PTAP_STRIPS = [16.1, 30.55]           # bottoms of the substrate strips
+NWELL_Y     = (37.8, 83.1)
+NTAP_Y      = (38.6, 81.3)            # bottoms of the n-well ring sides
+PTAP_Y      = (0.0, 84.3)             # bottoms of the outer ring sides
 
 SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
 
