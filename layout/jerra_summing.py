@@ -15,15 +15,16 @@ from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, TRACK, Drawing,  # noqa: E402
 # ---------------------------------------------------------------------------
 
 UNITS = {
-    "source_p":  mos("pmosHV", "12u", "2u",   "2"),   # MP3 MP4 6 units each, MPAB
-    "cascode_p": mos("pmosHV", "12u", "1u",   "2"),   # MP5 MP6 6 each, MPF MPC 3 each, MPD2
-    "mpabs":     mos("pmosHV", "4u",  "0.5u", "1"),
-    "mppd":      mos("pmosHV", "2u",  "0.5u", "1"),
-    "mirror_n":  mos("nmosHV", "2u",  "2u",   "1"),   # MN5 MN6, 17 units each
-    "cascode_n": mos("nmosHV", "4u",  "1u",   "1"),   # MN7 MN8 6 each, MNF MNC 3 each, MND2
-    "mnab":      mos("nmosHV", "4u",  "2u",   "2"),
-    "mnabs":     mos("nmosHV", "2u",  "0.5u", "1"),
-    "mnpd":      mos("nmosHV", "1u",  "0.5u", "1"),
+    "source_p":  mos("pmosHV", "12u",  "2u",   "2"),   # MP3 MP4 6 units each
+    "cascode_p": mos("pmosHV", "12u",  "1u",   "2"),   # MP5 MP6 6 each, MPF MPC 3 each, MPD2
+    "mpab":      mos("pmosHV", "9.5u", "2u",   "2"),
+    "mpabs":     mos("pmosHV", "4u",   "0.5u", "1"),
+    "mppd":      mos("pmosHV", "2u",   "0.5u", "1"),
+    "mirror_n":  mos("nmosHV", "2u",   "2u",   "1"),   # MN5 MN6, 17 units each
+    "cascode_n": mos("nmosHV", "4u",   "1u",   "1"),   # MN7 MN8 6 each, MNF MNC 3 each, MND2
+    "mnab":      mos("nmosHV", "3.2u", "2u",   "2"),
+    "mnabs":     mos("nmosHV", "2u",   "0.5u", "1"),
+    "mnpd":      mos("nmosHV", "1u",   "0.5u", "1"),
 }
 
 # ---------------------------------------------------------------------------
@@ -92,14 +93,16 @@ ROWS = [
          tracks=FLOAT_N_TRACKS,
          gates={net: NMOS_GATES[net] for net in ("vbn", "pdx_b", "pdx")}, riser=0.5),
 
-    # MPF (F) and MPC (C) about MPD2 (M), as on the nmos side
+    # MPF (F) and MPC (C) about MPD2 (M), as on the nmos side. The bias
+    # row starts 1.25 um higher, so that MPAB's drain meets the vbnab track
+    # inside its activ, below the gate bar.
     dict(name="float_p", unit="cascode_p", bottom=30.0, flip=False,
          pattern="D" + "FCFMCFC" + "D",
          legend={"F": ("vbpab", "nb", "na"), "C": ("vbpab", "gn", "gp"),
                  "M": ("vbpab", "vbpab", "pd1"), "D": PMOS_DUMMY},
          tracks=FLOAT_P_TRACKS,
          gates={"vbpab": PMOS_GATES["vbpab"]}, riser=0.5),
-    dict(name="bias_p", units=["source_p", "mpabs", "mppd"], bottom=30.0, flip=False,
+    dict(name="bias_p", units=["mpab", "mpabs", "mppd"], bottom=31.25, flip=False,
          offset=17.4, pattern="ASP",
          legend={"A": ("vbp", "vbnab", "sab"), "S": ("pdx", "sab", "vdd"),
                  "P": ("pdx_b", "vbpab", "vdd")},
