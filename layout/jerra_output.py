@@ -14,7 +14,9 @@ from cells import (NMOS_DUMMY, PAD, PMOS_DUMMY, STACK_PAD, Drawing,  # noqa: E40
 # Kit devices
 # ---------------------------------------------------------------------------
 
-PLATE = 32.7         # side of each Miller capacitor's MIM plate (um)
+PLATE  = 30.6        # side of each Miller capacitor's MIM plate (um)
+ZERO_W = 1.5         # width and length of each zero resistor's body (um)
+ZERO_L = 15.5
 
 UNITS = {
     "out_p":    mos("pmosHV", "7u", "0.4u",  "1"),          # MPO 35 units, MPD1 one
@@ -22,7 +24,7 @@ UNITS = {
     "clamp_p":  mos("pmosHV", "4u", "0.5u",  "1"),          # MPCL
     "clamp_n":  mos("nmosHV", "2u", "0.5u",  "1"),          # MNCL
     "miller":   ("cmim", {"w": f"{PLATE}u", "l": f"{PLATE}u"}),
-    "zero":     ("rppd", {"w": "2u", "l": "8u", "b": "0"}),
+    "zero":     ("rppd", {"w": f"{ZERO_W}u", "l": f"{ZERO_L}u", "b": "0"}),
 }
 
 # ---------------------------------------------------------------------------
@@ -39,9 +41,9 @@ PTAP_STRIP = 37.6    # substrate strip between the capacitors and the nmos row
 OUT_BAND  = (35.9, 37.0)              # metal5 joining the bottom plates, on out
 MILLER_X  = 0.9                       # inner edge of each MIM plate
 MILLER_Y  = OUT_BAND[0] - 0.6 - PLATE # bottom of both MIM plates
-ZERO_X    = 36.5                      # centre of each zero resistor
+ZERO_X    = 34.4                      # centre of each zero resistor
 ZERO_HEAD = MILLER_Y + PLATE / 2      # the resistor's inner end, level with the plate's middle
-ZERO_Y    = ZERO_HEAD - 8.28          # bottom of each zero resistor body
+ZERO_Y    = ZERO_HEAD - ZERO_L - 0.28 # bottom of each zero resistor body
 
 # Both replicas sit at the middle of their rows, so a gradient along the
 # row moves them as it moves the 35 units around them.
@@ -141,7 +143,7 @@ def build(out_path):
     # zero resistors beside them, the outer end on cp or cn
     for side in (-1, 1):
         x = side * ZERO_X
-        drawing.place("zero", x - 1.0, ZERO_Y)
+        drawing.place("zero", x - ZERO_W / 2, ZERO_Y)
         drawing.stack(x, ZERO_HEAD, "Metal1", "Metal5")
         drawing.top_via(x, ZERO_HEAD)
         inner = side * (MILLER_X + PLATE - 1.0)
