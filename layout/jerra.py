@@ -16,10 +16,11 @@ from cells import Drawing  # noqa: E402
 # Each leaf as make layout builds it, placed by the middle of its foot. The
 # summing stage is mirrored top to bottom, so that its folding nodes face
 # the input stage's at heights that both reach, and fp1 fp2 fn1 fn2 run as
-# straight matched tracks.
+# straight matched tracks. The input stage stands 11.3 um above the output
+# stage's foot, where its fn1 and fn2 straps still reach the summing stage's.
 LEAVES = {
     #          cell                x       y     mirrored
-    "xin":   ("jerra_input",      37.5,   10.5,  False),
+    "xin":   ("jerra_input",      37.5,   21.8,  False),
     "xsum":  ("jerra_summing",   114.0,   94.0,  True),
     "xout":  ("jerra_output",    194.0,   10.5,  False),
     "xbias": ("jerra_bias",      136.5,  106.0,  False),
@@ -64,9 +65,6 @@ PATHS = [
     ("nd1",   "Metal5", [(152.0, 73.5), (152.0, 50.5)]),
     ("nd1",   "Metal4", [(152.0, 50.5), (192.9, 50.5)]),
 
-    # output pin, from the outermost out strap of the output stage
-    ("out",   "Metal5", [(222.0, 46.95), (WIDTH - WIRE / 2, 46.95)]),
-
     # bias and power-down lines above the summing stage, vss between them
     ("vss",   "Metal4", [(61.0, 104.8), (229.0, 104.8)]),
     ("vbnc",  "Metal4", [(100.0, 104.0), (140.0, 104.0)]),
@@ -85,12 +83,6 @@ PATHS = [
     ("vbn",   "Metal5", [(141.0, 114.2), (141.0, 102.4)]),
     ("vbpc",  "Metal5", [(142.0, 115.4), (142.0, 100.8)]),
     ("vbp",   "Metal5", [(143.0, 116.0), (143.0, 99.2)]),
-
-    # drops into the input stage
-    ("vbp",   "Metal5", [(62.0, 99.2), (62.0, 62.5)]),
-    ("pdx",   "Metal5", [(64.0, 97.6), (64.0, 56.7)]),
-    ("pdx_b", "Metal5", [(66.0, 96.8), (66.0, 56.1)]),
-    ("vbn",   "Metal5", [(68.0, 102.4), (68.0, 55.5)]),
 
     # drops into the summing stage
     ("vbpc",  "Metal5", [(92.0, 100.8), (92.0, 54.3)]),
@@ -135,10 +127,6 @@ LANDINGS = [
     ("vbn",  141.0, 114.2,  "Metal3", "Metal5"), ("vbn",  141.0, 102.4, "Metal4", "Metal5"),
     ("vbpc", 142.0, 115.4,  "Metal3", "Metal5"), ("vbpc", 142.0, 100.8, "Metal4", "Metal5"),
     ("vbp",  143.0, 116.0,  "Metal3", "Metal5"), ("vbp",  143.0, 99.2, "Metal4", "Metal5"),
-    ("vbp",   62.0,  99.2,  "Metal4", "Metal5"), ("vbp",   62.0, 62.5, "Metal2", "Metal5"),
-    ("pdx",   64.0,  97.6,  "Metal4", "Metal5"), ("pdx",   64.0, 56.7, "Metal2", "Metal5"),
-    ("pdx_b", 66.0,  96.8,  "Metal4", "Metal5"), ("pdx_b", 66.0, 56.1, "Metal2", "Metal5"),
-    ("vbn",   68.0, 102.4,  "Metal4", "Metal5"), ("vbn",   68.0, 55.5, "Metal2", "Metal5"),
     ("vbpc",  92.0, 100.8,  "Metal4", "Metal5"), ("vbpc",  92.0, 54.3, "Metal2", "Metal5"),
     ("vbnc", 100.0, 104.0,  "Metal4", "Metal5"), ("vbnc", 100.0, 77.8, "Metal2", "Metal5"),
     ("vbp",  102.0,  99.2,  "Metal4", "Metal5"), ("vbp",  102.0, 55.9, "Metal3", "Metal5"),
@@ -168,7 +156,7 @@ SHIELD_TIES = [(2.0, 65.2), (2.0, 67.6)] + [(73.0, y) for y in
 # supply. Net, x, height of the ring, layer of the strap.
 STRAPS = [
     # input stage, with the power-down buffer tied on above it
-    ("vss", 10.0,  11.0,  "Metal5"), ("vss", 56.0, 11.0, "Metal5"),
+    ("vss", 10.0,  22.3,  "Metal5"), ("vss", 56.0, 22.3, "Metal5"),
     ("vdd", 20.0,  60.9,  "Metal5"),
     # summing stage, its rings mirrored
     ("vss", 86.0,  27.7,  "Metal5"), ("vss", 140.0, 27.7, "Metal5"),
@@ -189,13 +177,25 @@ TIES = [
 
 # Signal pins, each the first micrometre of its wire at the edge
 PINS = [("inp", "Metal4", 0.0, 66.8), ("inn", "Metal4", 0.0, 66.0),
-        ("pd", "Metal4", 0.0, 116.0), ("out", "Metal5", WIDTH - 1.0, 46.95)]
+        ("pd", "Metal4", 0.0, 116.0)]
+
+# out carries close to 0.4 mA while it slews 10 pF, two thirds of what 0.3 um
+# of Metal5 is rated for, so it runs as wide as the output stage's Metal5
+# band on out, 2.4 mA at the kit's 2 mA/um. It leaves from the outermost
+# out strap at the height of the stage's out label.
+OUT_START = 222.0
+OUT_WIDTH = 1.2
 
 # The Miller returns, gp into cp and gn into cn at the zero resistors' outer
 # ends: the run down beside the output stage and the layer it takes. The
 # resistors move with the size of the Miller capacitors, so their ends are
 # read from the output stage's own labels.
 RETURNS = [("gp", "cp", 156.0, 67.4, "Metal5"), ("gn", "cn", 232.5, 51.1, "Metal4")]
+
+# Drops from the channel into the input stage, each down to the input
+# stage's own track of its net, at the height of its port label: net, x and
+# the channel line's height.
+DROPS = [("vbp", 62.0, 99.2), ("pdx", 64.0, 97.6), ("pdx_b", 66.0, 96.8), ("vbn", 68.0, 102.4)]
 
 
 # ---------------------------------------------------------------------------
@@ -226,6 +226,20 @@ def returns(drawing, ports):
         end_x, end_y = ports["xout", port]
         path(drawing, layer, [(x, y), (x, end_y), (end_x, end_y)], WIRE)
         drawing.stack(end_x, end_y, "Metal1", layer, landing=True)
+
+
+def drops(drawing, ports):
+    for net, x, y in DROPS:
+        _, end_y = ports["xin", net]
+        path(drawing, "Metal5", [(x, y), (x, end_y)], WIRE)
+        drawing.stack(x, y, "Metal4", "Metal5")
+        drawing.stack(x, end_y, "Metal2", "Metal5", landing=True)
+
+
+def output_pin(drawing, ports):
+    _, y = ports["xout", "out"]
+    path(drawing, "Metal5", [(OUT_START, y), (WIDTH - OUT_WIDTH / 2, y)], OUT_WIDTH)
+    drawing.pin("out", "Metal5", WIDTH - 1.0, y - OUT_WIDTH / 2, WIDTH, y + OUT_WIDTH / 2)
 
 
 def path(drawing, layer, corners, width):
@@ -274,11 +288,13 @@ def build(out_path):
     for x, y in SHIELD_TIES:
         drawing.stack(x, y, "Metal1", "Metal4")
     returns(drawing, ports)
+    drops(drawing, ports)
 
     # supply straps and pins
     supplies(drawing)
     for net, layer, x, y in PINS:
         drawing.pin(net, layer, x, y - WIRE / 2, x + 1.0, y + WIRE / 2)
+    output_pin(drawing, ports)
 
     # outline, which sets the abstract's size
     (_, _), (_, top) = drawing.top.bounding_box()
