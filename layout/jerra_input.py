@@ -50,8 +50,8 @@ ROWS = [
     # MN3 (A), MN4 (B) and MN4c (C) over two rows facing one gate channel.
     # Each row is a palindrome with one MN4c unit at its centre, and the
     # upper row is the lower one with A and B exchanged, so all three
-    # centroids fall on the array's centre and every other column holds one
-    # unit of MN3 and one of MN4.
+    # centroids fall on the array's centre and every column but the middle
+    # one holds one unit of MN3 and one of MN4.
     dict(name="mirror_low", unit="mirror_n", bottom=3.0, flip=False,
          pattern="D" + "ABBAABBA" + "C" + "ABBAABBA" + "D",
          legend=MIRROR_LEGEND,
