@@ -1411,3 +1411,457 @@ is the slowest of any corner and keeps 2.5 us to the row's 5 us. The block
 figures lie within 2% of run L's. Run L ran the block benches with the
 other four leaves extracted, while each leaf's own configuration holds its
 neighbours as schematics. No crossing is added as a row.
+
+26 Supply current and unity-gain frequency at every corner
+==========================================================
+
+With the output held at mid-supply by the offset bench's servo, the macro
+drew 0.811 mA at ff_hot with the input at mid-supply and 0.945 mA where the
+NMOS pair conducts (run T). In a follower the unity-gain frequency fell to
+14.6 MHz at ss_cold with the input at VDD-0.1 V and to 15.1 MHz at ff_hot
+with the input at 0.1 V. Three changes were made in turn, and each was
+judged at the three corners before the next. Runs L0 to L3 are ``signoff
+sim --schematic`` of pmsweep, ac and the offset bench (the latter with the
+schematic's net names) on the schematic netlists of commit 0c17e0e, with
+each step's changes added to the ones before it, all of 2026-12-25. The
+schematic reads the supply current within 1% of the macro's extraction and
+the phase margin about 1.5 deg higher. The steps are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+   * - L0
+     - none, the circuit of run T
+   * - L1
+     - return at an eighth of the tail (MN4c two units, MPD one unit, MPR1
+       and MPR2 four units each), steering mirror MN3 to MN4 1:1
+   * - L2
+     - Miller capacitors 1.4 pF, zero resistors 2.7 kOhm (1.5u x 15.5u)
+   * - L3
+     - class-AB stacks from 10 uA to 7.9 uA (MPAB 9.5u/2u, MNAB 3.2u/2u)
+
+The figures after each step are given in the next table. The supply current
+is the highest of the servo sweep from -0.1 V to VDD+0.1 V, and the sweep
+figures cover the follower from 0.1 V to VDD-0.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Supply current (mA)
+     - Worst phase margin of the sweep (deg)
+     - Lowest unity-gain frequency of the sweep (MHz)
+     - Unity-gain frequency at mid-supply (MHz)
+     - Open-loop gain (dB)
+   * - L0
+     - tt
+     - 0.678
+     - 70.1
+     - 15.42 at 2.9 V
+     - 23.18
+     - 92.9
+   * - L0
+     - ss_cold
+     - 0.468
+     - 74.6
+     - 14.56 at 2.6 V
+     - 19.86
+     - 99.4
+   * - L0
+     - ff_hot
+     - 0.938
+     - 64.0
+     - 15.11 at 0.1 V
+     - 27.00
+     - 81.0
+   * - L1
+     - tt
+     - 0.638
+     - 69.1
+     - 16.13 at 2.9 V
+     - 23.19
+     - 92.9
+   * - L1
+     - ss_cold
+     - 0.440
+     - 73.9
+     - 15.23 at 2.6 V
+     - 19.93
+     - 99.4
+   * - L1
+     - ff_hot
+     - 0.885
+     - 62.7
+     - 15.11 at 0.1 V
+     - 27.00
+     - 81.0
+   * - L2
+     - tt
+     - 0.638
+     - 80.6
+     - 19.43 at 2.9 V
+     - 31.03
+     - 92.9
+   * - L2
+     - ss_cold
+     - 0.440
+     - 86.8
+     - 18.85 at 2.6 V
+     - 27.23
+     - 99.4
+   * - L2
+     - ff_hot
+     - 0.885
+     - 72.5
+     - 17.50 at 0.1 V
+     - 35.15
+     - 81.0
+   * - L3
+     - tt
+     - 0.520
+     - 76.1
+     - 20.81 at 2.9 V
+     - 29.54
+     - 90.3
+   * - L3
+     - ss_cold
+     - 0.360
+     - 82.3
+     - 19.56 at 2.6 V
+     - 25.90
+     - 97.8
+   * - L3
+     - ff_hot
+     - 0.717
+     - 68.0
+     - 19.31 at 0.1 V
+     - 33.50
+     - 76.5
+
+The return (review case R11) fed each top folding node from a reference
+branch that carried the whole steered tail. MN4c now carries an eighth of
+it and MPR1 and MPR2 copy MPD four times each, so half the tail still
+enters each folding node and the summing branches keep their current. Where
+the NMOS pair conducts this saves 40 uA at tt and 53 uA at ff_hot. The
+steering mirror went from 15:16 to 1:1 in the same step. The NMOS side's
+unity-gain frequency read 4% below the PMOS side's at tt and 8.5% below at
+ss_cold (L0), and the NMOS pair alone meets the upper end of the follower
+range. With MN3 and MN4 equal the return is an exact eighth with four-unit
+copies. Run AA reads the NMOS side 1.7% below the PMOS side at tt, 9.4%
+below at ss_cold and 3.5% above at ff_hot.
+
+The second step moved the Miller zero from about 130 MHz to about 50 MHz,
+near the output pole, where it takes back most of that pole's phase and
+lifts the loop gain at the crossover. It added 9 deg to 13 deg to the
+sweep's worst phase margin and raised the unity-gain frequency by a third
+at every corner. The capacitors went from 1.6 pF to 1.4 pF, which raises the
+unity-gain frequency at the hot crossings, where the ends of the follower
+range are lowest (section 29). A 20 mV step in a follower settles to 0.1% in 41 ns at
+ff_hot and 61 ns at ss_cold after all three steps, against 38 ns and 56 ns
+before (a step deck on the schematic, outside CI). At ss_cold the phase margin at mid-supply
+reads about 90 deg, because the zero then lies below the crossover.
+
+The third step spent that phase margin on current. The class-AB stacks set
+the output pair's quiescent current through the replicas, and a fifth less
+stack current cut it by about a third (the output stage's block bench reads
+251 uA at tt against 367 uA before). The supply current fell by 168 uA at
+ff_hot, the worst sweep phase margin by 4.5 deg and the gain at ff_hot by
+4.5 dB. A stack of 7.5 uA or less took the gain at ff_hot below 75.7 dB,
+half of that row's margin, so the stacks stop at 7.9 uA.
+
+On the whole macro's extraction (run AA, ``signoff run
+signoff/jerra.toml`` at commit 4c0ece4, SIGNOFF PASS) the supply current of
+the sweep reads 0.525 mA at tt, 0.364 mA at ss_cold and 0.723 mA at ff_hot,
+the sweep's worst phase margin 66.2 deg at ff_hot, and its lowest
+unity-gain frequency 19.1 MHz at ff_hot with the input at 0.1 V. Every row
+of the specification keeps more than half of its margin, as the next table
+shows against run T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Run T, worst
+     - Run AA, worst
+   * - Unity-gain frequency
+     - >= 15 MHz
+     - 19.83 MHz
+     - 25.95 MHz
+   * - Phase margin at three common modes
+     - >= 55 deg
+     - 65.4 deg
+     - 70.4 deg
+   * - Open-loop gain
+     - >= 70 dB
+     - 81.3 dB
+     - 76.7 dB
+   * - Systematic offset shift
+     - <= 1.5 mV
+     - 0.199 mV
+     - 0.204 mV
+   * - Offset sigma, mid-supply
+     - <= 3 mV
+     - 1.34 mV
+     - 1.24 mV
+   * - Offset sigma, NMOS pair alone
+     - <= 3 mV
+     - 1.46 mV
+     - 1.65 mV
+   * - Wake-up
+     - <= 2 us
+     - 0.248 us
+     - 0.246 us
+   * - Supply current at tt
+     - <= 0.8 mA
+     - 0.584 mA
+     - 0.465 mA
+   * - Model unity-gain frequency error
+     - <= 10%
+     - 1.00%
+     - 1.63%
+   * - Follower settled error
+     - <= 5 mV
+     - 0.419 mV
+     - 0.699 mV
+   * - Follower tracking error
+     - <= 5 mV
+     - 1.13 mV
+     - 0.96 mV
+   * - Output leakage in power-down
+     - <= 100 nA
+     - 5.04 nA
+     - 5.04 nA
+   * - Bias start-up
+     - <= 5 us
+     - 2.16 us
+     - 2.16 us
+   * - Input noise at 100 kHz (stretch)
+     - <= 20 nV/rtHz
+     - 18.50 nV/rtHz
+     - 18.51 nV/rtHz
+   * - Power-down supply current (stretch)
+     - <= 1 uA
+     - 0.0142 uA
+     - 0.0135 uA
+
+The offset sigma of the NMOS pair alone rose from 1.46 mV to 1.65 mV. MPR1
+and MPR2 shrank from 25 um to 20 um, which raises their own share by about
+a tenth, and the redrawn input stage hands the fixed-seed draws to other
+devices of the flat netlist. The rise is about one standard error of a
+30-sample sigma (13%), and no other cause was looked for.
+
+27 Unity-gain frequency at the ends of the follower range
+=========================================================
+
+The cause was taken from the operating points of a follower on the
+schematic netlists of commit 0c17e0e, before any device was resized (a
+follower deck printing the output devices' operating points, outside CI).
+The next table lists them with the same points after the changes of
+section 26.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, vicm 2.6 V, before
+     - ss_cold, vicm 2.6 V, after
+     - ff_hot, vicm 0.1 V, before
+     - ff_hot, vicm 0.1 V, after
+   * - Load current (uA)
+     - 125, sourced
+     - 125, sourced
+     - 170, sunk
+     - 170, sunk
+   * - Current of the device at the rail (uA)
+     - 318 (MPO)
+     - 246 (MPO)
+     - 487 (MNO)
+     - 376 (MNO)
+   * - Its transconductance (mS)
+     - 2.53
+     - 2.28
+     - 2.13
+     - 2.02
+   * - Its output conductance (mS)
+     - 1.32
+     - 0.88
+     - 3.28
+     - 2.31
+   * - Current of the other device (uA)
+     - 192 (MNO)
+     - 121 (MNO)
+     - 316 (MPO)
+     - 205 (MPO)
+   * - Input pair transconductance (mS)
+     - 0.449
+     - 0.470
+     - 0.574
+     - 0.574
+   * - Unity-gain frequency (MHz)
+     - 14.56
+     - 19.56
+     - 15.11
+     - 19.31
+
+With 10 kOhm to mid-supply, an output 0.1 V from a rail carries 125 uA at
+ss_cold and 170 uA at ff_hot, and the class-AB control holds the other
+device at 60% to 80% of its quiescent current, so the device at the rail
+carries both with only 0.1 V across it. It sits deep in triode, and its
+output conductance reaches half its transconductance at ss_cold and
+exceeds it at ff_hot. Above the dominant pole the loop gain is
+gm1/(s Cc) times gm_o/(gm_o + g_o + s C_L'), so the added g_o cut the
+crossover by a quarter at ss_cold and by 44% at ff_hot. The input pairs
+were not at fault, since their transconductance equals that at
+mid-supply.
+
+The changes of section 26 repair it. A lower quiescent current leaves the
+device at the rail less current and a smaller output conductance, and the
+zero near the output pole lifts the loop gain at the crossover. Output
+devices 1.3 and 1.5 times wider at the same current (replicas scaled
+alike) lifted the lowest unity-gain frequency by a further 0.8 to 2.4 MHz,
+but cost 1.8 to 2.8 dB of gain at ff_hot, more than the gain row could
+spare, and were not kept. Run AA
+reads 21.0 MHz, 19.7 MHz and 19.1 MHz as the lowest unity-gain frequency of
+the sweep at tt, ss_cold and ff_hot.
+
+28 A flatter reference current, not built
+=========================================
+
+A current set by rsil was planned for the output stage and the summing
+branches, since the weak-inversion core's unit current rises about 1.3
+times from tt to ff_hot. benches/resistors.sp sweeps a 20-square rsil,
+rppd and rhigh from -40 C to 85 C and runs .noise on rsil and rppd
+(``signoff sim benches/curves.toml resistors``, run AE). The results are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Temperature coefficient, -40 C to 85 C (ppm/K)
+     - At bcs against typical, 25 C
+     - Noise at 10 Hz over sqrt(4kTR), 27 C
+   * - rsil
+     - +3117
+     - -13.1%
+     - 1.000
+   * - rppd
+     - +151
+     - -9.9%
+     - 1.000
+   * - rhigh
+     - -2308
+     - -24.9%
+     - not run
+
+The coefficient of rsil acts in ngspice and the resistor makes its thermal
+noise. A PTAT voltage over rsil stays within 1% from 27 C to 85 C, but the
+bcs spread leaves it 15% high at ff_hot against 32% for the core's unit
+current, so it would have cut the output quiescent current at ff_hot by
+about an eighth. Copying the core's PTAT voltage onto rsil needs an
+amplifier of its own, and a twin of MN2 on the core's gate line with rsil
+in its source follows the logarithm of the current ratio and flattens the
+current by only about 8% at ff_hot (hand estimate). After the three steps
+of section 26 the supply current keeps 77 uA below its budget at ff_hot,
+so no fifth bias line was added, which every channel of the dual would
+also have to rebuild and park.
+
+29 Crossings after the margins work
+===================================
+
+``make crossings`` ran at commit be2e896 (run AC, 5 min 51 s with four jobs
+side by side), with the whole-amplifier benches on the macro's extraction
+and each block bench in its leaf's own configuration with the crossing
+corners added. Every row is met at every crossing, as the next table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Unity-gain frequency (MHz)
+     - 27.80
+     - 37.53
+     - 38.61
+     - 26.14
+   * - Phase margin, three common modes, worst (deg)
+     - 77.4
+     - 67.9
+     - 70.7
+     - 81.2
+   * - Worst phase margin of the sweep (deg)
+     - 76.7
+     - 65.2
+     - 68.8
+     - 77.6
+   * - Lowest unity-gain frequency of the sweep (MHz)
+     - 15.44
+     - 20.13
+     - 26.02
+     - 15.12
+   * - Supply current of the servo sweep (mA)
+     - 0.520
+     - 0.666
+     - 0.450
+     - 0.592
+   * - Open-loop gain (dB)
+     - 87.3
+     - 77.4
+     - 96.8
+     - 76.6
+   * - Offset shift (mV)
+     - 0.050
+     - 0.199
+     - 0.059
+     - 0.354
+   * - Follower settled error (mV)
+     - 0.208
+     - 0.733
+     - 0.065
+     - 1.109
+   * - Wake-up (us)
+     - 0.214
+     - 0.162
+     - 0.189
+     - 0.260
+   * - Bias start-up in the macro (us)
+     - 2.532
+     - 1.376
+     - 2.258
+     - 0.698
+   * - Bias block supply current (uA)
+     - 27.7
+     - 34.2
+     - 23.6
+     - 27.9
+   * - Summed pair gm, highest over lowest
+     - 1.138
+     - 1.158
+     - 1.127
+     - 1.082
+   * - Summing stage current (uA)
+     - 143.8
+     - 176.0
+     - 120.2
+     - 145.2
+   * - Output stage quiescent current (uA)
+     - 229.2
+     - 307.7
+     - 204.5
+     - 298.9
+
+The hot crossings now hold the lowest unity-gain frequency of the follower
+sweep, 15.1 MHz at ff_hot_wcs and 15.4 MHz at ss_hot_low, both with the
+output 0.1 V above vss. There the output devices have the least mobility
+and the passives the most resistance and capacitance, and their margin is
+under 3%. The earlier circuit read 11.7 MHz and 12.0 MHz there, on its
+schematic (L0 at those crossings). The
+lowest phase margin of any crossing, 65.2 deg at ff_hot_low, keeps 5 deg
+above the 60 deg budget.
