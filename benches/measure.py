@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# measure.py   wake-up and tracking figures from wrdata records
+# measure.py   wake-up, tracking and step figures from wrdata records
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -20,6 +20,9 @@ GATE_BAND     = 10e-3    # V, gp and gn
 REF_TAIL      = 0.1      # last part of the reference run that must hold still
 WINDOW_MIN    = 0.2      # judged part of the track record
 MIN_RECORD_US = 3.0      # us after the release, longer than the wake-up limit
+STEP_BAND     = 1e-3     # of the output step, settling band
+STEP_TAIL     = 0.2      # last part of each plateau that must sit inside a quarter band
+STEP_FOLLOW   = 0.5      # least output step, as a share of the input step
 
 WAKE_FILE     = "wake.txt"
 WAKE_REF_FILE = "wake_ref.txt"
@@ -248,6 +251,98 @@ def track(data, names, settle_us=2.0, start_us=2.0, path=TRACK_FILE):
 
 
 # ---------------------------------------------------------------------------
+# Steps
+# ---------------------------------------------------------------------------
+
+def find_edges(time, source):
+    """The rising and then the falling edge of a one-pulse source, each as
+    the time at which it leaves its level and the time at which it crosses
+    half-way between its levels."""
+    low, high = source.min(), source.max()
+    if not high > low:
+        raise MeasureError("the input never steps")
+    half = (low + high) / 2
+    above = source > half
+    changes = np.nonzero(above[1:] != above[:-1])[0] + 1
+    if above[0] or len(changes) != 2:
+        raise MeasureError(f"the input must start low and step up and down once, "
+                           f"it crosses its half-way level {len(changes)} times"
+                           + (" and starts high" if above[0] else ""))
+
+    edges = []
+    tolerance = STEP_BAND * (high - low)
+    for index, level in zip(changes, (low, high)):
+        still = np.nonzero(np.abs(source[:index] - level) <= tolerance)[0]
+        start = time[still[-1]] if still.size else time[0]
+        edges.append((start, crossing(time, source, half, index)))
+    return edges
+
+
+def first_crossing(time, values, level, start, rising):
+    """First time after start at which values reach level in the given direction."""
+    after = time > start
+    reached = (values >= level) if rising else (values <= level)
+    found = np.nonzero(after & reached)[0]
+    if found.size == 0:
+        raise MeasureError(f"out never reaches {level:.6g} V")
+    index = found[0]
+    if index == 0 or not after[index - 1]:
+        return time[index]
+    return crossing(time, values, level, index)
+
+
+def edge_figures(time, out, edge, end, initial, step_in, rising, band_share=STEP_BAND):
+    """Slew rate, 10% to 90%, and settling time of out after one input edge,
+    its final value taken where the plateau ends."""
+    final = np.interp(end, time, out)
+    step = final - initial
+    if (step > 0) != rising or abs(step) < STEP_FOLLOW * abs(step_in):
+        raise MeasureError(f"out steps by {step:.6g} V for an input step of {step_in:.6g} V")
+    band = band_share * abs(step)
+
+    # the final value holds only if the plateau's tail already sits inside a quarter band
+    tail_start = end - STEP_TAIL * (end - edge)
+    tail = (time >= tail_start) & (time <= end)
+    drift = np.max(np.abs(np.append(out[tail], np.interp(tail_start, time, out)) - final))
+    if drift > band / 4:
+        raise MeasureError(f"out still moves by {drift:.4g} V at the end of the plateau, "
+                           f"band {band:.4g} V")
+
+    t10 = first_crossing(time, out, initial + 0.1 * step, edge, rising)
+    t90 = first_crossing(time, out, initial + 0.9 * step, edge, rising)
+    window = (time >= edge) & (time <= end)
+    settled, inside = settle_time(time[window], out[window], final, band, edge)
+    if not inside:
+        raise MeasureError("out outside its band at the end of the plateau")
+    return {"slew": 0.8 * abs(step) / (t90 - t10) * 1e-6,
+            "settle": (settled - edge) * 1e6,
+            "final": final}
+
+
+def step(data, names, path="step.txt"):
+    """Rising and falling slew rate, V/us, and settling time to 0.1% of the
+    output step, us, from the 50% point of each input edge."""
+    time = column(data, "time", path)
+    source = column(data, names["source"], path)
+    out = column(data, names["out"], path)
+    (rise_start, rise), (fall_start, fall) = find_edges(time, source)
+
+    step_in = source.max() - source.min()
+    initial = np.interp(rise_start, time, out)
+    rising = edge_figures(time, out, rise, fall_start, initial, step_in, True)
+    falling = edge_figures(time, out, fall, time[-1], rising["final"], -step_in, False)
+
+    return {
+        "slew_rise_v_us":  rising["slew"],
+        "slew_fall_v_us":  falling["slew"],
+        "slew_v_us":       min(rising["slew"], falling["slew"]),
+        "settle_rise_us":  rising["settle"],
+        "settle_fall_us":  falling["settle"],
+        "settle_us":       max(rising["settle"], falling["settle"]),
+    }
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
@@ -262,6 +357,17 @@ def run_track(args, folder):
     names = {"inp": args.inp, "out": args.out, "pd": args.pd}
     path = os.path.join(folder, TRACK_FILE)
     return track(read_wrdata(path), names, args.settle_us, args.start_us, path)
+
+
+def run_step(args, folder):
+    figures = {}
+    for record in args.records:
+        path = os.path.join(folder, record)
+        prefix = os.path.splitext(os.path.basename(record))[0]
+        names = {"source": args.source, "out": args.out}
+        for name, value in step(read_wrdata(path), names, path).items():
+            figures[f"{prefix}_{name}"] = value
+    return figures
 
 
 def build_parser():
@@ -285,6 +391,12 @@ def build_parser():
     follow.add_argument("--settle-us", type=float, default=2.0)
     follow.add_argument("--start-us", type=float, default=2.0)
     follow.set_defaults(run=run_track)
+
+    steps = commands.add_parser("step", help="slew rate and settling of each one-pulse record")
+    steps.add_argument("records", nargs="+", help="records, whose names prefix their figures")
+    steps.add_argument("--source", default="v(cm)")
+    steps.add_argument("--out", default="v(out)")
+    steps.set_defaults(run=run_step)
     return parser
 
 
