@@ -41,5 +41,15 @@ let vn_1meg_nv = vn_nv[100]
 echo "vn_1k_nv = $&vn_1k_nv"
 echo "vn_100k_nv = $&vn_100k_nv"
 echo "vn_1meg_nv = $&vn_1meg_nv"
+
+* ================================================================ contributors
+* A summary at every point keeps each device's own output noise. Each
+* one-point run's plot is written whole for contributors.py, which names
+* the devices by their schematic ones.
+set filetype=ascii
+noise v(out) vcm lin 1 1k 1k 1
+write noise_1k.raw
+noise v(out) vcm lin 1 100k 100k 1
+write noise_100k.raw
 .endc
 .end
