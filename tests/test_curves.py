@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ plot = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plot)
 
 OPEN_LOOP = ["frequency", "gain_db", "phase_deg"]
+IDD       = ["v-sweep", "idd_ma", "vbn_v"]
 
 # ---------------------------------------------------------------------------
 # Bench records
@@ -53,6 +55,41 @@ def test_lost_sweep_point_fails():
     sweep = plot.read_wrdata(path, ["vicm_v", "ugf_mhz", "pm_deg", "valid"])
     with pytest.raises(plot.CurveError, match="vicm 0.15 V"):
         plot.check_sweep(sweep, path)
+
+
+@pytest.mark.parametrize("case, label", [
+    ("cells_extracted.spice", "transistors, whole macro extracted"),
+    ("cells_schematic.spice", "transistors, schematic"),
+])
+def test_netlist_of_run(tmp_path, case, label):
+    shutil.copy(CASES / case, tmp_path / "cells.spice")
+    assert plot.netlist_of(tmp_path) == label
+
+
+def test_netlist_of_run_unknown_or_missing(tmp_path):
+    with pytest.raises(plot.CurveError, match="cells.spice"):
+        plot.netlist_of(tmp_path)
+    shutil.copy(CASES / "cells_unknown.spice", tmp_path / "cells.spice")
+    with pytest.raises(plot.CurveError, match="neither"):
+        plot.netlist_of(tmp_path)
+
+
+def test_live_bias_passes():
+    data = plot.read_wrdata(CASES / "idd_alive.txt", IDD)
+    plot.check_bias(data, "idd_alive.txt")
+    assert data["idd_ma"] == pytest.approx([0.45132065716, 0.46007214476, 0.49110454779])
+
+
+def test_dead_bias_point_fails():
+    data = plot.read_wrdata(CASES / "idd_dead_point.txt", IDD)
+    with pytest.raises(plot.CurveError, match="v-sweep 2.75$"):
+        plot.check_bias(data, "idd_dead_point.txt")
+
+
+def test_step_record_without_pulse_fails():
+    time = np.linspace(0, 7e-6, 8)
+    with pytest.raises(plot.CurveError, match="step.txt"):
+        plot.check_edges({"time": time, "v(cm)": np.full(8, 1.5)}, "step.txt")
 
 
 # ---------------------------------------------------------------------------
@@ -101,3 +138,18 @@ def test_cli_missing_record(tmp_path, capsys):
     assert status != 0
     assert "open_loop.txt" in capsys.readouterr().err
     assert not (tmp_path / "plots").exists()
+
+
+def test_cli_characterise_missing_record(tmp_path, capsys):
+    status = plot.main(["--runs", str(tmp_path), "--out", str(tmp_path / "plots"),
+                        "--group", "characterise"])
+    assert status != 0
+    assert "psrr.txt" in capsys.readouterr().err
+    assert not (tmp_path / "plots").exists()
+
+
+def test_cli_model_outside_curves(tmp_path, capsys):
+    status = plot.main(["--runs", str(tmp_path), "--out", str(tmp_path / "plots"),
+                        "--group", "characterise", "--model", str(CASES / "model_good.csv")])
+    assert status != 0
+    assert "--model" in capsys.readouterr().err

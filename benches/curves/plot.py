@@ -12,6 +12,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import contributors  # noqa: E402
+import measure  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Curves and figure settings
@@ -20,19 +24,26 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG     = ROOT / "benches" / "curves.toml"
 RUNS       = ROOT / "build" / "signoff"
 PLOTS      = ROOT / "doc" / "plots"
-SOURCE     = "transistors, whole macro extracted"
 GENERATOR  = "benches/curves/plot.py"
 MODEL_HEAD = ["vicm_v", "offset_mv"]
+
+# netlist of a run, from the cells file signoff writes into each run folder
+SOURCES = {"* jerra, extracted by the project": "transistors, whole macro extracted",
+           "* jerra":                           "transistors, schematic"}
 
 DPI       = 100
 MAX_BYTES = 150_000
 WIDE      = (6.4, 3.6)
 TALL      = (6.4, 5.2)
 WAKE_US   = (0.5, 2.5)      # shown part of the wake-up record
+STEP_US   = (-0.05, 0.4)    # shown part of each step record, from its edge
+SWING_MA  = 2.5             # largest load current shown
+VBN_DEAD  = 0.4             # V, vbn under which a bias point counts as dead
+THREE     = ["tt", "ss_cold", "ff_hot"]
 
 # bench, record, corners and columns of each curve
 CURVES = {
-    "open_loop": ("curve_open_loop", "open_loop.txt", ["tt", "ss_cold", "ff_hot"],
+    "open_loop": ("curve_open_loop", "open_loop.txt", THREE,
                   ["frequency", "gain_db", "phase_deg"]),
     "ugf_pm":    ("curve_ugf_pm", "ugf_pm.txt", ["tt"],
                   ["vicm_v", "ugf_mhz", "pm_deg", "valid"]),
@@ -42,6 +53,25 @@ CURVES = {
                   ["frequency", "vn_nv"]),
     "wakeup":    ("curve_wakeup", "wakeup.txt", ["tt"],
                   ["time", "v(pd)", "v(out)", "idd_ma"]),
+    "psrr":      ("curve_psrr", "psrr.txt", THREE,
+                  ["frequency", "psrr_vdd_db", "psrr_vss_db", "cmrr_db",
+                   "psrr_vdd_high_db", "psrr_vss_high_db", "cmrr_high_db"]),
+    "swing":     ("curve_swing", "swing.txt", THREE,
+                  ["headroom_mv", "source_ma", "sink_ma"]),
+    "step_2v":   ("curve_slew", "step_2v.txt", THREE,
+                  ["time", "v(cm)", "v(out)"]),
+    "step_20mv": ("curve_slew", "step_20mv.txt", THREE,
+                  ["time", "v(cm)", "v(out)"]),
+    "idd_vdd":   ("curve_idd", "idd_vdd.txt", ["tt"],
+                  ["v-sweep", "idd_ma", "vbn_v"]),
+    "idd_temp":  ("curve_idd", "idd_temp.txt", ["tt"],
+                  ["temp-sweep", "idd_ma", "vbn_v"]),
+}
+
+# curves of each make target
+GROUPS = {
+    "curves":       ["open_loop", "ugf_pm", "offset", "noise", "wakeup"],
+    "characterise": ["psrr", "swing", "step_2v", "step_20mv", "idd_vdd", "idd_temp", "noise"],
 }
 
 
@@ -156,15 +186,38 @@ def record_path(runs, curve, corner):
     return Path(runs) / f"curves.sim.{bench}" / "spec" / bench / corner / record
 
 
-def load_records(runs):
-    """Every curve's record at each of its corners, as curve -> corner -> columns."""
-    records = {}
-    for curve, (_, _, corners, names) in CURVES.items():
+def netlist_of(folder):
+    """Label of the netlist that a run simulated, from its cells file."""
+    path = Path(folder) / "cells.spice"
+    lines = [line.strip() for line in read_lines(path, "cells file")]
+    for line in lines:
+        if line in SOURCES:
+            return SOURCES[line]
+    raise CurveError(f"{path}: names neither the extracted macro nor its schematic")
+
+
+def load_records(runs, curves=GROUPS["curves"]):
+    """Each curve's record at each of its corners, as curve -> corner -> columns,
+    and the netlist that each curve's runs simulated."""
+    records, sources = {}, {}
+    for curve in curves:
+        _, _, corners, names = CURVES[curve]
         records[curve] = {corner: read_wrdata(record_path(runs, curve, corner), names)
                           for corner in corners}
+        labels = {netlist_of(record_path(runs, curve, corner).parent) for corner in corners}
+        if len(labels) != 1:
+            raise CurveError(f"the {curve} runs simulated different netlists: {', '.join(sorted(labels))}")
+        sources[curve] = labels.pop()
 
-    check_sweep(records["ugf_pm"]["tt"], record_path(runs, "ugf_pm", "tt"))
-    return records
+    if "ugf_pm" in records:
+        check_sweep(records["ugf_pm"]["tt"], record_path(runs, "ugf_pm", "tt"))
+    for curve in ("idd_vdd", "idd_temp"):
+        if curve in records:
+            check_bias(records[curve]["tt"], record_path(runs, curve, "tt"))
+    for curve in ("step_2v", "step_20mv"):
+        for corner, data in records.get(curve, {}).items():
+            check_edges(data, record_path(runs, curve, corner))
+    return records, sources
 
 
 def check_sweep(sweep, path):
@@ -173,6 +226,22 @@ def check_sweep(sweep, path):
     if lost.size:
         raise CurveError(f"{path}: the follower or a measure failed at vicm "
                          f"{', '.join(f'{value:g}' for value in lost)} V")
+
+
+def check_bias(data, path):
+    # A DC point may find the bias dead, whose low supply current must not be drawn.
+    dead = data["vbn_v"] < VBN_DEAD
+    if np.any(dead):
+        scale = next(iter(data))
+        points = ", ".join(f"{value:g}" for value in data[scale][dead])
+        raise CurveError(f"{path}: bias dead, vbn under {VBN_DEAD:g} V, at {scale} {points}")
+
+
+def check_edges(data, path):
+    try:
+        measure.find_edges(data["time"], data["v(cm)"])
+    except measure.MeasureError as error:
+        raise CurveError(f"{path}: {error}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -209,7 +278,7 @@ def save(plt, figure, path, inputs):
     print(f"{os.path.relpath(path)}: {size} bytes")
 
 
-def plot_open_loop(plt, records, corners, out):
+def plot_open_loop(plt, records, sources, corners, out):
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=TALL)
     for corner, data in records["open_loop"].items():
         label = corner_label(corners, corner)
@@ -222,12 +291,12 @@ def plot_open_loop(plt, records, corners, out):
     phase.set_xlabel("Frequency (Hz)")
     phase.set_xlim(10, 1e9)
     gain.set_title("Open-loop gain and phase, unity follower, 10 pF || 10 kOhm")
-    gain.legend(title=SOURCE, loc="upper right")
+    gain.legend(title=sources["open_loop"], loc="upper right")
     figure.tight_layout()
     save(plt, figure, out / "jerra_open_loop.png", "the curve_open_loop runs at tt, ss_cold and ff_hot")
 
 
-def plot_ugf_pm(plt, records, corners, out):
+def plot_ugf_pm(plt, records, sources, corners, out):
     data = records["ugf_pm"]["tt"]
     label = corner_label(corners, "tt")
     figure, (ugf, margin) = plt.subplots(2, 1, sharex=True, figsize=TALL)
@@ -239,15 +308,15 @@ def plot_ugf_pm(plt, records, corners, out):
     ugf.set_ylim(bottom=0)
     margin.set_ylim(0, 90)
     ugf.set_title("Unity-gain frequency and phase margin against common mode")
-    ugf.legend(title=SOURCE, loc="lower center")
+    ugf.legend(title=sources["ugf_pm"], loc="lower center")
     figure.tight_layout()
     save(plt, figure, out / "jerra_ugf_pm_vicm.png", "the curve_ugf_pm run at tt")
 
 
-def plot_offset(plt, records, corners, out, model=None, model_path=None):
+def plot_offset(plt, records, sources, corners, out, model=None, model_path=None):
     data = records["offset"]["tt"]
     figure, axes = plt.subplots(figsize=WIDE)
-    axes.plot(data["vicm_v"], data["offset_mv"], label=f"{SOURCE}, {corner_label(corners, 'tt')}")
+    axes.plot(data["vicm_v"], data["offset_mv"], label=f"{sources['offset']}, {corner_label(corners, 'tt')}")
     inputs = "the curve_offset run at tt"
     if model is not None:
         axes.plot(model["vicm_v"], model["offset_mv"], linestyle="--",
@@ -263,21 +332,33 @@ def plot_offset(plt, records, corners, out, model=None, model_path=None):
     save(plt, figure, out / "jerra_offset_vicm.png", inputs)
 
 
-def plot_noise(plt, records, corners, out):
+def plot_noise(plt, records, sources, corners, out, shares):
     data = records["noise"]["tt"]
-    figure, axes = plt.subplots(figsize=WIDE)
+    figure = plt.figure(figsize=(6.4, 6.4))
+    grid = figure.add_gridspec(2, 2, height_ratios=[3, 2])
+    axes = figure.add_subplot(grid[0, :])
     axes.loglog(data["frequency"], data["vn_nv"], label=corner_label(corners, "tt"))
     axes.set_xlim(10, 1e7)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input noise density (nV/rtHz)")
     axes.set_title("Input-referred noise density, unity follower")
     axes.grid(True, which="minor", alpha=0.15)
-    axes.legend(title=SOURCE, loc="upper right")
+    axes.legend(title=sources["noise"], loc="upper right")
+
+    # top contributors at each frequency, by schematic device
+    for column, (label, (ranked, inputs)) in enumerate(shares.items()):
+        bars = figure.add_subplot(grid[1, column])
+        shown = ranked[:contributors.TOP_COUNT][::-1]
+        bars.barh([role for role, _, _, _ in shown], [100 * share for _, share, _, _ in shown])
+        bars.set_xlim(0, 100)
+        bars.set_xlabel("Share of the noise power (%)")
+        bars.set_title(f"At {label}Hz, {inputs * 1e9:.3g} nV/rtHz", fontsize=8)
+        bars.tick_params(axis="y", labelsize=7)
     figure.tight_layout()
     save(plt, figure, out / "jerra_noise.png", "the curve_noise run at tt")
 
 
-def plot_wakeup(plt, records, corners, out):
+def plot_wakeup(plt, records, sources, corners, out):
     data = records["wakeup"]["tt"]
     label = corner_label(corners, "tt")
     time_us = data["time"] * 1e6
@@ -293,10 +374,98 @@ def plot_wakeup(plt, records, corners, out):
     current.set_xlim(*WAKE_US)
     control.set_title("Wake-up of the follower at mid-supply, pd released at 1 us")
     control.legend(loc="upper right")
-    volts.legend(title=SOURCE, loc="lower right")
-    current.legend(title=SOURCE, loc="center right")
+    volts.legend(title=sources["wakeup"], loc="lower right")
+    current.legend(title=sources["wakeup"], loc="center right")
     figure.tight_layout()
     save(plt, figure, out / "jerra_wakeup.png", "the curve_wakeup run at tt")
+
+
+def plot_psrr(plt, records, sources, corners, out):
+    figure, panels = plt.subplots(3, 1, sharex=True, figsize=(6.4, 7.2))
+    rows = [("psrr_vdd", "PSRR from vdd (dB)"), ("psrr_vss", "PSRR from vss (dB)"),
+            ("cmrr", "CMRR (dB)")]
+    for index, (corner, data) in enumerate(records["psrr"].items()):
+        colour = f"C{index}"
+        shown = data["frequency"] >= 10
+        for axes, (name, _) in zip(panels, rows):
+            axes.semilogx(data["frequency"][shown], data[f"{name}_db"][shown], color=colour,
+                          label=f"{corner_label(corners, corner)}, vicm mid-supply")
+            axes.semilogx(data["frequency"][shown], data[f"{name}_high_db"][shown], color=colour,
+                          linestyle="--", label=f"{corner_label(corners, corner)}, vicm VDD-0.3 V")
+    for axes, (_, title) in zip(panels, rows):
+        axes.set_ylabel(title)
+        axes.grid(True, which="minor", alpha=0.15)
+    panels[-1].set_xlabel("Frequency (Hz)")
+    panels[-1].set_xlim(10, 1e7)
+    panels[0].set_title("Supply and common-mode rejection, unity follower, 10 pF || 10 kOhm")
+    panels[0].legend(title=sources["psrr"], loc="lower left", ncol=2, fontsize=6)
+    figure.tight_layout()
+    save(plt, figure, out / "jerra_psrr.png", "the curve_psrr runs at tt, ss_cold and ff_hot")
+
+
+def plot_swing(plt, records, sources, corners, out):
+    figure, axes = plt.subplots(figsize=WIDE)
+    for index, (corner, data) in enumerate(records["swing"].items()):
+        label = corner_label(corners, corner)
+        for name, style, side in (("source_ma", "-", "sourcing, to vdd"),
+                                  ("sink_ma", "--", "sinking, to vss")):
+            shown = data[name] <= SWING_MA
+            axes.plot(data[name][shown], data["headroom_mv"][shown], color=f"C{index}",
+                      linestyle=style, label=f"{label}, {side}")
+    axes.set_xlim(0, SWING_MA)
+    axes.set_ylim(bottom=0)
+    axes.set_xlabel("Load current (mA)")
+    axes.set_ylabel("Output headroom to the rail (mV)")
+    axes.set_title("Output swing against load current, follower driven to each rail")
+    axes.legend(title=sources["swing"], loc="upper left", fontsize=6)
+    figure.tight_layout()
+    save(plt, figure, out / "jerra_swing.png", "the curve_swing runs at tt, ss_cold and ff_hot")
+
+
+def plot_slew(plt, records, sources, corners, out):
+    figure, panels = plt.subplots(2, 2, sharex=True, figsize=(6.4, 5.6))
+    rows = [("step_2v", 1.0, "V"), ("step_20mv", 1e3, "mV")]
+    for row, (curve, scale, unit) in enumerate(rows):
+        for index, (corner, data) in enumerate(records[curve].items()):
+            time, source, output = data["time"], data["v(cm)"], data["v(out)"]
+            for column, (start, half) in enumerate(measure.find_edges(time, source)):
+                axes = panels[row, column]
+                since = (time - half) * 1e6
+                shown = (since >= STEP_US[0]) & (since <= STEP_US[1])
+                level = np.interp(start, time, output)
+                axes.plot(since[shown], scale * (output[shown] - level), color=f"C{index}",
+                          label=corner_label(corners, corner))
+                if index == 0:
+                    axes.plot(since[shown], scale * (source[shown] - np.interp(start, time, source)),
+                              color="gray", linestyle=":", label="input, tt")
+        panels[row, 0].set_ylabel(f"out from its level ({unit})")
+    panels[0, 0].set_title("Rising step", fontsize=8)
+    panels[0, 1].set_title("Falling step", fontsize=8)
+    for axes in panels[1]:
+        axes.set_xlabel("Time from the input edge (us)")
+    panels[1, 1].set_xlim(*STEP_US)
+    figure.suptitle("Follower steps of 2 V and 20 mV at mid-supply, 10 pF || 10 kOhm", fontsize=9)
+    panels[0, 1].legend(title=sources["step_2v"], loc="center right", fontsize=6)
+    figure.tight_layout()
+    save(plt, figure, out / "jerra_slew.png", "the curve_slew runs at tt, ss_cold and ff_hot")
+
+
+def plot_idd(plt, records, sources, corners, out):
+    supply, heat = records["idd_vdd"]["tt"], records["idd_temp"]["tt"]
+    figure, (left, right) = plt.subplots(1, 2, sharey=True, figsize=WIDE)
+    left.plot(supply["v-sweep"], supply["idd_ma"], marker=".", markersize=3,
+              label=f"tt, {corners['tt']['temp']:g} C")
+    right.plot(heat["temp-sweep"], heat["idd_ma"], marker=".", markersize=3,
+               label=f"tt, {corners['tt']['vdd']:.1f} V")
+    left.set_xlabel("Supply vdd (V)")
+    right.set_xlabel("Temperature (C)")
+    left.set_ylabel("Supply current (mA)")
+    left.set_ylim(bottom=0)
+    left.legend(title=sources["idd_vdd"], loc="lower right", fontsize=6)
+    right.legend(title=sources["idd_temp"], loc="lower right", fontsize=6)
+    figure.suptitle("Supply current, follower at mid-supply, 10 pF || 10 kOhm", fontsize=9)
+    figure.tight_layout()
+    save(plt, figure, out / "jerra_idd.png", "the curve_idd run at tt")
 
 
 # ---------------------------------------------------------------------------
@@ -311,6 +480,8 @@ def build_parser():
                         help="folder holding the curves.sim.* runs (default build/signoff)")
     parser.add_argument("--out", type=Path, default=PLOTS,
                         help="folder for the PNG files (default doc/plots)")
+    parser.add_argument("--group", choices=sorted(GROUPS), default="curves",
+                        help="curves of make curves or of make characterise (default curves)")
     parser.add_argument("--model", type=Path,
                         help="model offset CSV with header vicm_v,offset_mv, drawn beside the transistors")
     return parser
@@ -319,16 +490,29 @@ def build_parser():
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
+        if args.model is not None and args.group != "curves":
+            raise CurveError("--model draws on the offset curve, which only the curves group holds")
         corners = read_corners(CONFIG)
         model = read_model(args.model) if args.model is not None else None
-        records = load_records(args.runs)
+        records, sources = load_records(args.runs, GROUPS[args.group])
+        noise_run = record_path(args.runs, "noise", "tt").parent
+        try:
+            shares = contributors.contributors(noise_run)
+        except contributors.ContributorError as error:
+            raise CurveError(str(error)) from None
 
         plt = pyplot()
-        plot_open_loop(plt, records, corners, args.out)
-        plot_ugf_pm(plt, records, corners, args.out)
-        plot_offset(plt, records, corners, args.out, model, args.model)
-        plot_noise(plt, records, corners, args.out)
-        plot_wakeup(plt, records, corners, args.out)
+        if args.group == "curves":
+            plot_open_loop(plt, records, sources, corners, args.out)
+            plot_ugf_pm(plt, records, sources, corners, args.out)
+            plot_offset(plt, records, sources, corners, args.out, model, args.model)
+            plot_wakeup(plt, records, sources, corners, args.out)
+        else:
+            plot_psrr(plt, records, sources, corners, args.out)
+            plot_swing(plt, records, sources, corners, args.out)
+            plot_slew(plt, records, sources, corners, args.out)
+            plot_idd(plt, records, sources, corners, args.out)
+        plot_noise(plt, records, sources, corners, args.out, shares)
     except CurveError as error:
         print(f"plot.py: {error}", file=sys.stderr)
         return 2
