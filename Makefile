@@ -13,7 +13,7 @@ RUNS    ?= 3
 
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tables layout plots typical crossings records curves test unit signoff clean
+.PHONY: all tables layout plots typical crossings records curves characterise test unit signoff clean
 
 all: tables layout typical
 
@@ -147,6 +147,27 @@ curves: records
 	    signoff sim benches/curves.toml $$bench --corner tt -j 1 || exit 1; \
 	done
 	$(PYTHON) benches/curves/plot.py --model $(MODEL_OFFSET)
+
+# characterisation curves, outside CI
+# Each bench takes all its corners in one command, one simulation at a time,
+# and the commands run side by side, CHAR_JOBS at a time and the longest
+# first, each into its own log, which is printed whole once all have ended.
+CHAR_JOBS     ?= 3
+CHAR_BENCHES  := curve_slew:tt,ss_cold,ff_hot curve_psrr:tt,ss_cold,ff_hot \
+                 curve_swing:tt,ss_cold,ff_hot curve_noise:tt curve_idd:tt
+
+characterise: layout
+	@rm -rf build/logs/characterise
+	@mkdir -p build/logs/characterise; \
+	status=0; \
+	printf '%s\n' $(CHAR_BENCHES) | xargs -P $(CHAR_JOBS) -n 1 sh -c \
+	    'bench=$${1%%:*}; signoff sim benches/curves.toml $$bench --corner $${1#*:} -j 1 \
+	        > build/logs/characterise/$$bench.log 2>&1' run || status=1; \
+	for entry in $(CHAR_BENCHES); do \
+	    cat build/logs/characterise/$${entry%%:*}.log; \
+	done; \
+	exit $$status
+	$(PYTHON) benches/curves/plot.py --group characterise
 
 clean:
 	rm -rf build
