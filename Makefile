@@ -33,8 +33,16 @@ build/gds/%.gds: layout/%.py layout/cells.py
 build/gds/jerra.gds: layout/jerra.py layout/cells.py $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) layout/jerra.py $@
 
+# Magic's lef write dies now and then on a segmentation fault (tests/test_lef.py),
+# so a run killed by a signal is repeated, three times at most.
 build/lef/jerra.lef: build/gds/jerra.gds layout/lef.tcl
-	LEF_CELL=jerra LEF_GDS=$< LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+	@for attempt in 1 2 3; do \
+	    LEF_CELL=jerra LEF_GDS=$< LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null \
+	        && exit 0; \
+	    status=$$?; \
+	    [ $$status -gt 128 ] || exit $$status; \
+	    echo "magic died on signal $$((status - 128)), run $$attempt of 3" >&2; \
+	done; exit 1
 
 build/extracted/jerra.spice: build/gds/jerra.gds $(wildcard ip/*.spice)
 	signoff extract signoff/jerra_macro.toml

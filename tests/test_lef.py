@@ -77,13 +77,24 @@ def write_gds(lines, path, labels_below=False):
     return path
 
 
+# Magic 8.3.629 dies on a segmentation fault inside lef write in about one
+# run of six on these small cells, at random from one run to the next, and
+# never with address randomisation turned off. A run killed by a signal is
+# therefore repeated, three times at most; an exit status of its own is
+# never repeated.
+ATTEMPTS = 3
+
+
 def run_magic(tmp_path, gds, rcfile=MAGICRC, **settings):
     lef = tmp_path / "jerra.lef"
     env = dict(os.environ, LEF_CELL="jerra", LEF_GDS=str(gds), LEF_OUT=str(lef))
     env.update(settings)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
-                            cwd=tmp_path, env=env, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=120)
+    for _ in range(ATTEMPTS):
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
+                                cwd=tmp_path, env=env, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=120)
+        if result.returncode >= 0:
+            break
     return result, lef
 
 
