@@ -142,6 +142,8 @@ records: layout
 	@signoff sim $(CONFIG) offset --corner tt
 	@signoff sim $(CONFIG) noise --corner tt
 	@signoff sim $(CONFIG) ac --corner tt --at cload=20p -j 1
+	@echo "kit resistors at tt and ff_hot"
+	@signoff sim benches/curves.toml resistors --corner tt,ff_hot -j 1
 
 # datasheet curves, outside CI
 # The open-loop curve takes its three corners in one command, because every
