@@ -3,13 +3,18 @@
 * resistors.sp   rsil, rppd and rhigh from -40 C to 85 C, thermal noise
 * ---------------------------------------------------------------------------
 
-* one resistor of each kind, 20 squares, forced with 1 uA
-isil  0 nsil  1u
-xsil  nsil  0 0 rsil  w=1u l=20u
-ippd  0 nppd  1u
-xppd  nppd  0 0 rppd  w=1u l=20u
-ihigh 0 nhigh 1u
-xhigh nhigh 0 0 rhigh w=1u l=20u
+* one resistor of each kind, 20 squares, each fed from the supply through
+* 1 MOhm, about 3 uA, and read as its voltage over its current
+vdd   vdd   0    {vdd}
+rfsil vdd   nsil 1meg noisy=0
+xsil  nsil  ssil 0 rsil  w=1u l=20u
+vssil ssil  0    0
+rfppd vdd   nppd 1meg noisy=0
+xppd  nppd  sppd 0 rppd  w=1u l=20u
+vsppd sppd  0    0
+rfhi  vdd   nhigh 1meg noisy=0
+xhigh nhigh shigh 0 rhigh w=1u l=20u
+vshi  shigh 0    0
 
 * noise of the same rsil and rppd, each from an ac-grounded source into a
 * capacitor, so the open-circuit density at 10 Hz is sqrt(4kTR)
@@ -24,9 +29,9 @@ set wr_singlescale
 
 * ================================================================ temperature
 dc temp -40 85 5
-let r_sil  = v(nsil)/1u
-let r_ppd  = v(nppd)/1u
-let r_high = v(nhigh)/1u
+let r_sil  = v(nsil)/i(vssil)
+let r_ppd  = v(nppd)/i(vsppd)
+let r_high = v(nhigh)/i(vshi)
 meas dc rsil_cold  find r_sil  at=-40
 meas dc rsil_room  find r_sil  at=25
 meas dc rsil_hot   find r_sil  at=85
@@ -51,8 +56,8 @@ echo "rhigh_tc_ppm = $&rhigh_tc_ppm"
 * Each noise run leaves a spectrum plot and a totals plot, so the second
 * spectrum is noise3.
 op
-let r_sil_op = v(nsil)/1u
-let r_ppd_op = v(nppd)/1u
+let r_sil_op = v(nsil)/i(vssil)
+let r_ppd_op = v(nppd)/i(vsppd)
 noise v(nso) vns dec 10 10 100
 setplot noise1
 let sil_nv = 1e9*onoise_spectrum[0]

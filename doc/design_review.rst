@@ -451,3 +451,64 @@ and U again.
        the same with one run folder for each bench and corner.
      - ``make`` in a fresh clone, 3 min 21 s on 8 cores with the table of
        every row at tt.
+
+6 Review of the macro and of the plan for the margins
+=====================================================
+
+The review of the drawn macro left two repairs (R-i, R-j), and the review
+of the plan for the margins and the dual found two cases that the margins
+work must answer (D3, D4). They are listed below with the runs that cover
+them. Run AA is ``signoff run signoff/jerra.toml`` at commit 4c0ece4, run
+AC is ``make crossings`` at commit be2e896 and run AD is ``make
+characterise``, all of 2026-12-25 on the whole macro's extraction. The
+cases D1 and D2 concern the bias shared by the dual and are answered with
+its split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-i
+     - The out pin left the output stage on a 0.3 um Metal5 wire, rated
+       about 0.6 mA by the kit's current density, while the output carries
+       close to 0.4 mA slewing 10 pF with the 10 kOhm load.
+     - major
+     - out runs 1.2 um wide, as the output stage's own Metal5 band, from
+       its outermost strap to the pin, rated 2.4 mA. The datasheet's
+       placement section gives each pin's rated current.
+     - DRC, LVS and the LEF check of the macro in the configuration
+       jerra_macro.toml of every CI run.
+   * - R-j
+     - The README's opening claimed the unity-gain frequency above 15 MHz
+       while the supply current stays below 0.8 mA, which held at tt only.
+     - minor
+     - Both now hold at every sign-off corner and every input common mode,
+       and the opening states the figures that hold and where.
+     - Run AA, rows supply_current_sweep and ugf_sweep.
+   * - D3
+     - Levers 1 and 2 stop near 0.84 mA at ff_hot, lever 3 costs about
+       4 deg of a phase margin that is then below 60 deg, and a follower
+       sweep puts up to 170 uA into the load at VDD+0.1 V.
+     - major
+     - The supply-current row reads the servo sweep with the bias shown
+       running at every point. The return runs at an eighth of the tail,
+       and a zero resistor of 2.7 kOhm gave the phase margin that lets the
+       output quiescent current fall by a third (design notes, section
+       26). The flatter reference was not built (design notes, section
+       28).
+     - Run AA, supply_current_sweep 0.723 mA and phase_margin_sweep
+       66.2 deg at worst. Run AC, 65.2 deg at worst over the crossings.
+   * - D4
+     - With plain Miller compensation the supply rejection at 1 MHz stays
+       at 31 dB to 35 dB against 40 dB, and the 1 kHz noise at about
+       144 nV/rtHz needs about 13 times the flicker-weighted gate area.
+     - major
+     - Both are characterised and left to the step for supply rejection
+       and flicker noise. The contributors at 1 kHz are named by device.
+     - Run AD, PSRR from vdd 32.9 dB to 35.6 dB at 1 MHz, and the bottom
+       mirror MN5 and MN6 two thirds of the 1 kHz noise at tt.
