@@ -9,8 +9,10 @@ Jerra is a rail-to-rail input and output operational amplifier hard macro
 for IHP SG13G2, built from sg13_hv MOS devices, cap_cmim capacitors and
 rppd and rhigh resistors only. It runs from 2.7 V to 3.6 V between -40 C and
 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply, with
-a unity-gain frequency of 23 MHz and 0.58 mA of supply current at the typical
-corner.
+a unity-gain frequency of 29 MHz and 0.46 mA of supply current at the typical
+corner. At every corner its unity-gain frequency as a follower stays at or
+above 19 MHz from 0.1 V to VDD-0.1 V, and with the output at mid-supply its
+supply current stays at or below 0.73 mA from -0.1 V to VDD+0.1 V.
 
 Two complementary input pairs share one tail current. The tail flows in the
 PMOS pair until the input common mode comes within about 1.3 V of vdd. A
@@ -88,15 +90,16 @@ them. Their topologies are given in the next table.
        the cascode gates.
    * - jerra_input
      - PMOS pair with tail MPT and steering PMOS MPS in one n-well at vdd,
-       steering level VSTEER from a PMOS diode, 15:16 NMOS steering mirror,
+       steering level VSTEER from a PMOS diode, 1:1 NMOS steering mirror,
        NMOS pair, and a return of half the steered tail into each top
-       folding node.
+       folding node, copied four times from a branch at an eighth of the
+       tail.
    * - jerra_summing
      - Folded cascode with PMOS sources and cascodes, a cascoded NMOS mirror,
        and a floating class-AB control with replica stacks.
    * - jerra_output
      - Common-source MPO and MNO with their 1/35 class-AB replicas MPD1 and
-       MND1, two 1.6 pF cap_cmim Miller capacitors with 1 kOhm rppd zero
+       MND1, two 1.4 pF cap_cmim Miller capacitors with 2.7 kOhm rppd zero
        resistors, and power-down gate clamps.
    * - jerra_powerdown
      - Two HV inverters that buffer pd into pdx and pdx_b.
@@ -110,11 +113,11 @@ maximum are taken over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs), and the
 typical figure is the one at tt. Every figure comes from the transistors of
 the extraction of the whole drawn macro, top-level wiring included, with
-the bias's parallel fingers joined into devices. Run T is ``signoff run
-signoff/jerra.toml`` on that extraction at commit 2dec4fb of 2026-12-25,
+the bias's parallel fingers joined into devices. Run AA is ``signoff run
+signoff/jerra.toml`` on that extraction at commit 4c0ece4 of 2026-12-25,
 with the verdict SIGNOFF PASS. The supply current at every corner is the
 final supply current of its wake-up bench. The steering handover is the
-model's (run T, model bench).
+model's (run AA, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -130,108 +133,116 @@ model's (run T, model bench).
      - Run
    * - Unity-gain frequency
      - follower loop gain
-     - 19.83
-     - 23.08
-     - 26.89
+     - 25.95
+     - 29.48
+     - 33.48
      - MHz
      - >= 15
-     - T
+     - AA
    * - Phase margin
      - vicm 0.3 V, mid-supply, VDD-0.3 V
-     - 65.4
-     - 76.9
-     - 83.3
+     - 70.4
+     - 85.8
+     - 94.3
      - deg
      - >= 55
-     - T
+     - AA
    * - Phase margin, common-mode sweep
      - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, worst point
-     - 62.5
-     - 68.9
-     - 73.2
+     - 66.2
+     - 74.8
+     - 80.7
      - deg
-     - >= 55
-     - T
+     - >= 60
+     - AA
+   * - Unity-gain frequency, common-mode sweep
+     - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, lowest point
+     - 19.12
+     - 21.04
+     - 21.04
+     - MHz
+     - >= 15
+     - AA
    * - Open-loop gain
      - at 10 Hz
-     - 81.3
-     - 93.0
-     - 99.5
+     - 76.7
+     - 90.5
+     - 98.0
      - dB
      - >= 70
-     - T
+     - AA
    * - Systematic offset shift
      - vicm -0.1 V to VDD+0.1 V, nominal devices
-     - 0.030
-     - 0.063
-     - 0.199
+     - 0.036
+     - 0.072
+     - 0.204
      - mV
      - <= 1.5
-     - T
+     - AA
    * - Offset sigma
      - 30 mismatch samples, mid-supply
-     - 1.29
-     - 1.34
-     - 1.34
+     - 1.16
+     - 1.24
+     - 1.24
      - mV
      - <= 3
-     - T
+     - AA
    * - Offset sigma, PMOS pair
      - 30 samples, vicm 0.3 V
-     - 1.29
-     - 1.33
-     - 1.33
+     - 1.15
+     - 1.22
+     - 1.24
      - mV
      - <= 3
-     - T
+     - AA
    * - Offset sigma, NMOS pair
      - 30 samples, vicm VDD-0.3 V
-     - 1.36
-     - 1.43
-     - 1.46
+     - 1.57
+     - 1.64
+     - 1.65
      - mV
      - <= 3
-     - T
+     - AA
    * - Supply current
      - 3.0 V, 27 C, tt only
      -
-     - 0.584
+     - 0.465
      -
      - mA
      - <= 0.8
-     - T
+     - AA
    * - Supply current, every corner
      - mid-supply
-     - 0.406
-     - 0.584
-     - 0.811
+     - 0.323
+     - 0.465
+     - 0.642
      - mA
      -
-     - T
+     - AA
    * - Supply current, common-mode sweep
      - highest from vicm -0.1 V to VDD+0.1 V, output held at mid-supply
-     - 0.473
-     - 0.684
-     - 0.945
+     - 0.364
+     - 0.525
+     - 0.723
      - mA
-     -
-     - T
+     - <= 0.8
+     - AA
    * - Follower settled error
      - vicm 0.2 V, mid-supply, VDD-0.2 V
-     - 0.041
-     - 0.097
-     - 0.419
+     - 0.048
+     - 0.126
+     - 0.699
      - mV
      - <= 5
-     - T
+     - AA
    * - Follower tracking error
      - triangle over the handover, power-down cycled, tt only
      -
-     - 1.13
+     - 0.96
      -
      - mV
      - <= 5
-     - T
+     - AA
    * - Steering handover
      - vicm of equal pair currents
      - 1.451
@@ -239,7 +250,7 @@ model's (run T, model bench).
      - 2.267
      - V
      -
-     - T
+     - AA
 
 The model's unity-gain frequency is compared with the transistors' at each
 corner in section 9.
@@ -248,8 +259,8 @@ corner in section 9.
 ================
 
 The curves below come from ``make curves`` (benches/curves/) on the
-transistors of the whole macro's extraction (run W, 2026-12-25), at tt
-unless the legend names the corner, and were drawn by
+transistors of the whole macro's extraction (run AE, commit 59e6da3 of
+2026-12-25), at tt unless the legend names the corner, and were drawn by
 benches/curves/plot.py. The model's offset comes from ``make records`` of
 the same run.
 
@@ -268,7 +279,221 @@ the same run.
 
 .. figure:: plots/jerra_noise.png
 
-   Input-referred noise density from 10 Hz to 10 MHz.
+   Input-referred noise density from 10 Hz to 10 MHz at tt, and the five
+   largest contributors at 1 kHz and 100 kHz.
+
+5.1 Characterisation
+--------------------
+
+The figures and curves of this section come from ``make characterise`` on
+the transistors of the whole macro's extraction (run AD, commit fd6984f of
+2026-12-25). Every bench is a unity follower with the load of 10 pF in
+parallel with 10 kOhm to mid-supply. The supply and common-mode rejection
+is given in the next table, with the input at mid-supply unless stated.
+PSRR is the gain from the input to out over the gain from an ac source in
+series with the macro's vdd or vss pin to out, and CMRR is the open-loop
+differential gain over the common-mode gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Frequency
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - PSRR from vdd
+     - dc
+     - 97.6
+     - 81.3
+     - 76.3
+     - dB
+   * - PSRR from vdd
+     - 1 kHz
+     - 92.5
+     - 81.0
+     - 76.3
+     - dB
+   * - PSRR from vdd
+     - 1 MHz
+     - 34.1
+     - 32.9
+     - 35.6
+     - dB
+   * - PSRR from vss
+     - dc
+     - 119.0
+     - 123.1
+     - 81.6
+     - dB
+   * - PSRR from vss
+     - 1 kHz
+     - 94.1
+     - 92.7
+     - 81.4
+     - dB
+   * - PSRR from vss
+     - 1 MHz
+     - 34.0
+     - 32.6
+     - 35.3
+     - dB
+   * - CMRR
+     - dc
+     - 91.7
+     - 80.7
+     - 113.4
+     - dB
+   * - CMRR
+     - 1 MHz
+     - 53.7
+     - 54.7
+     - 53.6
+     - dB
+   * - PSRR from vdd, vicm VDD-0.3 V
+     - 1 MHz
+     - 34.3
+     - 32.7
+     - 35.8
+     - dB
+   * - CMRR, vicm VDD-0.3 V
+     - 1 MHz
+     - 53.2
+     - 53.3
+     - 53.2
+     - dB
+
+With plain Miller compensation a supply step reaches the output gates
+almost whole above the dominant pole, so only the loop gain rejects it,
+and the PSRR at 1 MHz stays near 34 dB. The CMRR is taken without
+mismatch, so its dc figures above about 90 dB are not to be expected in
+silicon.
+
+.. figure:: plots/jerra_psrr.png
+
+   PSRR from vdd and from vss, and CMRR, against frequency at the three
+   corners, the input at mid-supply (solid) and at VDD-0.3 V (dashed).
+
+The output drive, the step response and the supply current are given in
+the next table. The headroom is the output's distance from the rail that
+it drives toward, with the follower's input at that rail and the load
+current forced. Slew rates are taken from 10% to 90% of the 2 V step,
+centred at mid-supply, and settling times from the input edge to the last
+entry into 0.1% of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Conditions
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Headroom, sourcing
+     - 1 mA
+     - 21.6
+     - 25.7
+     - 17.3
+     - mV
+   * - Headroom, sinking
+     - 1 mA
+     - 22.8
+     - 19.6
+     - 23.4
+     - mV
+   * - Headroom, sourcing
+     - 2 mA
+     - 42.8
+     - 51.3
+     - 34.2
+     - mV
+   * - Headroom, sinking
+     - 2 mA
+     - 45.2
+     - 39.0
+     - 46.3
+     - mV
+   * - Slew rate, rising
+     - 2 V step
+     - 14.2
+     - 9.4
+     - 18.9
+     - V/us
+   * - Slew rate, falling
+     - 2 V step
+     - 18.0
+     - 11.4
+     - 27.0
+     - V/us
+   * - Settling to 0.1%, rising
+     - 2 V step
+     - 0.152
+     - 0.224
+     - 0.115
+     - us
+   * - Settling to 0.1%, falling
+     - 2 V step
+     - 0.133
+     - 0.201
+     - 0.093
+     - us
+   * - Settling to 0.1%, worse edge
+     - 20 mV step
+     - 0.051
+     - 0.064
+     - 0.043
+     - us
+
+.. figure:: plots/jerra_swing.png
+
+   Output headroom to each rail against the load current.
+
+.. figure:: plots/jerra_slew.png
+
+   Rising and falling steps of 2 V and 20 mV in the follower.
+
+At tt the supply current with the output at mid-supply reads 0.457 mA at
+2.7 V, 0.465 mA at 3.0 V and 0.496 mA at 3.6 V, and at 3.0 V it reads
+0.384 mA at -40 C and 0.536 mA at 85 C. It rises with temperature as the bias core's unit
+current does.
+
+.. figure:: plots/jerra_idd.png
+
+   Supply current against the supply at 27 C and against temperature at
+   3.0 V, tt, output at mid-supply.
+
+The input noise at tt reads 144 nV/rtHz at 1 kHz, 18.1 nV/rtHz at
+100 kHz and 13.0 nV/rtHz at 1 MHz. Its contributors, named by the
+schematic devices on their nets, are listed below as shares of the noise
+power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - 1 kHz
+     - 100 kHz
+   * - MN5, MN6
+     - bottom mirror of the summing stage
+     - 67.6%
+     - 60.0%
+   * - MP1, MP2
+     - PMOS input pair
+     - 18.5%
+     - 21.5%
+   * - MP4
+     - top folding source
+     - 6.9%
+     - 9.1%
+   * - others
+     -
+     - 7.0%
+     - 9.4%
+
+The flicker noise of the bottom mirror sets the 1 kHz figure.
 
 6 Power-down and wake-up
 ========================
@@ -290,12 +515,12 @@ their rails and the output is high-impedance. The figures are listed below.
      - Run
    * - Wake-up
      - follower at mid-supply, pd release to within 0.1%
-     - 0.184
+     - 0.192
      - 0.211
-     - 0.248
+     - 0.246
      - us
      - <= 2
-     - T
+     - AA
    * - Output leakage
      - pd high
      - 0.0071
@@ -303,24 +528,24 @@ their rails and the output is high-impedance. The figures are listed below.
      - 5.04
      - nA
      - <= 100
-     - T
+     - AA
    * - Bias start-up
      - later of a 10 us ramp and a 100 ns supply step, inside the macro
        with pd low
-     - 0.654
-     - 1.745
+     - 0.656
+     - 1.750
      - 2.156
      - us
      - <= 5
-     - T
+     - AA
    * - Supply current in power-down (stretch)
      - 85 C
-     - 0.0090
-     - 0.0101
-     - 0.0142
+     - 0.0083
+     - 0.0094
+     - 0.0135
      - uA
      - <= 1
-     - T
+     - AA
 
 .. figure:: plots/jerra_wakeup.png
 
@@ -332,9 +557,9 @@ their rails and the output is high-impedance. The figures are listed below.
 Every leaf is drawn by its own script in layout/ from the kit's PCells,
 with dummies at the ends of every matched row, a substrate ring and an
 n-well ring inside the block, and every port labelled on metal. Each block
-passes the kit's DRC and LVS and its own configuration in run U, which
-repeated every block figure of run O. The macro that holds them is
-described in section 8. The blocks are
+passes the kit's DRC and LVS and its own configuration in run AB (``signoff
+run`` of each leaf's configuration and of the macro's, commit e61ee88 of
+2026-12-25). The macro that holds them is described in section 8. The blocks are
 listed in the next table.
 
 .. list-table::
@@ -345,10 +570,11 @@ listed in the next table.
      - Matching
      - Farthest N+ point from a tie (um)
    * - jerra_input
-     - 73 x 98
+     - 73 x 86
      - MP1, MP2 and MPS common-centroid over two rows, MN1 and MN2 ABBA,
-       steering and return mirrors interleaved
-     - 10.5
+       MN3, MN4 and MN4c common-centroid over two rows, MPD between MPR1
+       and MPR2 with their centroids together
+     - 7.0
    * - jerra_summing
      - 68 x 68
      - MP3 and MP4 and the mirror MN5 and MN6 common-centroid over two rows
@@ -397,7 +623,11 @@ The macro jerra is drawn by layout/jerra.py, which places the five leaves
 and wires them on Metal4 and Metal5. Magic writes its abstract,
 build/lef/jerra.lef (CLASS BLOCK), from the same GDS. The outline is
 236 um x 169.1 um (0.0399 mm2), with the origin at its lower left corner.
-The pins are listed below.
+The pins are listed below. Each pin's rated current is its width times
+the DC current density that the kit's technology LEF gives its layer
+(2 mA/um for Metal4 and Metal5, 15 mA/um for TopMetal1). The out pin
+carries up to about 0.4 mA while the output slews 10 pF with the 10 kOhm
+load, and the supply pins up to about 0.9 mA with the load's current.
 
 .. list-table::
    :header-rows: 1
@@ -407,36 +637,43 @@ The pins are listed below.
      - Side
      - Position (um)
      - Shape
+     - Rated current
    * - vdd
      - TopMetal1
      - foot, both ends
      - y 0 to 3
      - stripe over the whole width
+     - 45 mA
    * - vss
      - TopMetal1
      - foot, both ends
      - y 4.64 to 7.64
      - stripe over the whole width
+     - 45 mA
    * - inp
      - Metal4
      - left
      - y 66.8
      - 0.3 um wire
+     - 0.6 mA
    * - inn
      - Metal4
      - left
      - y 66.0
      - 0.3 um wire
+     - 0.6 mA
    * - pd
      - Metal4
      - left
      - y 116.0
      - 0.3 um wire
+     - 0.6 mA
    * - out
      - Metal5
      - right
-     - y 46.95
-     - 0.3 um wire
+     - y 46.35 to 47.55
+     - 1.2 um wire, as wide as the output stage's own out band
+     - 2.4 mA
 
 The abstract obstructs GatPoly, Metal1, Metal2 and Metal3 over the whole
 outline, and Metal4, Metal5 and TopMetal1 over the whole outline except the
@@ -452,9 +689,8 @@ are equal, and out leaves on the side away from them.
 The macro passes the kit's DRC and LVS against ip/jerra.spice with its five
 leaves, its abstract passes the LEF check, and its vdd and vss metal,
 joined through vias alone, is one piece each that reaches its pin. Its own
-figures are listed below, from run S (``signoff run
-signoff/jerra_macro.toml`` at the same commit), which simulates Magic's own
-extraction of the whole macro.
+figures are listed below, from run AB, which simulates Magic's own
+extraction of the whole macro in ``signoff run signoff/jerra_macro.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -475,14 +711,14 @@ extraction of the whole macro.
      - 0
      - 0
    * - Follower settled error from power-down, worst corner
-     - 0.419 mV (ff_hot)
+     - 0.699 mV (ff_hot)
      - <= 5 mV
 
 Every figure of sections 4, 6 and 9 simulates the extraction of the whole
 macro, top-level wiring included, with the bias's parallel fingers joined
-into devices (design notes, section 20). The top-level wiring adds 19.3 fF
-to each of fp1 and fp2 and 19.2 fF to each of fn1 and fn2, equal within
-0.2% in each pair.
+into devices (design notes, section 20). With the leaves' own wiring the
+extracted folding nodes carry 81.5 fF (fp1), 79.1 fF (fp2), 98.5 fF (fn1)
+and 98.0 fF (fn2).
 
 .. figure:: plots/jerra_layout.png
 
@@ -500,7 +736,7 @@ gain, the poles and the Miller zero, the unity-gain frequency and phase
 margin as the crossover of the full transfer function, the input noise and
 the offset sigma. Its parameters come from simulations of the macro's own
 extraction at the same corner (model/bench.py). The model and the
-transistors of run T are compared in the next table.
+transistors of run AA are compared in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -513,54 +749,55 @@ transistors of run T are compared in the next table.
      - ff_hot model
      - ff_hot transistors
    * - Unity-gain frequency (MHz)
-     - 22.94
-     - 23.08
-     - 19.65
-     - 19.83
-     - 26.62
-     - 26.89
+     - 29.26
+     - 29.48
+     - 25.53
+     - 25.95
+     - 33.21
+     - 33.48
    * - Phase margin at mid-supply (deg)
-     - 75.9
-     - 76.9
-     - 77.8
+     - 85.0
+     - 85.8
+     - 88.0
+     - 89.5
+     - 81.1
      - 79.9
-     - 73.3
-     - 72.4
    * - Open-loop gain (dB)
-     - 92.95
-     - 93.04
-     - 99.85
-     - 99.53
-     - 80.42
-     - 81.25
+     - 90.42
+     - 90.48
+     - 98.40
+     - 97.97
+     - 75.65
+     - 76.67
    * - Offset shift (mV)
-     - 0.051
-     - 0.063
-     - 0.023
-     - 0.030
-     - 0.171
-     - 0.199
+     - 0.057
+     - 0.072
+     - 0.027
+     - 0.036
+     - 0.128
+     - 0.204
    * - Offset sigma at mid-supply (mV)
      - 1.40
+     - 1.24
      - 1.34
-     - 1.34
-     - 1.32
+     - 1.24
      - 1.40
-     - 1.29
+     - 1.16
    * - Input noise at 100 kHz (nV/rtHz)
-     - 18.22
-     - 18.07
-     - 16.01
-     - 16.19
-     - 19.50
-     - 18.50
+     - 18.20
+     - 18.06
+     - 15.92
+     - 16.12
+     - 19.52
+     - 18.51
 
-The unity-gain frequency agrees within 1.1% at every corner, against the
-10% of the specification. The model's offset shift reads 14% to 25% low because it weights each pair's offset at
-mid-supply, while the transistors' offset also drifts across each pair's
-own range. Its offset sigma reads 2% to 9% high, because the extracted
-blocks are one instance a finger and average the kit's per-instance width
-and length offsets, which the model's area law leaves out.
+The unity-gain frequency agrees within 1.7% at every corner, against the
+10% of the specification. The model's offset shift reads 20% to 37% low
+because it weights each pair's offset at mid-supply, while the
+transistors' offset also drifts across each pair's own range. Its offset
+sigma reads 8% to 21% high, because the extracted blocks are one instance
+a finger and average the kit's per-instance width and length offsets,
+which the model's area law leaves out.
 
 10 Application notes
 ====================
@@ -570,9 +807,9 @@ and length offsets, which the model's area law leaves out.
 
 The model and a spot check on the transistors give the figures below at tt
 and mid-supply against the load capacitance, with 10 kOhm in parallel (run
-W, ``make records`` on the whole macro's extraction). The phase margin falls
-to 55 deg near 35 pF, so the macro is specified for 10 pF. At 20 pF the
-transistors read 60.3 deg with vicm at VDD-0.3 V.
+AE, ``make records`` on the whole macro's extraction). The phase margin
+falls to 55 deg near 40 pF, so the macro is specified for 10 pF. At 20 pF
+the transistors read 63.3 deg with vicm at VDD-0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -582,28 +819,28 @@ transistors read 60.3 deg with vicm at VDD-0.3 V.
      - Phase margin (deg)
      - Source
    * - 10
-     - 22.94
-     - 75.9
+     - 29.26
+     - 85.0
      - model
    * - 20
-     - 21.58
-     - 65.2
+     - 25.44
+     - 70.0
      - model
    * - 20
-     - 21.68
-     - 66.2
+     - 25.53
+     - 70.9
      - transistors, ac with cload 20 pF
    * - 30
-     - 20.09
-     - 57.4
+     - 22.41
+     - 60.6
      - model
    * - 50
-     - 17.55
-     - 47.1
+     - 18.45
+     - 49.4
      - model
    * - 100
-     - 13.68
-     - 34.7
+     - 13.64
+     - 36.4
      - model
 
 10.2 Common-mode range and handover
@@ -613,38 +850,37 @@ The inputs work from -0.1 V to VDD+0.1 V. The PMOS pair holds the tail
 below the handover and the NMOS pair above it. The handover sits near
 VDD-1.3 V and moves with the process (1.45 V at ss_cold and 2.27 V at
 ff_hot), so mid-supply lies in the PMOS region at every corner. Across the
-handover the offset steps by 0.03 mV to 0.20 mV. The summed pair
+handover the offset steps by 0.04 mV to 0.20 mV. The summed pair
 transconductance at 0.3 V, mid-supply and VDD-0.3 V stays within a factor
-of 1.06 (gm_spread of signoff/jerra_input.toml, run U).
+of 1.10 (gm_spread of signoff/jerra_input.toml, run AB).
 
-Near the rails the output stage loses gain into 10 kOhm, so the
-unity-gain frequency of the follower falls. On the whole macro's
-extraction it reads 15.6 MHz at vicm 2.9 V at tt (run W, the curve of
-section 5). It read 14.6 MHz at ss_cold with vicm VDD-0.1 V with the four
-other blocks as schematics, below the 15 MHz that the specification holds
-at mid-supply only, and was not run again there.
+Near the rails the follower's unity-gain frequency falls, because the
+output device at that rail carries the load current with only 0.1 V across
+it and leaves saturation. Over the follower range from 0.1 V to
+VDD-0.1 V the lowest unity-gain frequency reads 21.0 MHz at tt, 19.7 MHz at
+ss_cold and 19.1 MHz at ff_hot (run AA), and 15.1 MHz at the crossing
+ff_hot_wcs, the lowest of any corner (run AC, design notes section 29).
 
 10.3 Supply current
 -------------------
 
 The supply current is specified at 3.0 V, 27 C and tt, where it reads
-0.584 mA (run T). At mid-supply it reads 0.406 mA at ss_cold and 0.811 mA at
-ff_hot (run T, final supply current of the wake-up bench), so the ff_hot
-corner is above 0.8 mA.
+0.465 mA (run AA). At mid-supply it reads 0.323 mA at ss_cold and
+0.642 mA at ff_hot (run AA, final supply current of the wake-up bench).
 
-The current also rises where the NMOS pair conducts, because the steered
-tail is then mirrored twice more (MN4c and MPD, then MPR1 and MPR2) and the
-class-AB stacks run at a higher level. With the output held at mid-supply
-by the offset bench's servo, the highest supply current over the
-common-mode sweep from -0.1 V to VDD+0.1 V reads 0.684 mA at tt, 0.473 mA
-at ss_cold and 0.945 mA at ff_hot, each at vicm VDD+0.1 V (run T, offset).
-No row of the specification covers these cases, and the circuit is not yet
-changed for them.
+The current rises where the NMOS pair conducts, because the steered tail
+then also flows in the NMOS pair and in the return to the top folding
+nodes. With the output held at mid-supply by the offset bench's servo, the
+highest supply current over the common-mode sweep from -0.1 V to
+VDD+0.1 V reads 0.525 mA at tt, 0.364 mA at ss_cold and 0.723 mA at
+ff_hot, each at vicm VDD+0.1 V (run AA, the project's row
+supply_current_sweep, at most 0.8 mA). A follower draws more than this
+near the rails, since its output then drives the 10 kOhm load.
 
 11 Stretch rows
 ===============
 
-The two stretch rows are met at every corner, as listed below (run T).
+The two stretch rows are met at every corner, as listed below (run AA).
 
 .. list-table::
    :header-rows: 1
@@ -656,11 +892,11 @@ The two stretch rows are met at every corner, as listed below (run T).
      - Max
    * - Input noise at 100 kHz
      - 20 nV/rtHz
-     - 16.19
-     - 18.07
-     - 18.50
+     - 16.12
+     - 18.06
+     - 18.51
    * - Power-down supply current at 85 C
      - 1 uA
-     - 0.0090 uA
-     - 0.0101 uA
-     - 0.0142 uA
+     - 0.0083 uA
+     - 0.0094 uA
+     - 0.0135 uA

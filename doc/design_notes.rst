@@ -31,7 +31,13 @@ leaves' own configurations, all at commit 2dec4fb of 2026-12-25, and run W is
 ``make curves`` with ``make records`` on the whole macro. Run V is the
 sign-off of .ci/run on a clean clone of commit 9a91d44, which repeated
 every figure of runs S, T and U, and run X is ``make crossings`` on the
-macro at the same commit. Every other
+macro at the same commit. For the margins work, runs L0 to L3 are
+``signoff sim --schematic`` of each step (section 26), run AA is ``signoff
+run signoff/jerra.toml`` at commit 4c0ece4, run AB the leaves' and the
+macro's own configurations at commit e61ee88, run AC ``make crossings`` at
+commit be2e896, run AD ``make characterise`` at commit fd6984f and run AE
+``make curves`` with ``make records`` at commit 59e6da3, all of 2026-12-25
+on the whole macro's extraction unless stated. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says which blocks were schematics.
 

@@ -1,6 +1,6 @@
 # Jerra
 
-Jerra is a rail-to-rail input and output operational amplifier hard macro for IHP SG13G2, built from sg13_hv MOS devices only. It runs from 2.7 V to 3.6 V between -40 C and 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply. Its unity-gain frequency stays above 15 MHz while the supply current stays below 0.8 mA.
+Jerra is a rail-to-rail input and output operational amplifier hard macro for IHP SG13G2, built from sg13_hv MOS devices only. It runs from 2.7 V to 3.6 V between -40 C and 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply. At each sign-off corner (tt, ss_cold and ff_hot), its unity-gain frequency as a follower stays at or above 19.1 MHz from 0.1 V to VDD-0.1 V, and with the output at mid-supply its supply current stays at or below 0.723 mA from -0.1 V to VDD+0.1 V. At the crossing corners of section 4 the lowest unity-gain frequency of the follower range is 15.1 MHz, at ff_hot_wcs with the output 0.1 V above vss.
 
 Two complementary input pairs share one tail current. The tail flows in the PMOS pair until the input common mode comes within about 1.3 V of vdd, where a steering PMOS takes it over and hands it through an NMOS mirror to the NMOS pair. Only one pair is active outside a narrow transition, so the offset moves once and at one place. A folded-cascode stage sums the four drain currents, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors with zero resistors compensate the loop. A weak-inversion beta multiplier with a current-sensing start-up biases every block. The power-down pin turns every current off and leaves the output high-impedance.
 
@@ -35,9 +35,9 @@ Each leaf block is one SPICE subcircuit in ip/, and ip/jerra.spice instantiates 
 | Cell | Topology |
 |---|---|
 | jerra_bias | beta multiplier in weak inversion (K = 8, rppd), cascoded core, current-sensing start-up, rhigh level shifts for the cascode gates |
-| jerra_input | PMOS pair, tail MPT and steering MPS in the vdd well, VSTEER from a PMOS diode, 15:16 NMOS steering mirror, NMOS pair, steered-current return into the top folding nodes |
+| jerra_input | PMOS pair, tail MPT and steering MPS in the vdd well, VSTEER from a PMOS diode, 1:1 NMOS steering mirror, NMOS pair, steered-current return into the top folding nodes from a branch at an eighth of the tail |
 | jerra_summing | folded cascode with PMOS sources and cascodes, low-voltage cascoded NMOS mirror, floating class-AB control with replica diode stacks |
-| jerra_output | common-source MPO and MNO with their 1/35 class-AB replicas MPD1 and MND1, 1.6 pF cap_cmim Miller capacitors with 1 kOhm rppd zero resistors, power-down gate clamps |
+| jerra_output | common-source MPO and MNO with their 1/35 class-AB replicas MPD1 and MND1, 1.4 pF cap_cmim Miller capacitors with 2.7 kOhm rppd zero resistors, power-down gate clamps |
 | jerra_powerdown | two HV inverters buffering pd into pdx and pdx_b |
 
 ## 2 Layout
@@ -46,7 +46,7 @@ Every leaf is drawn by its own script in layout/, which places the kit's own PCe
 
 | Cell | Size (um) | Matching |
 |---|---|---|
-| jerra_input | 73 x 98 | MP1, MP2 and the steering MPS common-centroid over two rows in one n-well at vdd with the tail MPT beside them, MN1 and MN2 common-centroid, the steering and return mirrors interdigitated, room for the dual's channel switch beside MPT |
+| jerra_input | 73 x 86 | MP1, MP2 and the steering MPS common-centroid over two rows in one n-well at vdd with the tail MPT beside them, MN1 and MN2 common-centroid, MN3, MN4 and MN4c common-centroid over two rows, MPD between MPR1 and MPR2, room for the dual's channel switch beside MPT |
 | jerra_summing | 68 x 68 | the top sources MP3 and MP4 and the mirror MN5 and MN6 common-centroid over two rows each, MND2 and MPD2 inside the MNC and MPC arrays, room for the dual's channel switches beside MP3 and MP4 |
 | jerra_output | 82 x 64 | MPO and MNO as rows of 35 unit fingers with their replicas MPD1 and MND1 at the centre, the two Miller capacitors below with their bottom plates on out |
 | jerra_bias | 113 x 64 | MN1 and MN2 of the K = 8 pair common-centroid over two rows of 36 units, the rppd and rhigh resistors with their markers |
@@ -58,58 +58,59 @@ Every figure simulates the extraction of the whole macro, top-level wiring inclu
 
 ## 3 Results
 
-Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, at commit 2dec4fb of 2026-12-25: run T is `signoff run signoff/jerra.toml`, run S is `signoff run signoff/jerra_macro.toml` and run U is the five leaves' own configurations, each with the verdict SIGNOFF PASS, and runs V and Y, the sign-off of `.ci/run` on clean clones, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to O, on the leaves with estimated top-level wiring, are described in the design notes, and runs P, Q and R repeated run O on clean clones of later commits. The runs are listed in the next table.
+Every figure below comes from the extraction of the whole drawn macro, top-level wiring included. Run AA is `signoff run signoff/jerra.toml` at commit 4c0ece4 of 2026-12-25 and run AB the five leaves' and the macro's own configurations at commit e61ee88, each with the verdict SIGNOFF PASS, and run AF, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes. The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
-| S | `signoff run signoff/jerra_macro.toml`, verdict SIGNOFF PASS, both faults caught | Magic's own extraction of the whole macro | 2026-12-25 |
-| T | `signoff run signoff/jerra.toml`, 9 minutes, verdict SIGNOFF PASS, three faults caught | whole macro, bias fingers joined | 2026-12-25 |
-| U | `signoff run` of the five leaf configurations side by side, verdict SIGNOFF PASS for each | each leaf's own extraction | 2026-12-25 |
-| W | `make curves`, with `make records`, for the datasheet's curves and load table | whole macro, bias fingers joined | 2026-12-25 |
-| V | `.ci/run` on a clean clone of commit 9a91d44 with an empty HOME, 12 min 33 s, 268 unit tests passed and verdict SIGNOFF PASS for all seven configurations in signoff/, every figure equal to runs S, T and U (the sweep's worst point now read from its two halves) | whole macro, and each leaf's own extraction | 2026-12-25 |
-| X | `make crossings` at commit 9a91d44, the four crossing corners, every row met (design notes, section 25) | whole macro, and each leaf's own extraction | 2026-12-25 |
-| Y | `.ci/run` on a clean clone of commit 4e8d076 with an empty HOME, 12 min 13 s, 272 unit tests passed and verdict SIGNOFF PASS for all seven configurations in signoff/, every figure equal to run V's | whole macro, and each leaf's own extraction | 2026-12-25 |
-| O | `.ci/run` on a clean clone of commit 577fa73, before the macro, for comparison in the design notes | five extracted leaves, top-level wiring estimated | 2026-12-25 |
+| AA | `signoff run signoff/jerra.toml` at commit 4c0ece4, 13 minutes, verdict SIGNOFF PASS, three faults caught | whole macro, bias fingers joined | 2026-12-25 |
+| AB | `signoff run` of the five leaf configurations and of signoff/jerra_macro.toml side by side at commit e61ee88, verdict SIGNOFF PASS for each, every fault caught | each leaf's own extraction, Magic's own extraction of the whole macro | 2026-12-25 |
+| AC | `make crossings` at commit be2e896, the four crossing corners, every row met (design notes, section 29) | whole macro, and each leaf's own extraction | 2026-12-25 |
+| AD | `make characterise` at commit fd6984f, the datasheet's rejection, swing, step, supply-current and noise figures | whole macro, bias fingers joined | 2026-12-25 |
+| AE | `make curves`, with `make records`, at commit 59e6da3, for the datasheet's curves and load table | whole macro, bias fingers joined | 2026-12-25 |
+| L0 to L3 | `signoff sim --schematic` of pmsweep, ac and the offset bench for each step of the margins work (design notes, section 26) | schematic | 2026-12-25 |
+| AF | `.ci/run` on a clean clone with an empty HOME | whole macro, and each leaf's own extraction | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency | at least 15 MHz | 19.83 MHz | ss_cold | whole macro extracted | met | T |
-| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 65.4 deg | ff_hot, vicm VDD-0.3 V | whole macro extracted | met | T |
-| Open-loop gain | at least 70 dB | 81.3 dB | ff_hot | whole macro extracted | met | T |
-| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.199 mV | ff_hot | whole macro extracted | met | T |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.34 mV | tt | whole macro extracted | met | T |
-| Wake-up to 0.1% in a follower | at most 2 us | 0.248 us | ss_cold | whole macro extracted | met | T |
-| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.584 mA | tt | whole macro extracted | met | T |
-| Model unity-gain frequency against the transistors | at most 10% | 1.00% | ff_hot | model against the whole macro extracted | met | T |
-| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.419 mV | ff_hot | whole macro extracted | met | T |
-| Follower tracking a triangle, power-down cycled | at most 5 mV | 1.13 mV | tt | whole macro extracted | met | T |
-| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | whole macro extracted | met | T |
-| Bias start-up, later of a 10 us ramp and a 100 ns step, inside the macro | at most 5 us | 2.16 us | ss_cold | whole macro extracted | met | T |
-| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | whole macro extracted | met | T |
-| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0142 uA | ff_hot | whole macro extracted | met | T |
+| Unity-gain frequency | at least 15 MHz | 25.95 MHz | ss_cold | whole macro extracted | met | AA |
+| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 70.4 deg | ff_hot, vicm VDD-0.3 V | whole macro extracted | met | AA |
+| Open-loop gain | at least 70 dB | 76.7 dB | ff_hot | whole macro extracted | met | AA |
+| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.204 mV | ff_hot | whole macro extracted | met | AA |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.24 mV | ss_cold | whole macro extracted | met | AA |
+| Wake-up to 0.1% in a follower | at most 2 us | 0.246 us | ss_cold | whole macro extracted | met | AA |
+| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.465 mA | tt | whole macro extracted | met | AA |
+| Model unity-gain frequency against the transistors | at most 10% | 1.63% | ss_cold | model against the whole macro extracted | met | AA |
+| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.699 mV | ff_hot | whole macro extracted | met | AA |
+| Follower tracking a triangle, power-down cycled | at most 5 mV | 0.96 mV | tt | whole macro extracted | met | AA |
+| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | whole macro extracted | met | AA |
+| Bias start-up, later of a 10 us ramp and a 100 ns step, inside the macro | at most 5 us | 2.16 us | ss_cold | whole macro extracted | met | AA |
+| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | whole macro extracted | met | AA |
+| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0135 uA | ff_hot | whole macro extracted | met | AA |
 
 The project adds rows of its own, which are listed below.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 55 deg | 62.5 deg | ff_hot, vicm 2.3 V | whole macro extracted | met | T |
-| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.33 mV | ss_cold | whole macro extracted | met | T |
-| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.46 mV | ss_cold | whole macro extracted | met | T |
-| Macro follower settled error, each record from power-down | at most 5 mV | 0.419 mV | ff_hot | Magic's own extraction of the macro | met | S |
-| Macro supply pieces apart from their pin, supply shorts | 0, 0 | 0, 0 | vdd and vss | drawn macro | met | S |
-| Macro LU.b and wide-metal spacing violations | 0 | 0 | whole macro | drawn macro | met | S |
-| Macro kit DRC errors, LVS, LEF check | 0, match, pass | 0, match, pass | whole macro | drawn macro | met | S |
-| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.056 | ff_hot | extracted jerra_input | met | U |
-| Summing stage current at its pins, 85 uA to 210 uA | 85 to 210 uA | 98.7 to 182.9 uA | ss_cold, ff_hot | extracted jerra_summing | met | U |
-| Output stage quiescent current at its vdd pin | 200 to 650 uA | 247.2 to 526.9 uA | ss_cold, ff_hot | extracted jerra_output | met | U |
-| Bias block supply current at its vdd pin | 15 to 45 uA | 18.8 to 34.6 uA | ss_cold, ff_hot | extracted jerra_bias | met | U |
-| Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met | U |
-| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 12.2 um | jerra_bias | drawn blocks and macro | met | S, U |
-| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met | U |
+| Highest supply current, vicm -0.1 V to VDD+0.1 V, output held at mid-supply | at most 0.8 mA | 0.723 mA | ff_hot, vicm VDD+0.1 V | whole macro extracted | met | AA |
+| Lowest unity-gain frequency, follower, vicm 0.1 V to VDD-0.1 V | at least 15 MHz | 19.12 MHz | ff_hot, vicm 0.1 V | whole macro extracted | met | AA |
+| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 60 deg | 66.2 deg | ff_hot, vicm 2.3 V | whole macro extracted | met | AA |
+| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.24 mV | ss_cold | whole macro extracted | met | AA |
+| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.65 mV | ss_cold | whole macro extracted | met | AA |
+| Macro follower settled error, each record from power-down | at most 5 mV | 0.699 mV | ff_hot | Magic's own extraction of the macro | met | AB |
+| Macro supply pieces apart from their pin, supply shorts | 0, 0 | 0, 0 | vdd and vss | drawn macro | met | AB |
+| Macro LU.b and wide-metal spacing violations | 0 | 0 | whole macro | drawn macro | met | AB |
+| Macro kit DRC errors, LVS, LEF check | 0, match, pass | 0, match, pass | whole macro | drawn macro | met | AB |
+| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.099 | ff_hot | extracted jerra_input | met | AB |
+| Summing stage current at its pins | 85 to 210 uA | 96.3 to 178.1 uA | ss_cold, ff_hot | extracted jerra_summing | met | AB |
+| Output stage quiescent current at its vdd pin | 130 to 450 uA | 168.9 to 361.5 uA | ss_cold, ff_hot | extracted jerra_output | met | AB |
+| Bias block supply current at its vdd pin | 15 to 45 uA | 18.8 to 34.6 uA | ss_cold, ff_hot | extracted jerra_bias | met | AB |
+| Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met | AB |
+| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 12.2 um | jerra_bias | drawn blocks and macro | met | AB |
+| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met | AB |
 
-The start-up bench times the bias inside the macro, with pd low and the real stages loading it. The highest unity-gain frequency of the common-mode sweep is 31.0 MHz, at ff_hot with vicm 2.3 V. With the output held at mid-supply, the supply current reaches 0.945 mA at ff_hot where the NMOS pair conducts, and 0.811 mA at ff_hot and mid-supply (run T), above the 0.8 mA that the specification states at tt only. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the drawn blocks and the macro, and the model's figures beside the transistors'.
+The margins work (design notes, sections 26 to 29) cut the supply current of the common-mode sweep at ff_hot from 0.945 mA to 0.723 mA and raised the lowest unity-gain frequency of the follower range from 14.6 MHz to 19.1 MHz, by a return at an eighth of the tail, a 2.7 kOhm zero resistor with 1.4 pF Miller capacitors, and class-AB stacks that set the output quiescent current a third lower. The output stage's quiescent-current range was recomputed for that current, so that it still catches a replica ratio off by a factor of 2. The planned flatter reference current was not built (design notes, section 28). The start-up bench times the bias inside the macro, with pd low and the real stages loading it. The highest unity-gain frequency of the common-mode sweep is 40.4 MHz, at ff_hot with vicm 2.3 V. The supply rejection at 1 MHz reads 32.9 dB to 35.6 dB and the input noise 144 nV/rtHz at 1 kHz at tt (run AD), both left to the later step for supply rejection and flicker noise. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the characterisation, the drawn blocks and the macro, and the model's figures beside the transistors'.
 
 ## 4 Use
 
@@ -126,10 +127,11 @@ The layouts alone, with every file that a configuration in signoff/ reads (the l
 
     make crossings
 
-The model's records at tt (offset against the input common mode, the noise spectrum, gain and phase margin against the load), each with one transistor spot check, are made by `make records` into build/model/. The datasheet's curves are remade by `make curves`. Their results are recorded in doc/design_notes.rst.
+The model's records at tt (offset against the input common mode, the noise spectrum, gain and phase margin against the load), each with one transistor spot check, are made by `make records` into build/model/, which also runs the kit resistor deck benches/resistors.sp. The datasheet's curves are remade by `make curves`, and its characterisation (supply and common-mode rejection, output swing against load current, 2 V and 20 mV steps, supply current against supply and temperature, and the noise contributors by device) by `make characterise`. Their results are recorded in doc/datasheet.rst and doc/design_notes.rst.
 
     make records
     make curves
+    make characterise
 
 `make test` needs the sign-off command `signoff`, which is installed on the project's machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -155,7 +157,7 @@ The files are organised as shown below.
 |---|---|
 | ip/ | jerra.spice (top level, which includes the leaves) and one file for each leaf cell |
 | layout/ | one script for each drawn leaf, jerra.py (the macro), cells.py (what the scripts share), lef.tcl (the abstract, written by Magic), fingers.py (one leaf's parallel fingers joined in an extraction), rules.py (LU.b, wide-metal spacing and supply continuity), plot.py (layout pictures) |
-| benches/ | one ngspice deck for each figure group, probe.py (runs a deck whose device currents are found by their nets), spice.py (netlist reading and ngspice runs), measure.py for the wake-up and tracking figures, block benches under benches/blocks/, datasheet curve decks and plot.py under benches/curves/ |
+| benches/ | one ngspice deck for each figure group, probe.py (runs a deck whose device currents are found by their nets), spice.py (netlist reading and ngspice runs), measure.py for the wake-up, tracking and step figures, resistors.sp (the kit resistors against temperature), block benches under benches/blocks/, datasheet curve and characterisation decks, plot.py and contributors.py (noise contributors named by device) under benches/curves/ |
 | model/ | jerra_model.py (the model's equations), bench.py (its runs of the macro and the transistor comparison), decks/ (its decks) |
 | sizing/ | gmid.py, which builds gm/ID tables from ngspice sweeps |
 | signoff/ | jerra.toml (every row on the whole macro), jerra_macro.toml (the drawn macro), one configuration of kind analog for each drawn leaf, the copied jerra.limits.toml, pending |
