@@ -2,24 +2,50 @@
 # test_contributors.py   noise contributors named by schematic devices
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
-ROOT   = Path(__file__).resolve().parent.parent
+from scripts import ROOT, figures_of, load
+
 SCRIPT = ROOT / "benches" / "curves" / "contributors.py"
 CASES  = ROOT / "tests" / "cases" / "contributors"
-FLAT   = CASES / "flat"
 DRAWN  = CASES / "ip"
 
-spec = importlib.util.spec_from_file_location("contributors", SCRIPT)
-contributors = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(contributors)
+contributors = load("benches/curves/contributors.py")
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def render(case, folder):
+    """A case folder with each noise_*.txt (a vector name and its value a
+    line) written out as the one-point ASCII raw file that ngspice's noise
+    summary gives, beside the case's cells.spice."""
+    folder.mkdir(parents=True)
+    shutil.copy(case / "cells.spice", folder)
+    for listing in sorted(case.glob("noise_*.txt")):
+        rows = [line.split() for line in listing.read_text().splitlines() if line.strip()]
+        lines = ["Title: contributors test case", "Date: none", "Command: tests/test_contributors.py",
+                 "Plotname: Noise Spectral Density Curves", "Flags: real",
+                 f"No. Variables: {len(rows)}", "No. Points: 1", "Variables:"]
+        lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}"
+                  for index, (name, _) in enumerate(rows)]
+        values = [value for _, value in rows]
+        lines += ["Values:", f" 0\t{values[0]}"] + [f"\t{value}" for value in values[1:]]
+        (folder / listing.with_suffix(".raw").name).write_text("\n".join(lines) + "\n\n")
+    return folder
+
+
+RENDERED  = tempfile.TemporaryDirectory(prefix="contributors-")
+FLAT      = render(CASES / "flat", Path(RENDERED.name) / "flat")
+SCHEMATIC = render(CASES / "schematic", Path(RENDERED.name) / "schematic")
 
 
 def roles_of(folder):
@@ -177,9 +203,8 @@ def test_shares_known_answer_and_order():
 
 
 def test_schematic_run_names_its_own_devices():
-    folder = CASES / "schematic"
-    vectors = contributors.read_raw(folder / "noise_1k.raw", 1e3)
-    ranked, _ = contributors.shares(vectors, roles_of(folder))
+    vectors = contributors.read_raw(SCHEMATIC / "noise_1k.raw", 1e3)
+    ranked, _ = contributors.shares(vectors, roles_of(SCHEMATIC))
     assert [(role, round(share * 64)) for role, share, _, _ in ranked[:2]] == [
         ("xsum.xmn5", 36), ("xin.xmp1", 25)]
 
@@ -212,12 +237,7 @@ def run_cli(folder, env_dir=True):
         env["SIGNOFF_DIR"] = str(folder)
     result = subprocess.run([sys.executable, str(SCRIPT), "--schematic", str(DRAWN)],
                             cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+    return result.returncode, figures_of(result.stdout), result.stderr
 
 
 def test_cli_known_answer():

@@ -2,23 +2,20 @@
 # test_measure.py   known-answer and garbled-input tests of measure.py
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import os
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT   = Path(__file__).resolve().parent.parent
+from scripts import ROOT, figures_of, load
+
 SCRIPT = ROOT / "benches" / "measure.py"
 CASES  = ROOT / "tests" / "cases" / "measure"
 
-spec = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
+measure = load("benches/measure.py")
 
 # ---------------------------------------------------------------------------
 # Synthetic records
@@ -109,12 +106,7 @@ def run_cli(folder, *args, env_dir=True):
         env["SIGNOFF_DIR"] = str(folder)
     result = subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+    return result.returncode, figures_of(result.stdout), result.stderr
 
 
 def write_wake(folder, wake=None, ref=None):

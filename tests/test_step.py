@@ -2,23 +2,20 @@
 # test_step.py   slew rate and settling figures of measure.py
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import os
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT   = Path(__file__).resolve().parent.parent
+from scripts import ROOT, figures_of, load
+
 SCRIPT = ROOT / "benches" / "measure.py"
 CASES  = ROOT / "tests" / "cases" / "measure"
 
-spec = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
+measure = load("benches/measure.py")
 
 NAMES  = {"source": "v(cm)", "out": "v(out)"}
 TOL_US = 1e-6
@@ -122,12 +119,7 @@ def run_cli(folder, *args):
     env["SIGNOFF_DIR"] = str(folder)
     result = subprocess.run([sys.executable, str(SCRIPT), "step", *args], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+    return result.returncode, figures_of(result.stdout), result.stderr
 
 
 def test_cli_prefixes_each_record(tmp_path):
