@@ -58,7 +58,7 @@ Every figure simulates the extraction of the whole macro, top-level wiring inclu
 
 ## 3 Results
 
-Every figure below comes from the extraction of the whole drawn macro, top-level wiring included. Run AA is `signoff run signoff/jerra.toml` at commit 4c0ece4 of 2026-12-25 and run AB the five leaves' and the macro's own configurations at commit e61ee88, each with the verdict SIGNOFF PASS, and run AF, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes. The runs are listed in the next table.
+Every figure below comes from the extraction of the whole drawn macro, top-level wiring included. Run AA is `signoff run signoff/jerra.toml` at commit 4c0ece4 of 2026-12-25 and run AB the five leaves' and the macro's own configurations at commit e61ee88, each with the verdict SIGNOFF PASS, and runs AF and AG, the sign-off of `.ci/run` on clean clones, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes. The runs are listed in the next table.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
@@ -69,6 +69,7 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | AE | `make curves`, with `make records`, at commit 59e6da3, for the datasheet's curves and load table | whole macro, bias fingers joined | 2026-12-25 |
 | L0 to L3 | `signoff sim --schematic` of pmsweep, ac and the offset bench for each step of the margins work (design notes, section 26) | schematic | 2026-12-25 |
 | AF | `.ci/run` on a clean clone of commit c26e001 with an empty HOME, 8 min 34 s, 328 unit tests passed and verdict SIGNOFF PASS for all seven configurations in signoff/, every fault caught, every figure equal to runs AA and AB | whole macro, and each leaf's own extraction | 2026-12-25 |
+| AG | `.ci/run` on a clean clone of commit f6e7b5a (the test cases of the noise contributors rewritten as listings) with HOME set to an absent folder, 10 min 1 s, 328 unit tests passed and verdict SIGNOFF PASS for all seven configurations, every figure equal to runs AA and AB | whole macro, and each leaf's own extraction | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
