@@ -22,7 +22,7 @@ tables:
 	$(PYTHON) sizing/gmid.py build
 
 # drawn blocks, built from source
-CELLS := jerra_input jerra_summing jerra_output jerra_bias jerra_powerdown
+CELLS := jerra_input jerra_summing jerra_output jerra_bias jerra_channel_bias jerra_powerdown
 
 layout: build/gds/jerra.gds build/lef/jerra.lef build/extracted/jerra.joined.spice
 
@@ -84,7 +84,7 @@ typical: layout
 # configurations, since the macro's extraction holds no leaf.
 CROSSINGS      := ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSS_BENCHES  := pmsweep ac offset wakeup follower startup
-CROSS_BLOCKS   := bias input summing output
+CROSS_BLOCKS   := bias channel_bias input summing output
 
 crossings: layout
 	@rm -rf build/signoff/crossings.sim.* build/logs/crossings

@@ -42,7 +42,7 @@ foreach rise 10u 100n
   let t_edge = $rise
   let t_end  = $t_stop
   * injector current out of pcore through MN7, core current of MN1
-  let i_inj  = abs({current xdut jerra xbias_pcore pdx_b xbias_inject})
+  let i_inj  = abs({current xdut jerra pcore pdx_b xbias_inject})
   let i_core = {current xdut jerra xbias_ncore xbias_ncore vss}
 
   * final state, from the last microsecond

@@ -21,7 +21,7 @@ xdut  vdd 0 inp out out pd jerra
 * The hint puts the reference's operating point on the running bias
 * whatever its start-up does. In power-down the switches fix that node, so
 * the released record still starts from zero current.
-.nodeset v(xdut.xbias_pcore)={vdd-1.0}
+.nodeset v(xdut.pcore)={vdd-1.0}
 
 .control
 set wr_singlescale

@@ -1,8 +1,9 @@
 Jerra bias block bench, wake from power-down into the amplifier's own stages
 * ---------------------------------------------------------------------------
-* bias.sp   jerra_bias supply current and wake-up, read at its ports
+* bias.sp   bias core supply current and wake-up, read at its ports
 * ---------------------------------------------------------------------------
 .include ip/jerra_powerdown.spice
+.include ip/jerra_channel_bias.spice
 .include ip/jerra_input.spice
 .include ip/jerra_summing.spice
 .include ip/jerra_output.spice
@@ -11,7 +12,7 @@ Jerra bias block bench, wake from power-down into the amplifier's own stages
 vdd    vdd   0     {vdd}
 vmid   mid   0     {vdd/2}
 
-* The bias block takes vdd and vss through its own ammeters.
+* The core takes vdd and vss through its own ammeters.
 vmvdd  vdd   vddb  0
 vmvss  vssb  0     0
 
@@ -21,20 +22,22 @@ vpd    pdin  0     pwl(0 {vdd} 2u {vdd} 2.005u 0)
 rpd    pdin  pd    100
 
 * ================================================================ follower
-* The next stages are the amplifier's own, wired as the top level does, in
-* a follower at mid-supply with the specified load.
+* The channel's bias and stages are the amplifier's own, wired as the top
+* level does, in a follower at mid-supply with the specified load.
 vcm    cm    0     {vdd/2}
 rinp   cm    inp   1k
 cload  out   0     10p
 rload  out   mid   10k
 
 xpd    vdd 0 pd pdx pdx_b jerra_powerdown
-xbias  vddb vssb pdx pdx_b vbp vbpc vbn vbnc jerra_bias
+xbias  vddb vssb pdx pdx_b pcore jerra_bias
+xcbias vdd 0 pdx pdx_b pcore vbp vbpc vbn vbnc jerra_channel_bias
 xin    vdd 0 inp out vbp vbn pdx pdx_b fp1 fp2 fn1 fn2 jerra_input
 xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
 xout   vdd 0 gp gn gp gn out pdx pdx_b pd1 nd1 jerra_output
 
 * top-level wire loads, estimated
+cw0    pcore 0     20f
 cw1    vbp   0     20f
 cw2    vbpc  0     20f
 cw3    vbn   0     20f
@@ -44,7 +47,7 @@ cw6    pdx_b 0     30f
 cw7    pd1   0     10f
 cw8    nd1   0     10f
 
-.save v(vdd) v(vbp) v(vbpc) v(vbn) v(vbnc) i(vmvdd) i(vmvss)
+.save v(vdd) v(pcore) v(vbp) v(vbpc) v(vbn) v(vbnc) i(vmvdd) i(vmvss)
 
 .control
 tran 1n 5u 0 2n

@@ -3,6 +3,7 @@
 * input.sp   transconductance and steering against common mode
 * ---------------------------------------------------------------------------
 .include ip/jerra_bias.spice
+.include ip/jerra_channel_bias.spice
 .include ip/jerra_summing.spice
 .include ip/jerra_output.spice
 
@@ -10,7 +11,8 @@
 vdd    vdd   0  {vdd}
 vpdx   pdx   0  0
 vpdxb  pdx_b 0  {vdd}
-xbias  vdd 0 pdx pdx_b vbp vbpc vbn vbnc jerra_bias
+xbias  vdd 0 pdx pdx_b pcore                       jerra_bias
+xcbias vdd 0 pdx pdx_b pcore vbp vbpc vbn vbnc     jerra_channel_bias
 
 * The output nodes are held at their quiescent levels, so the currents of
 * vgp and vgn carry the stage's whole differential output current.

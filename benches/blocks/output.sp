@@ -4,6 +4,7 @@
 * ---------------------------------------------------------------------------
 .include ip/jerra_powerdown.spice
 .include ip/jerra_bias.spice
+.include ip/jerra_channel_bias.spice
 .include ip/jerra_input.spice
 .include ip/jerra_summing.spice
 
@@ -25,7 +26,8 @@ rinp   cm    inp  1k
 
 * the other leaves, wired as at the top level
 xpd    vdd 0 pd pdx pdx_b                                  jerra_powerdown
-xbias  vdd 0 pdx pdx_b vbp vbpc vbn vbnc                   jerra_bias
+xbias  vdd 0 pdx pdx_b pcore                       jerra_bias
+xcbias vdd 0 pdx pdx_b pcore vbp vbpc vbn vbnc     jerra_channel_bias
 xin    vdd 0 inp out vbp vbn pdx pdx_b fp1 fp2 fn1 fn2     jerra_input
 xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
 

@@ -3,6 +3,7 @@ Jerra power-down buffer block bench, into the switches of every block
 * powerdown.sp   buffer delay on both edges of pd, read at its ports
 * ---------------------------------------------------------------------------
 .include ip/jerra_bias.spice
+.include ip/jerra_channel_bias.spice
 .include ip/jerra_input.spice
 .include ip/jerra_summing.spice
 .include ip/jerra_output.spice
@@ -29,7 +30,8 @@ cload  out   0     10p
 rload  out   mid   10k
 
 xpd    vddb vssb pd pdx pdx_b jerra_powerdown
-xbias  vdd 0 pdx pdx_b vbp vbpc vbn vbnc jerra_bias
+xbias  vdd 0 pdx pdx_b pcore                       jerra_bias
+xcbias vdd 0 pdx pdx_b pcore vbp vbpc vbn vbnc     jerra_channel_bias
 xin    vdd 0 inp out vbp vbn pdx pdx_b fp1 fp2 fn1 fn2 jerra_input
 xsum   vdd 0 fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
 xout   vdd 0 gp gn gp gn out pdx pdx_b pd1 nd1 jerra_output

@@ -4,6 +4,7 @@
 * ---------------------------------------------------------------------------
 .include ip/jerra_powerdown.spice
 .include ip/jerra_bias.spice
+.include ip/jerra_channel_bias.spice
 .include ip/jerra_input.spice
 .include ip/jerra_output.spice
 
@@ -26,7 +27,8 @@ vmss   sss   0     0
 vmpd1  pd1o  pd1   0
 
 xpd    vdd 0 pd pdx pdx_b                                   jerra_powerdown
-xbias  vdd 0 pdx pdx_b vbp vbpc vbn vbnc                    jerra_bias
+xbias  vdd 0 pdx pdx_b pcore                       jerra_bias
+xcbias vdd 0 pdx pdx_b pcore vbp vbpc vbn vbnc     jerra_channel_bias
 xin    vdd 0 inp out vbp vbn pdx pdx_b fp1 fp2 fn1 fn2      jerra_input
 xsum   sdd sss fp1 fp2 fn1 fn2 vbp vbpc vbn vbnc pdx pdx_b gp gn pd1 nd1 jerra_summing
 xout   vdd 0 gp gn gp gn out pdx pdx_b pd1o nd1             jerra_output
