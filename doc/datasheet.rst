@@ -20,12 +20,16 @@ steering PMOS then takes it over and hands it through an NMOS mirror to the
 NMOS pair, so the offset moves once and at one place. A folded-cascode
 stage sums the four drain currents, a floating class-AB control sets the
 quiescent current of the common-source output pair, and two Miller
-capacitors with zero resistors compensate the loop. A power-down pin turns
-every current off and leaves the output high-impedance.
+capacitors with zero resistors compensate the loop. A beta-multiplier core
+sends its current to the channel's own bias block, which rebuilds the gate
+voltages of the stages. A power-down pin turns every current off and leaves
+the output high-impedance.
 
 .. code-block:: text
 
-              +-------------------- jerra_bias (beta multiplier, start-up) ---------------+
+              jerra_bias (beta multiplier, start-up) --- pcore --+
+                                                                 v
+              +---- jerra_channel_bias (copy of Iu, level shifts) ----------------------+
               | vbp vbpc vbn vbnc                                                         |
               v                                                                           |
    inp ---+-------------------+    fn1 fn2    +---------------------+  gp   +-----------+ |
@@ -86,8 +90,14 @@ them. Their topologies are given in the next table.
      - Topology
    * - jerra_bias
      - Beta multiplier in weak inversion (K = 8) with an rppd resistor and a
-       cascoded core, a current-sensing start-up, and rhigh level shifts for
-       the cascode gates.
+       cascoded core, and a start-up that senses the core's own current. It
+       sends only its PMOS gate line pcore, so that one core can serve more
+       than one channel.
+   * - jerra_channel_bias
+     - One PMOS copy of the core current on pcore, switched in its drain,
+       NMOS and PMOS diodes with rhigh level shifts that rebuild vbn, vbnc,
+       vbp and vbpc, and switches that park those lines at the rails while
+       the channel sleeps.
    * - jerra_input
      - PMOS pair with tail MPT and steering PMOS MPS in one n-well at vdd,
        steering level VSTEER from a PMOS diode, 1:1 NMOS steering mirror,

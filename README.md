@@ -2,12 +2,14 @@
 
 Jerra is a rail-to-rail input and output operational amplifier hard macro for IHP SG13G2, built from sg13_hv MOS devices only. It runs from 2.7 V to 3.6 V between -40 C and 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply. At each sign-off corner (tt, ss_cold and ff_hot), its unity-gain frequency as a follower stays at or above 19.1 MHz from 0.1 V to VDD-0.1 V, and with the output at mid-supply its supply current stays at or below 0.723 mA from -0.1 V to VDD+0.1 V. At the crossing corners of section 4 the lowest unity-gain frequency of the follower range is 15.1 MHz, at ff_hot_wcs with the output 0.1 V above vss.
 
-Two complementary input pairs share one tail current. The tail flows in the PMOS pair until the input common mode comes within about 1.3 V of vdd, where a steering PMOS takes it over and hands it through an NMOS mirror to the NMOS pair. Only one pair is active outside a narrow transition, so the offset moves once and at one place. A folded-cascode stage sums the four drain currents, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors with zero resistors compensate the loop. A weak-inversion beta multiplier with a current-sensing start-up biases every block. The power-down pin turns every current off and leaves the output high-impedance.
+Two complementary input pairs share one tail current. The tail flows in the PMOS pair until the input common mode comes within about 1.3 V of vdd, where a steering PMOS takes it over and hands it through an NMOS mirror to the NMOS pair. Only one pair is active outside a narrow transition, so the offset moves once and at one place. A folded-cascode stage sums the four drain currents, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors with zero resistors compensate the loop. A weak-inversion beta multiplier with a current-sensing start-up sends its current to a per-channel bias block, which rebuilds the gate voltages of the channel and parks them in power-down. The power-down pin turns every current off and leaves the output high-impedance.
 
 ## 1 Block diagram
 
 ```
-            +-------------------- jerra_bias (beta multiplier, start-up) ---------------+
+            jerra_bias (beta multiplier, start-up) --- pcore --+
+                                                               v
+            +---- jerra_channel_bias (copy of Iu, level shifts) ----------------------+
             | vbp vbpc vbn vbnc                                                         |
             v                                                                           |
  inp ---+-------------------+    fn1 fn2    +---------------------+  gp   +-----------+ |
@@ -34,7 +36,8 @@ Each leaf block is one SPICE subcircuit in ip/, and ip/jerra.spice instantiates 
 
 | Cell | Topology |
 |---|---|
-| jerra_bias | beta multiplier in weak inversion (K = 8, rppd), cascoded core, current-sensing start-up, rhigh level shifts for the cascode gates |
+| jerra_bias | beta multiplier in weak inversion (K = 8, rppd), cascoded core, start-up that senses the core's own current, only the PMOS gate line pcore leaving the block |
+| jerra_channel_bias | one PMOS copy of the core current on pcore switched in its drain, diodes and rhigh level shifts that rebuild vbn, vbnc, vbp and vbpc, switches that park them at the rails while the channel sleeps |
 | jerra_input | PMOS pair, tail MPT and steering MPS in the vdd well, VSTEER from a PMOS diode, 1:1 NMOS steering mirror, NMOS pair, steered-current return into the top folding nodes from a branch at an eighth of the tail |
 | jerra_summing | folded cascode with PMOS sources and cascodes, low-voltage cascoded NMOS mirror, floating class-AB control with replica diode stacks |
 | jerra_output | common-source MPO and MNO with their 1/35 class-AB replicas MPD1 and MND1, 1.4 pF cap_cmim Miller capacitors with 2.7 kOhm rppd zero resistors, power-down gate clamps |
