@@ -18,13 +18,18 @@ from cells import Drawing  # noqa: E402
 # the input stage's at heights that both reach, and fp1 fp2 fn1 fn2 run as
 # straight matched tracks. The input stage stands 11.3 um above the output
 # stage's foot, where its fn1 and fn2 straps still reach the summing stage's.
+# The bias core and the channel's bias stand side by side on one foot above
+# the input stage, the channel's bias over the summing stage's right end,
+# so that its lines drop straight onto the channel's tracks and pcore runs
+# 46 um between them.
 LEAVES = {
-    #          cell                x       y     mirrored
-    "xin":   ("jerra_input",      37.5,   21.8,  False),
-    "xsum":  ("jerra_summing",   114.0,   94.0,  True),
-    "xout":  ("jerra_output",    194.0,   10.5,  False),
-    "xbias": ("jerra_bias",      136.5,  106.0,  False),
-    "xpd":   ("jerra_powerdown",  12.0,  109.5,  False),
+    #           cell                   x       y     mirrored
+    "xin":    ("jerra_input",         37.5,   21.8,  False),
+    "xsum":   ("jerra_summing",      114.0,   94.0,  True),
+    "xout":   ("jerra_output",       194.0,   10.5,  False),
+    "xbias":  ("jerra_bias",          83.0,  109.0,  False),
+    "xcbias": ("jerra_channel_bias", 167.0,  109.0,  False),
+    "xpd":    ("jerra_powerdown",     12.0,  109.5,  False),
 }
 
 WIDTH  = 236.0
@@ -67,22 +72,27 @@ PATHS = [
 
     # bias and power-down lines above the summing stage, vss between them
     ("vss",   "Metal4", [(61.0, 104.8), (229.0, 104.8)]),
-    ("vbnc",  "Metal4", [(100.0, 104.0), (140.0, 104.0)]),
+    ("vbnc",  "Metal4", [(100.0, 104.0), (167.0, 104.0)]),
     ("vss",   "Metal4", [(61.0, 103.2), (229.0, 103.2)]),
-    ("vbn",   "Metal4", [(68.0, 102.4), (141.0, 102.4)]),
+    ("vbn",   "Metal4", [(68.0, 102.4), (168.0, 102.4)]),
     ("vss",   "Metal4", [(61.0, 101.6), (229.0, 101.6)]),
-    ("vbpc",  "Metal4", [(92.0, 100.8), (142.0, 100.8)]),
+    ("vbpc",  "Metal4", [(92.0, 100.8), (166.0, 100.8)]),
     ("vss",   "Metal4", [(61.0, 100.0), (229.0, 100.0)]),
-    ("vbp",   "Metal4", [(62.0, 99.2), (143.0, 99.2)]),
+    ("vbp",   "Metal4", [(62.0, 99.2), (165.0, 99.2)]),
     ("vss",   "Metal4", [(12.0, 98.4), (229.0, 98.4)]),
     ("pdx",   "Metal4", [(12.0, 97.6), (228.6, 97.6)]),
     ("pdx_b", "Metal4", [(12.0, 96.8), (226.75, 96.8)]),
 
-    # drops from the bias block to the channel
-    ("vbnc",  "Metal5", [(140.0, 114.8), (140.0, 104.0)]),
-    ("vbn",   "Metal5", [(141.0, 114.2), (141.0, 102.4)]),
-    ("vbpc",  "Metal5", [(142.0, 115.4), (142.0, 100.8)]),
-    ("vbp",   "Metal5", [(143.0, 116.0), (143.0, 99.2)]),
+    # the core's pcore into the channel's bias, vss on both sides
+    ("pcore", "Metal4", [(118.0, 126.5), (164.0, 126.5)]),
+    ("vss",   "Metal4", [(117.5, 125.7), (164.5, 125.7)]),
+    ("vss",   "Metal4", [(117.5, 127.3), (164.5, 127.3)]),
+
+    # drops from the channel's bias onto the channel's tracks
+    ("vbp",   "Metal5", [(165.0, 114.0), (165.0, 99.2)]),
+    ("vbpc",  "Metal5", [(166.0, 114.0), (166.0, 100.8)]),
+    ("vbnc",  "Metal5", [(167.0, 114.0), (167.0, 104.0)]),
+    ("vbn",   "Metal5", [(168.0, 114.0), (168.0, 102.4)]),
 
     # drops into the summing stage
     ("vbpc",  "Metal5", [(92.0, 100.8), (92.0, 54.3)]),
@@ -97,9 +107,11 @@ PATHS = [
     ("pdx",   "Metal4", [(228.6, 53.2), (228.6, 49.9)]),
     ("pdx_b", "Metal5", [(226.75, 96.8), (226.75, 64.5)]),
 
-    # power-down lines up into the bias block
-    ("pdx",   "Metal5", [(168.0, 97.6), (168.0, 147.6)]),
-    ("pdx_b", "Metal5", [(160.0, 96.8), (160.0, 147.0)]),
+    # power-down lines up into the bias core and the channel's bias
+    ("pdx",   "Metal5", [(89.08, 97.6), (89.08, 126.3)]),
+    ("pdx_b", "Metal5", [(120.0, 96.8), (120.0, 131.0)]),
+    ("pdx",   "Metal5", [(169.0, 97.6), (169.0, 114.0)]),
+    ("pdx_b", "Metal5", [(170.0, 96.8), (170.0, 114.0)]),
 
     # power-down buffer: its outputs down to the channel, pd out to its pin
     ("pdx",   "Metal5", [(13.5, 111.7), (13.5, 97.6)]),
@@ -123,10 +135,11 @@ LANDINGS = [
     ("pd1",  150.0,  68.0,  "Metal4", "Metal5"), ("pd1", 192.9, 68.0, "Metal2", "Metal4"),
     ("nd1",  123.6,  73.5,  "Metal2", "Metal4"), ("nd1", 152.0, 73.5, "Metal4", "Metal5"),
     ("nd1",  152.0,  50.5,  "Metal4", "Metal5"), ("nd1", 192.9, 50.5, "Metal2", "Metal4"),
-    ("vbnc", 140.0, 114.8,  "Metal3", "Metal5"), ("vbnc", 140.0, 104.0, "Metal4", "Metal5"),
-    ("vbn",  141.0, 114.2,  "Metal3", "Metal5"), ("vbn",  141.0, 102.4, "Metal4", "Metal5"),
-    ("vbpc", 142.0, 115.4,  "Metal3", "Metal5"), ("vbpc", 142.0, 100.8, "Metal4", "Metal5"),
-    ("vbp",  143.0, 116.0,  "Metal3", "Metal5"), ("vbp",  143.0, 99.2, "Metal4", "Metal5"),
+    ("pcore", 118.0, 126.5, "Metal3", "Metal4"), ("pcore", 164.0, 126.5, "Metal3", "Metal4"),
+    ("vbp",  165.0, 114.0,  "Metal3", "Metal5"), ("vbp",  165.0, 99.2, "Metal4", "Metal5"),
+    ("vbpc", 166.0, 114.0,  "Metal3", "Metal5"), ("vbpc", 166.0, 100.8, "Metal4", "Metal5"),
+    ("vbnc", 167.0, 114.0,  "Metal3", "Metal5"), ("vbnc", 167.0, 104.0, "Metal4", "Metal5"),
+    ("vbn",  168.0, 114.0,  "Metal3", "Metal5"), ("vbn",  168.0, 102.4, "Metal4", "Metal5"),
     ("vbpc",  92.0, 100.8,  "Metal4", "Metal5"), ("vbpc",  92.0, 54.3, "Metal2", "Metal5"),
     ("vbnc", 100.0, 104.0,  "Metal4", "Metal5"), ("vbnc", 100.0, 77.8, "Metal2", "Metal5"),
     ("vbp",  102.0,  99.2,  "Metal4", "Metal5"), ("vbp",  102.0, 55.9, "Metal3", "Metal5"),
@@ -136,16 +149,20 @@ LANDINGS = [
     ("pdx",  228.6,  97.6,  "Metal4", "Metal5"), ("pdx",  228.6, 53.2, "Metal4", "Metal5"),
     ("pdx",  228.6,  49.9,  "Metal2", "Metal4"),
     ("pdx_b", 226.75, 96.8, "Metal4", "Metal5"), ("pdx_b", 226.75, 64.5, "Metal2", "Metal5"),
-    ("pdx",  168.0,  97.6,  "Metal4", "Metal5"), ("pdx",  168.0, 147.6, "Metal2", "Metal5"),
-    ("pdx_b", 160.0, 96.8,  "Metal4", "Metal5"), ("pdx_b", 160.0, 147.0, "Metal2", "Metal5"),
+    ("pdx",  89.08,  97.6,  "Metal4", "Metal5"), ("pdx",  89.08, 126.3, "Metal2", "Metal5"),
+    ("pdx_b", 120.0, 96.8,  "Metal4", "Metal5"), ("pdx_b", 120.0, 131.0, "Metal3", "Metal5"),
+    ("pdx",  169.0,  97.6,  "Metal4", "Metal5"), ("pdx",  169.0, 114.0, "Metal3", "Metal5"),
+    ("pdx_b", 170.0, 96.8,  "Metal4", "Metal5"), ("pdx_b", 170.0, 114.0, "Metal3", "Metal5"),
     ("pdx",   13.5, 111.7,  "Metal3", "Metal5"), ("pdx",   13.5, 97.6, "Metal4", "Metal5"),
     ("pdx_b", 12.0, 112.3,  "Metal3", "Metal5"), ("pdx_b", 12.0, 96.8, "Metal4", "Metal5"),
     ("pd",    10.5, 116.0,  "Metal3", "Metal4"),
 ]
 
 # Every vss shield is tied to a vss ring side of the input stage.
+# The shields of pcore are tied to the bias core's right ring side.
 SHIELD_TIES = [(2.0, 65.2), (2.0, 67.6)] + [(73.0, y) for y in
-                                            (45.2, 47.6, 83.2, 85.6, 98.4, 100.0, 101.6, 103.2, 104.8)]
+                                            (45.2, 47.6, 83.2, 85.6, 98.4, 100.0, 101.6, 103.2, 104.8)] \
+    + [(138.5, 125.7), (138.5, 127.3)]
 
 # ---------------------------------------------------------------------------
 # Supplies
@@ -161,9 +178,12 @@ STRAPS = [
     # summing stage, its rings mirrored
     ("vss", 86.0,  27.7,  "Metal5"), ("vss", 140.0, 27.7, "Metal5"),
     ("vdd", 95.0,  30.7,  "Metal5"),
-    # bias, down over the summing stage
-    ("vss", 83.0, 106.5,  "Metal5"),
-    ("vdd", 89.0, 150.8,  "Metal5"),
+    # bias core, vss down over the summing stage, vdd beside it
+    ("vss", 83.0, 109.5,  "Metal5"),
+    ("vdd", 77.0, 127.7,  "Metal5"),
+    # channel's bias, down over the summing stage's right end
+    ("vss", 143.5, 109.5, "Metal5"),
+    ("vdd", 146.5, 123.9, "Metal5"),
     # output stage, vdd under its Miller capacitors on Metal4
     ("vss", 170.0, 11.0,  "Metal5"), ("vss", 218.0, 11.0, "Metal5"),
     ("vdd", 202.0, 57.3,  "Metal4"), ("vdd", 210.0, 57.3, "Metal4"),

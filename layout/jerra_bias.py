@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# jerra_bias.py   layout of the beta-multiplier bias and start-up
+# jerra_bias.py   layout of the beta-multiplier core and start-up
 # ---------------------------------------------------------------------------
 
 import math
@@ -15,35 +15,33 @@ from cells import LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, heights, mos  # n
 # ---------------------------------------------------------------------------
 
 UNITS = {
-    "core":   mos("nmosHV", "5u",   "1u",   "1"),     # MN1 4, MN2 32, MN1C 2, MN2C 2
-    "nu":     mos("nmosHV", "2u",   "2u",   "1"),     # MN3 1, MN4 3, MN5 2
-    "ncu":    mos("nmosHV", "2u",   "1u",   "1"),     # MN4C 3
-    "switch": mos("nmosHV", "1u",   "0.5u", "1"),     # MN7 to MN11
-    "inject": mos("nmosHV", "0.3u", "5u",   "1"),     # MN6
-    "pu":     mos("pmosHV", "3u",   "2u",   "1"),     # MP1 1, MP2 1, MP3 2, MP4 6
-    "pswitch": mos("pmosHV", "1u",  "0.5u", "1"),     # MP8 to MP11
-    "pullup": mos("pmosHV", "0.3u", "100u", "1"),     # MP5
-    "r1":     ("rppd",  {"w": "1u",   "l": "92.5u", "b": "0"}),
-    "r3":     ("rhigh", {"w": "0.5u", "l": "21.5u", "b": "0"}),
-    "r4":     ("rhigh", {"w": "0.5u", "l": "9.9u",  "b": "0"}),
+    "core":    mos("nmosHV", "5u",   "1u",   "1"),     # MN1 4, MN2 32, MN1C 2, MN2C 2, MN5 2
+    "switch":  mos("nmosHV", "1u",   "0.5u", "1"),     # MN7 to MN9
+    "inject":  mos("nmosHV", "0.3u", "5u",   "1"),     # MN6
+    "pu":      mos("pmosHV", "3u",   "2u",   "1"),     # MP1, MP2
+    "pswitch": mos("pmosHV", "1u",   "0.5u", "1"),     # MP8, MP11
+    "pullup":  mos("pmosHV", "0.3u", "100u", "1"),     # MP5
+    "r1":      ("rppd", {"w": "1u", "l": "92.5u", "b": "0"}),
 }
 
 # ---------------------------------------------------------------------------
 # Floorplan (um)
 # ---------------------------------------------------------------------------
 
+# MP5, 100 um long, sets the width. The core array sits on the left, the
+# small NMOS row on the right, with the straps between and beside them.
 X_TRACK = 51.0     # signal tracks run at most from -X_TRACK to X_TRACK
 X_NTAP  = 52.5     # centre of the n-well ring sides
 X_PTAP  = 55.5     # centre of the outer substrate ring sides
 
-# Resistors lie on their side, each given by the x of its origin, the y of
-# its body's lower edge and the nets at its left and right ends.
-RESISTORS = [
-    ("r1", 46.25, 2.0, "vss",  "ndegen"),
-    ("r3", -5.0,  5.0, "vbnc", "vbn"),
-    ("r4", 15.0,  5.0, "vbp",  "vbpc"),
-]
-RESISTOR_TRACKS = {"vss": 7.0, "ndegen": 7.6, "vbn": 8.2, "vbnc": 8.8, "vbpc": 9.4, "vbp": 10.0}
+CORE_LEFT  = -44.6
+SMALL_LEFT = 4.6
+PMOS_LEFT  = 17.0
+
+# R1 lies on its side along the foot, its left end on ndegen and its right
+# end on the substrate ring.
+R1_X = 46.25       # origin of the turned cell, the right end of the body
+R1_Y = 2.0         # lower edge of the body
 
 # ---------------------------------------------------------------------------
 # Rows
@@ -57,39 +55,26 @@ CORE_LEGEND = {"A": ("ncore", "ncore", "vss"), "B": ("ncore", "ncasc", "ndegen")
 # units share one centroid in both directions.
 CORE_PATTERN = "D" + "BBBBABBBBBBBBABBBB" + "D"
 
-# The small nmos row reaches its source and drain tracks from below, with
-# vss along the foot of every unit so that the dummies tie to it.
+# The small row reaches its source and drain tracks from below, with vss
+# along its foot on the core's own vss track, so that the dummies tie to it.
 SMALL_N = [
+    # MN8 and MN9, next to the straps of ncore and ntop
+    ("switch", "8", ("pdx", "ncore", "vss")), ("switch", "9", ("pdx", "ntop", "vss")),
     # MN1C (C) and MN2C (E), matched cascodes
     ("core", "D", NMOS_DUMMY), ("core", "C", ("ntop", "ntop", "ncore")),
     ("core", "E", ("ntop", "pcore", "ncasc")), ("core", "E", ("ntop", "pcore", "ncasc")),
     ("core", "C", ("ntop", "ntop", "ncore")), ("core", "D", NMOS_DUMMY),
-    # MN4 (4), MN5 (5) and MN3 (3), one vbn mirror
-    ("nu", "D", NMOS_DUMMY), ("nu", "4", ("vbn", "nsink", "vss")),
-    ("nu", "5", ("vbn", "sense", "vss")), ("nu", "3", ("vbn", "vbn", "vss")),
-    ("nu", "4", ("vbn", "nsink", "vss")), ("nu", "5", ("vbn", "sense", "vss")),
-    ("nu", "4", ("vbn", "nsink", "vss")), ("nu", "D", NMOS_DUMMY),
-    # MN4C
-    ("ncu", "D", NMOS_DUMMY), ("ncu", "K", ("vbnc", "vbpc", "nsink")),
-    ("ncu", "K", ("vbnc", "vbpc", "nsink")), ("ncu", "K", ("vbnc", "vbpc", "nsink")),
-    ("ncu", "D", NMOS_DUMMY),
-    # start-up injector MN6 and series switch MN7, then MN8 to MN11
+    # start-up sense MN5, injector MN6 and series switch MN7
+    ("core", "5", ("ncore", "sense", "vss")), ("core", "5", ("ncore", "sense", "vss")),
     ("inject", "I", ("sense", "inject", "vss")), ("switch", "7", ("pdx_b", "pcore", "inject")),
-    ("switch", "8", ("pdx", "ncore", "vss")), ("switch", "9", ("pdx", "ntop", "vss")),
-    ("switch", "0", ("pdx", "vbn", "vss")), ("switch", "1", ("pdx", "vbnc", "vss")),
 ]
 
-# MP1 (1) and MP2 (2) at the centre, MP3 (3) and MP4 (4) around them, then
-# the power-down switches MP8 to MP11
+# MP1 (1) and MP2 (2) between dummies, the power-down switches MP8 and
+# MP11 at the ends
 PMOS = [
-    ("pu", "D", PMOS_DUMMY), ("pu", "4", ("vbp", "vbp", "vdd")),
-    ("pu", "4", ("vbp", "vbp", "vdd")), ("pu", "4", ("vbp", "vbp", "vdd")),
-    ("pu", "3", ("pcore", "vbnc", "vdd")), ("pu", "1", ("pcore", "pcore", "vdd")),
-    ("pu", "2", ("pcore", "ntop", "vdd")), ("pu", "3", ("pcore", "vbnc", "vdd")),
-    ("pu", "4", ("vbp", "vbp", "vdd")), ("pu", "4", ("vbp", "vbp", "vdd")),
-    ("pu", "4", ("vbp", "vbp", "vdd")), ("pu", "D", PMOS_DUMMY),
-    ("pswitch", "8", ("pdx_b", "pcore", "vdd")), ("pswitch", "9", ("pdx_b", "vbp", "vdd")),
-    ("pswitch", "0", ("pdx_b", "vbpc", "vdd")), ("pswitch", "1", ("pdx_b", "sense", "vdd")),
+    ("pswitch", "8", ("pdx_b", "pcore", "vdd")), ("pu", "D", PMOS_DUMMY),
+    ("pu", "1", ("pcore", "pcore", "vdd")), ("pu", "2", ("pcore", "ntop", "vdd")),
+    ("pu", "D", PMOS_DUMMY), ("pswitch", "1", ("pdx_b", "sense", "vdd")),
 ]
 
 
@@ -105,47 +90,46 @@ def mixed(entries):
 SMALL_UNITS, SMALL_PATTERN, SMALL_LEGEND = mixed(SMALL_N)
 PMOS_UNITS, PMOS_PATTERN, PMOS_LEGEND = mixed(PMOS)
 
-# ncasc keeps vss between itself and ncore and stays clear of pcore. With
-# those tracks side by side, 32 fF and 16 fF of coupling stalled the
-# transient operating point of the whole follower.
+# Every track height belongs to one net, because a track runs from its
+# first to its last via at that height. ncasc keeps vss or quiet nets
+# beside it and stays clear of ncore and pcore: with those tracks side by
+# side, 32 fF and 16 fF of coupling once stalled the transient operating
+# point of the whole follower.
 ROWS = [
-    dict(name="core_low", unit="core", bottom=12.0, flip=False,
+    dict(name="core_low", unit="core", bottom=4.4, flip=False, offset=CORE_LEFT,
          pattern=CORE_PATTERN, legend=CORE_LEGEND,
-         tracks={"ndegen": 12.6, "ncasc": 13.8, "vss": 15.0, "ncore": 16.2},
-         gates={"ncore": 18.3}, riser=0.5),
-    dict(name="core_high", unit="core", bottom=19.3, flip=True,
+         tracks={"ndegen": 5.0, "ncasc": 6.2, "vss": 7.4, "ncore": 8.6},
+         gates={"ncore": 10.7}, riser=0.5),
+    dict(name="core_high", unit="core", bottom=11.7, flip=True, offset=CORE_LEFT,
          pattern=CORE_PATTERN, legend=CORE_LEGEND,
-         tracks={"ndegen": 23.7, "ncasc": 22.5, "vss": 21.3, "ncore": 20.1},
-         gates={"ncore": 18.3}, riser=0.5),
-    dict(name="small_n", units=SMALL_UNITS, bottom=33.0, flip=False,
+         tracks={"ndegen": 16.1, "ncasc": 14.9, "vss": 13.7, "ncore": 12.5},
+         gates={"ncore": 10.7}, riser=0.5),
+    dict(name="small_n", units=SMALL_UNITS, bottom=7.25, flip=False, offset=SMALL_LEFT,
          pattern=SMALL_PATTERN, legend=SMALL_LEGEND,
-         tracks={"vss": 33.15, "ncasc": 27.0, "vbn": 27.6, "ncore": 28.2, "nsink": 28.8,
-                 "pcore": 29.4, "ntop": 30.0, "sense": 30.6, "vbpc": 31.2, "inject": 31.8,
-                 "vbnc": 32.4},
-         gates={"ntop": 39.2, "vbn": 39.8, "vbnc": 40.4, "pdx_b": 41.0, "pdx": 41.6,
-                "sense": 42.2}, riser=0.5),
-    dict(name="pmos", units=PMOS_UNITS, bottom=49.6, flip=False,
+         tracks={"vss": 7.4, "ncasc": 6.2, "ntop": 6.8, "sense": 5.6, "ncore": 4.4,
+                 "pcore": 3.8, "inject": 3.2},
+         gates={"ntop": 13.1, "ncore": 14.3, "sense": 15.5, "pdx_b": 16.7, "pdx": 17.3},
+         riser=0.5),
+    dict(name="pmos", units=PMOS_UNITS, bottom=21.4, flip=False, offset=PMOS_LEFT,
          pattern=PMOS_PATTERN, legend=PMOS_LEGEND,
-         tracks={"vdd": 49.75, "pcore": 46.0, "ntop": 46.6, "vbnc": 47.2, "vbp": 47.8,
-                 "vbpc": 48.4, "sense": 49.0},
-         gates={"pcore": 53.3, "vbp": 53.9, "pdx_b": 54.5}, riser=0.5),
-    dict(name="pullup", unit="pullup", bottom=56.4, flip=False,
+         tracks={"vdd": 21.55, "pcore": 19.6, "ntop": 20.2, "sense": 20.8},
+         gates={"pcore": 25.1, "pdx_b": 25.7}, riser=0.5),
+    dict(name="pullup", unit="pullup", bottom=27.1, flip=False,
          pattern="P", legend={"P": ("vss", "sense", "vdd")},
-         tracks={"vdd": 56.55, "sense": 55.6},
-         gates={"vss": 57.9}, riser=0.5),
+         tracks={"vdd": 27.25, "sense": 26.3},
+         gates={"vss": 28.6}, riser=0.5),
 ]
 
 # Vertical metal3 straps join each net's tracks across rows.
 STRAPS = {
-    "ncore": -6.5, "ncasc": -5.5, "ndegen": -4.5, "ntop": -3.5, "pcore": -2.5,
-    "sense": -1.5, "pdx_b": 1.5, "vbnc": 3.5, "vbn": 4.5, "vbpc": 5.5, "vbp": 6.5,
+    "ndegen": -46.53, "ncore": 1.5, "ncasc": 2.5, "ntop": 3.5,
+    "pcore": 35.0, "sense": 36.0, "pdx_b": 37.0,
 }
 
 # Ties
-PTAP_STRIPS = [25.3]                  # bottoms of the substrate strips
-NWELL_Y     = (43.5, 60.6)
-NTAP_Y      = (44.3, 58.8)            # bottoms of the n-well ring sides
-PTAP_Y      = (0.0, 61.6)             # bottoms of the outer ring sides
+NWELL_Y = (17.4, 31.3)
+NTAP_Y  = (18.2, 29.5)            # bottoms of the n-well ring sides
+PTAP_Y  = (0.0, 32.3)             # bottoms of the outer ring sides
 
 SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
 
@@ -156,23 +140,20 @@ def rotated(box, x, y):
     return (x - y1, y + x0, x - y0, y + x1)
 
 
-def resistors(drawing):
-    for name, x, y, left_net, right_net in RESISTORS:
-        unit = drawing.units[name]
-        drawing.place(name, x, y, rotation=math.pi / 2)
+def resistor(drawing):
+    unit = drawing.units["r1"]
+    drawing.place("r1", R1_X, R1_Y, rotation=math.pi / 2)
 
-        # markers that Magic drops on its way back to GDS
-        markers = ["EXTBlock"] + (["nSD"] if name != "r1" else [])
-        for layer in markers:
-            for box in unit["boxes"].get(LAYER[layer], []):
-                drawing.rect(layer, *rotated(box, x, y))
+    # marker that Magic drops on its way back to GDS
+    for box in unit["boxes"].get(LAYER["EXTBlock"], []):
+        drawing.rect("EXTBlock", *rotated(box, R1_X, R1_Y))
 
-        # each end up to its track in metal1
-        pads = sorted(rotated(box, x, y) for box in unit["boxes"][LAYER["Metal1"]])
-        for (x0, y0, x1, _), net in zip(pads, (left_net, right_net)):
-            track = RESISTOR_TRACKS[net]
-            drawing.rect("Metal1", x0, y0, x1, track + PAD / 2)
-            drawing.via1((x0 + x1) / 2, track)
+    # ndegen end up to the core's lower ndegen track, vss end down to the ring
+    left, right = sorted(rotated(box, R1_X, R1_Y) for box in unit["boxes"][LAYER["Metal1"]])
+    ndegen = ROWS[0]["tracks"]["ndegen"]
+    drawing.rect("Metal1", left[0], left[1], left[2], ndegen + PAD / 2)
+    drawing.via1((left[0] + left[2]) / 2, ndegen)
+    drawing.rect("Metal1", right[0], PTAP_Y[0] + 0.5, right[2], right[3])
 
 
 def thin_sources(drawing, spec):
@@ -192,22 +173,22 @@ def build(out_path):
     drawing = Drawing(gdstk, UNITS, "jerra_bias", X_TRACK)
 
     # device rows and their tracks, metal3 straps
-    resistors(drawing)
+    resistor(drawing)
     extents = {}
     for spec in ROWS:
         extents[spec["name"]] = drawing.row(spec)
         thin_sources(drawing, spec)
-    drawing.row_tracks(ROWS, SUPPLY_X, first=RESISTOR_TRACKS.items(), straps=STRAPS)
+    drawing.row_tracks(ROWS, SUPPLY_X, straps=STRAPS)
     drawing.straps(STRAPS)
 
-    # substrate ring and strips, n-well with its ring
-    drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y, PTAP_STRIPS)
+    # substrate ring, n-well with its ring
+    drawing.ties(X_PTAP, PTAP_Y, X_NTAP, NTAP_Y, NWELL_Y)
     pmos = [extents[name] for name in ("pmos", "pullup")]
     drawing.psd_over(pmos, 0.5, 0.5, 0.1)
 
     # thick gate oxide, ports
     drawing.oxide_and_supplies(X_PTAP, PTAP_Y, NTAP_Y)
-    drawing.label_tracks(("vbp", "vbpc", "vbn", "vbnc", "pdx", "pdx_b"), PAD / 2)
+    drawing.label_tracks(("pcore", "pdx", "pdx_b"), PAD / 2)
 
     drawing.write(out_path)
 

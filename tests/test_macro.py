@@ -37,7 +37,7 @@ def test_leaves_are_placed_and_their_ports_found(tmp_path):
     write_leaves(tmp_path)
     drawing = Drawing(gdstk, {}, "jerra", 0.0)
     ports = jerra_layout.place_leaves(gdstk, drawing, str(tmp_path))
-    assert len(drawing.top.references) == 5
+    assert len(drawing.top.references) == 6
 
     # the summing stage is mirrored top to bottom, the others are not
     _, x, y, _ = jerra_layout.LEAVES["xsum"]
