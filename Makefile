@@ -29,7 +29,7 @@ layout: build/gds/jerra.gds build/lef/jerra.lef build/extracted/jerra.joined.spi
 build/gds/%.gds: layout/%.py layout/cells.py
 	$(PYTHON) $< $@
 
-# the macro, its abstract and its extraction with the bias's fingers joined
+# the macro, its abstract and its extraction with the bias core's fingers joined
 build/gds/jerra.gds: layout/jerra.py layout/cells.py $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) layout/jerra.py $@
 

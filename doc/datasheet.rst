@@ -123,11 +123,11 @@ maximum are taken over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs), and the
 typical figure is the one at tt. Every figure comes from the transistors of
 the extraction of the whole drawn macro, top-level wiring included, with
-the bias's parallel fingers joined into devices. Run AA is ``signoff run
-signoff/jerra.toml`` on that extraction at commit 4c0ece4 of 2026-12-25,
-with the verdict SIGNOFF PASS. The supply current at every corner is the
-final supply current of its wake-up bench. The steering handover is the
-model's (run AA, model bench).
+the bias core's parallel fingers joined into devices. Run AH is ``signoff
+run signoff/jerra.toml`` on that extraction at commit 132401e of
+2026-12-25, with the verdict SIGNOFF PASS. The supply current at every
+corner is the final supply current of its wake-up bench. The steering
+handover is the model's (run AH, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -143,36 +143,36 @@ model's (run AA, model bench).
      - Run
    * - Unity-gain frequency
      - follower loop gain
-     - 25.95
-     - 29.48
-     - 33.48
+     - 25.94
+     - 29.47
+     - 33.46
      - MHz
      - >= 15
-     - AA
+     - AH
    * - Phase margin
      - vicm 0.3 V, mid-supply, VDD-0.3 V
-     - 70.4
-     - 85.8
-     - 94.3
+     - 70.3
+     - 85.7
+     - 94.2
      - deg
      - >= 55
-     - AA
+     - AH
    * - Phase margin, common-mode sweep
      - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, worst point
-     - 66.2
-     - 74.8
+     - 66.1
+     - 74.7
      - 80.7
      - deg
      - >= 60
-     - AA
+     - AH
    * - Unity-gain frequency, common-mode sweep
      - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, lowest point
      - 19.12
-     - 21.04
-     - 21.04
+     - 21.03
+     - 21.03
      - MHz
      - >= 15
-     - AA
+     - AH
    * - Open-loop gain
      - at 10 Hz
      - 76.7
@@ -180,71 +180,71 @@ model's (run AA, model bench).
      - 98.0
      - dB
      - >= 70
-     - AA
+     - AH
    * - Systematic offset shift
      - vicm -0.1 V to VDD+0.1 V, nominal devices
      - 0.036
      - 0.072
-     - 0.204
+     - 0.205
      - mV
      - <= 1.5
-     - AA
+     - AH
    * - Offset sigma
      - 30 mismatch samples, mid-supply
-     - 1.16
-     - 1.24
-     - 1.24
+     - 1.28
+     - 1.34
+     - 1.34
      - mV
      - <= 3
-     - AA
+     - AH
    * - Offset sigma, PMOS pair
      - 30 samples, vicm 0.3 V
-     - 1.15
-     - 1.22
-     - 1.24
+     - 1.34
+     - 1.36
+     - 1.36
      - mV
      - <= 3
-     - AA
+     - AH
    * - Offset sigma, NMOS pair
      - 30 samples, vicm VDD-0.3 V
-     - 1.57
-     - 1.64
-     - 1.65
+     - 1.51
+     - 1.54
+     - 1.58
      - mV
      - <= 3
-     - AA
+     - AH
    * - Supply current
      - 3.0 V, 27 C, tt only
      -
-     - 0.465
+     - 0.464
      -
      - mA
      - <= 0.8
-     - AA
+     - AH
    * - Supply current, every corner
      - mid-supply
      - 0.323
-     - 0.465
-     - 0.642
+     - 0.464
+     - 0.641
      - mA
      -
-     - AA
+     - AH
    * - Supply current, common-mode sweep
      - highest from vicm -0.1 V to VDD+0.1 V, output held at mid-supply
      - 0.364
-     - 0.525
-     - 0.723
+     - 0.524
+     - 0.722
      - mA
      - <= 0.8
-     - AA
+     - AH
    * - Follower settled error
      - vicm 0.2 V, mid-supply, VDD-0.2 V
      - 0.048
      - 0.126
-     - 0.699
+     - 0.696
      - mV
      - <= 5
-     - AA
+     - AH
    * - Follower tracking error
      - triangle over the handover, power-down cycled, tt only
      -
@@ -252,15 +252,15 @@ model's (run AA, model bench).
      -
      - mV
      - <= 5
-     - AA
+     - AH
    * - Steering handover
      - vicm of equal pair currents
      - 1.451
      - 1.716
-     - 2.267
+     - 2.268
      - V
      -
-     - AA
+     - AH
 
 The model's unity-gain frequency is compared with the transistors' at each
 corner in section 9.
@@ -269,7 +269,7 @@ corner in section 9.
 ================
 
 The curves below come from ``make curves`` (benches/curves/) on the
-transistors of the whole macro's extraction (run AE, commit 59e6da3 of
+transistors of the whole macro's extraction (run AL, commit 132401e of
 2026-12-25), at tt unless the legend names the corner, and were drawn by
 benches/curves/plot.py. The model's offset comes from ``make records`` of
 the same run.
@@ -296,7 +296,7 @@ the same run.
 --------------------
 
 The figures and curves of this section come from ``make characterise`` on
-the transistors of the whole macro's extraction (run AD, commit fd6984f of
+the transistors of the whole macro's extraction (run AK, commit 132401e of
 2026-12-25). Every bench is a unity follower with the load of 10 pF in
 parallel with 10 kOhm to mid-supply. The supply and common-mode rejection
 is given in the next table, with the input at mid-supply unless stated.
@@ -315,7 +315,7 @@ differential gain over the common-mode gain.
      - Unit
    * - PSRR from vdd
      - dc
-     - 97.6
+     - 97.7
      - 81.3
      - 76.3
      - dB
@@ -334,7 +334,7 @@ differential gain over the common-mode gain.
    * - PSRR from vss
      - dc
      - 119.0
-     - 123.1
+     - 123.3
      - 81.6
      - dB
    * - PSRR from vss
@@ -351,9 +351,9 @@ differential gain over the common-mode gain.
      - dB
    * - CMRR
      - dc
-     - 91.7
+     - 91.8
      - 80.7
-     - 113.4
+     - 113.5
      - dB
    * - CMRR
      - 1 MHz
@@ -435,13 +435,13 @@ entry into 0.1% of the step.
      - 2 V step
      - 18.0
      - 11.4
-     - 27.0
+     - 26.9
      - V/us
    * - Settling to 0.1%, rising
      - 2 V step
-     - 0.152
+     - 0.153
      - 0.224
-     - 0.115
+     - 0.116
      - us
    * - Settling to 0.1%, falling
      - 2 V step
@@ -464,9 +464,9 @@ entry into 0.1% of the step.
 
    Rising and falling steps of 2 V and 20 mV in the follower.
 
-At tt the supply current with the output at mid-supply reads 0.457 mA at
-2.7 V, 0.465 mA at 3.0 V and 0.496 mA at 3.6 V, and at 3.0 V it reads
-0.384 mA at -40 C and 0.536 mA at 85 C. It rises with temperature as the bias core's unit
+At tt the supply current with the output at mid-supply reads 0.456 mA at
+2.7 V, 0.464 mA at 3.0 V and 0.495 mA at 3.6 V, and at 3.0 V it reads
+0.383 mA at -40 C and 0.536 mA at 85 C. It rises with temperature as the bias core's unit
 current does.
 
 .. figure:: plots/jerra_idd.png
@@ -525,12 +525,12 @@ their rails and the output is high-impedance. The figures are listed below.
      - Run
    * - Wake-up
      - follower at mid-supply, pd release to within 0.1%
-     - 0.192
-     - 0.211
-     - 0.246
+     - 0.205
+     - 0.226
+     - 0.252
      - us
      - <= 2
-     - AA
+     - AH
    * - Output leakage
      - pd high
      - 0.0071
@@ -538,24 +538,24 @@ their rails and the output is high-impedance. The figures are listed below.
      - 5.04
      - nA
      - <= 100
-     - AA
+     - AH
    * - Bias start-up
      - later of a 10 us ramp and a 100 ns supply step, inside the macro
        with pd low
-     - 0.656
-     - 1.750
-     - 2.156
+     - 0.192
+     - 0.292
+     - 0.372
      - us
      - <= 5
-     - AA
+     - AH
    * - Supply current in power-down (stretch)
      - 85 C
-     - 0.0083
-     - 0.0094
-     - 0.0135
+     - 0.0085
+     - 0.0096
+     - 0.0137
      - uA
      - <= 1
-     - AA
+     - AH
 
 .. figure:: plots/jerra_wakeup.png
 
@@ -567,10 +567,10 @@ their rails and the output is high-impedance. The figures are listed below.
 Every leaf is drawn by its own script in layout/ from the kit's PCells,
 with dummies at the ends of every matched row, a substrate ring and an
 n-well ring inside the block, and every port labelled on metal. Each block
-passes the kit's DRC and LVS and its own configuration in run AB (``signoff
-run`` of each leaf's configuration and of the macro's, commit e61ee88 of
-2026-12-25). The macro that holds them is described in section 8. The blocks are
-listed in the next table.
+passes the kit's DRC and LVS and its own configuration in run AI (``signoff
+run`` of each leaf's configuration and of the macro's, commit 132401e of
+2026-12-25). The macro that holds them is described in section 8. The
+blocks are listed in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -597,10 +597,15 @@ listed in the next table.
        out
      - 5.4
    * - jerra_bias
-     - 113 x 64
-     - MN1 and MN2 of the K = 8 pair common-centroid over two rows of 36
-       units
-     - 12.2
+     - 113 x 34
+     - MN1 and MN2 of the K = 8 pair common-centroid, 36 units over two
+       rows, the cascodes MN1C and MN2C side by side between dummies
+     - 15.65
+   * - jerra_channel_bias
+     - 51 x 30
+     - MP3 at the centre of the six MP4 units on one centroid, MN3 between
+       the MN4 units of the vbn mirror
+     - 9.4
    * - jerra_powerdown
      - 22 x 21
      - none
@@ -622,6 +627,10 @@ listed in the next table.
 
    The drawn jerra_bias.
 
+.. figure:: plots/jerra_channel_bias_layout.png
+
+   The drawn jerra_channel_bias.
+
 .. figure:: plots/jerra_powerdown_layout.png
 
    The drawn jerra_powerdown.
@@ -629,10 +638,10 @@ listed in the next table.
 8 Placing the macro
 ===================
 
-The macro jerra is drawn by layout/jerra.py, which places the five leaves
+The macro jerra is drawn by layout/jerra.py, which places the six leaves
 and wires them on Metal4 and Metal5. Magic writes its abstract,
 build/lef/jerra.lef (CLASS BLOCK), from the same GDS. The outline is
-236 um x 169.1 um (0.0399 mm2), with the origin at its lower left corner.
+236 um x 142.8 um (0.0337 mm2), with the origin at its lower left corner.
 The pins are listed below. Each pin's rated current is its width times
 the DC current density that the kit's technology LEF gives its layer
 (2 mA/um for Metal4 and Metal5, 15 mA/um for TopMetal1). The out pin
@@ -696,10 +705,10 @@ stage's current (up to about 0.7 mA with the load's) shares no metal with
 the input stage or the bias before the pins. The wire loads of inp and inn
 are equal, and out leaves on the side away from them.
 
-The macro passes the kit's DRC and LVS against ip/jerra.spice with its five
+The macro passes the kit's DRC and LVS against ip/jerra.spice with its six
 leaves, its abstract passes the LEF check, and its vdd and vss metal,
 joined through vias alone, is one piece each that reaches its pin. Its own
-figures are listed below, from run AB, which simulates Magic's own
+figures are listed below, from run AI, which simulates Magic's own
 extraction of the whole macro in ``signoff run signoff/jerra_macro.toml``.
 
 .. list-table::
@@ -715,26 +724,26 @@ extraction of the whole macro in ``signoff run signoff/jerra_macro.toml``.
      - 0, 0
      - 0, 0
    * - LU.b, farthest point of an N+ area from a substrate tie
-     - 12.2 um
+     - 15.65 um
      - <= 20 um
    * - Wide-metal spacing violations
      - 0
      - 0
    * - Follower settled error from power-down, worst corner
-     - 0.699 mV (ff_hot)
+     - 0.696 mV (ff_hot)
      - <= 5 mV
 
 Every figure of sections 4, 6 and 9 simulates the extraction of the whole
-macro, top-level wiring included, with the bias's parallel fingers joined
-into devices (design notes, section 20). With the leaves' own wiring the
+macro, top-level wiring included, with the bias core's parallel fingers
+joined into devices (design notes, section 20). With the leaves' own wiring the
 extracted folding nodes carry 81.5 fF (fp1), 79.1 fF (fp2), 98.5 fF (fn1)
-and 98.0 fF (fn2).
+and 98.1 fF (fn2).
 
 .. figure:: plots/jerra_layout.png
 
    The drawn macro: jerra_input at the left, jerra_summing mirrored in the
-   middle, jerra_output at the right, jerra_bias above them and
-   jerra_powerdown at the upper left, with the TopMetal1 pin stripes along
+   middle, jerra_output at the right, jerra_bias and jerra_channel_bias
+   side by side above them and jerra_powerdown at the upper left, with the TopMetal1 pin stripes along
    the foot.
 
 9 Model
@@ -746,7 +755,7 @@ gain, the poles and the Miller zero, the unity-gain frequency and phase
 margin as the crossover of the full transfer function, the input noise and
 the offset sigma. Its parameters come from simulations of the macro's own
 extraction at the same corner (model/bench.py). The model and the
-transistors of run AA are compared in the next table.
+transistors of run AH are compared in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -759,53 +768,53 @@ transistors of run AA are compared in the next table.
      - ff_hot model
      - ff_hot transistors
    * - Unity-gain frequency (MHz)
-     - 29.26
-     - 29.48
-     - 25.53
-     - 25.95
-     - 33.21
-     - 33.48
+     - 29.23
+     - 29.47
+     - 25.49
+     - 25.94
+     - 33.17
+     - 33.46
    * - Phase margin at mid-supply (deg)
      - 85.0
-     - 85.8
+     - 85.7
      - 88.0
      - 89.5
      - 81.1
-     - 79.9
+     - 79.8
    * - Open-loop gain (dB)
      - 90.42
-     - 90.48
+     - 90.49
      - 98.40
-     - 97.97
-     - 75.65
-     - 76.67
+     - 97.96
+     - 75.67
+     - 76.68
    * - Offset shift (mV)
      - 0.057
      - 0.072
      - 0.027
      - 0.036
-     - 0.128
-     - 0.204
+     - 0.130
+     - 0.205
    * - Offset sigma at mid-supply (mV)
      - 1.40
-     - 1.24
      - 1.34
-     - 1.24
+     - 1.34
+     - 1.28
      - 1.40
-     - 1.16
+     - 1.33
    * - Input noise at 100 kHz (nV/rtHz)
      - 18.20
-     - 18.06
-     - 15.92
-     - 16.12
-     - 19.52
+     - 18.07
+     - 15.93
+     - 16.13
+     - 19.53
      - 18.51
 
-The unity-gain frequency agrees within 1.7% at every corner, against the
+The unity-gain frequency agrees within 1.8% at every corner, against the
 10% of the specification. The model's offset shift reads 20% to 37% low
 because it weights each pair's offset at mid-supply, while the
 transistors' offset also drifts across each pair's own range. Its offset
-sigma reads 8% to 21% high, because the extracted blocks are one instance
+sigma reads 5% high, because the extracted blocks are one instance
 a finger and average the kit's per-instance width and length offsets,
 which the model's area law leaves out.
 
@@ -817,7 +826,7 @@ which the model's area law leaves out.
 
 The model and a spot check on the transistors give the figures below at tt
 and mid-supply against the load capacitance, with 10 kOhm in parallel (run
-AE, ``make records`` on the whole macro's extraction). The phase margin
+AL, ``make records`` on the whole macro's extraction). The phase margin
 falls to 55 deg near 40 pF, so the macro is specified for 10 pF. At 20 pF
 the transistors read 63.3 deg with vicm at VDD-0.3 V.
 
@@ -829,27 +838,27 @@ the transistors read 63.3 deg with vicm at VDD-0.3 V.
      - Phase margin (deg)
      - Source
    * - 10
-     - 29.26
+     - 29.23
      - 85.0
      - model
    * - 20
-     - 25.44
-     - 70.0
+     - 25.41
+     - 69.9
      - model
    * - 20
      - 25.53
-     - 70.9
+     - 70.8
      - transistors, ac with cload 20 pF
    * - 30
-     - 22.41
+     - 22.38
      - 60.6
      - model
    * - 50
-     - 18.45
+     - 18.43
      - 49.4
      - model
    * - 100
-     - 13.64
+     - 13.63
      - 36.4
      - model
 
@@ -862,35 +871,35 @@ VDD-1.3 V and moves with the process (1.45 V at ss_cold and 2.27 V at
 ff_hot), so mid-supply lies in the PMOS region at every corner. Across the
 handover the offset steps by 0.04 mV to 0.20 mV. The summed pair
 transconductance at 0.3 V, mid-supply and VDD-0.3 V stays within a factor
-of 1.10 (gm_spread of signoff/jerra_input.toml, run AB).
+of 1.10 (gm_spread of signoff/jerra_input.toml, run AI).
 
 Near the rails the follower's unity-gain frequency falls, because the
 output device at that rail carries the load current with only 0.1 V across
 it and leaves saturation. Over the follower range from 0.1 V to
 VDD-0.1 V the lowest unity-gain frequency reads 21.0 MHz at tt, 19.7 MHz at
-ss_cold and 19.1 MHz at ff_hot (run AA), and 15.1 MHz at the crossing
-ff_hot_wcs, the lowest of any corner (run AC, design notes section 29).
+ss_cold and 19.1 MHz at ff_hot (run AH), and 15.1 MHz at the crossing
+ff_hot_wcs, the lowest of any corner (run AJ, design notes section 31).
 
 10.3 Supply current
 -------------------
 
 The supply current is specified at 3.0 V, 27 C and tt, where it reads
-0.465 mA (run AA). At mid-supply it reads 0.323 mA at ss_cold and
-0.642 mA at ff_hot (run AA, final supply current of the wake-up bench).
+0.464 mA (run AH). At mid-supply it reads 0.323 mA at ss_cold and
+0.641 mA at ff_hot (run AH, final supply current of the wake-up bench).
 
 The current rises where the NMOS pair conducts, because the steered tail
 then also flows in the NMOS pair and in the return to the top folding
 nodes. With the output held at mid-supply by the offset bench's servo, the
 highest supply current over the common-mode sweep from -0.1 V to
-VDD+0.1 V reads 0.525 mA at tt, 0.364 mA at ss_cold and 0.723 mA at
-ff_hot, each at vicm VDD+0.1 V (run AA, the project's row
+VDD+0.1 V reads 0.524 mA at tt, 0.364 mA at ss_cold and 0.722 mA at
+ff_hot, each at vicm VDD+0.1 V (run AH, the project's row
 supply_current_sweep, at most 0.8 mA). A follower draws more than this
 near the rails, since its output then drives the 10 kOhm load.
 
 11 Stretch rows
 ===============
 
-The two stretch rows are met at every corner, as listed below (run AA).
+The two stretch rows are met at every corner, as listed below (run AH).
 
 .. list-table::
    :header-rows: 1
@@ -902,11 +911,11 @@ The two stretch rows are met at every corner, as listed below (run AA).
      - Max
    * - Input noise at 100 kHz
      - 20 nV/rtHz
-     - 16.12
-     - 18.06
+     - 16.13
+     - 18.07
      - 18.51
    * - Power-down supply current at 85 C
      - 1 uA
-     - 0.0083 uA
-     - 0.0094 uA
-     - 0.0135 uA
+     - 0.0085 uA
+     - 0.0096 uA
+     - 0.0137 uA

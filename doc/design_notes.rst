@@ -37,7 +37,11 @@ run signoff/jerra.toml`` at commit 4c0ece4, run AB the leaves' and the
 macro's own configurations at commit e61ee88, run AC ``make crossings`` at
 commit be2e896, run AD ``make characterise`` at commit fd6984f and run AE
 ``make curves`` with ``make records`` at commit 59e6da3, all of 2026-12-25
-on the whole macro's extraction unless stated. Every other
+on the whole macro's extraction unless stated. For the bias split (section
+30), run AH is ``signoff run signoff/jerra.toml``, run AI the leaves' and
+the macro's own configurations, run AJ ``make crossings``, run AK ``make
+characterise`` and run AL ``make curves`` with ``make records``, all at
+commit 132401e of 2026-12-25. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says which blocks were schematics.
 
@@ -1871,3 +1875,330 @@ under 3%. The earlier circuit read 11.7 MHz and 12.0 MHz there, on its
 schematic (L0 at those crossings). The
 lowest phase margin of any crossing, 65.2 deg at ff_hot_low, keeps 5 deg
 above the 60 deg budget.
+
+30 The bias split into a shared core and a channel's bias
+=========================================================
+
+jerra_bias drove vbp, vbpc, vbn and vbnc as voltages to every gate of the
+channel and parked them itself, so one bias could not serve two channels
+(design review, section 7, cases D1 and D2). The bias is now two leaves.
+jerra_bias keeps the beta-multiplier core (MN1, MN2, R1, the cascodes MN1C
+and MN2C, MP1 and MP2), its start-up (MP5, MN5, MN6, MN7) and its own
+power-down switches (MP8, MP11, MN8, MN9), and only its PMOS gate line
+pcore leaves it. jerra_channel_bias takes one copy of Iu from pcore with
+MP3 (6u/2u, twice MP1), switched in its drain by MP3S (1u/0.5u, under
+10 mV at Iu), rebuilds vbn and vbnc with MN3 and R3 and vbp and vbpc with
+MP4, R4, MN4C and MN4 at the sizes that jerra_bias used, and parks the four
+lines at their rails with MP9, MP10, MN10 and MN11. With its channel
+asleep every current of the channel stops while the core runs on. Jerra
+holds one core and one channel's bias.
+
+Run AH is ``signoff run signoff/jerra.toml`` at commit 132401e of
+2026-12-25 (16.5 minutes, verdict SIGNOFF PASS, three faults caught), and
+run AI the six leaves' and the macro's own configurations at the same
+commit, each with the verdict SIGNOFF PASS. Both simulate the drawn
+leaves, run AH the whole macro's extraction with the core's fingers joined.
+
+The start-up's sense device
+---------------------------
+
+MN5 sensed the core current on vbn (4u/2u, twice Iu when the bias ran).
+vbn now lives in the channel's bias, and a core must start whether or not
+a channel is awake, so MN5 is two of the core's 5u/1u units on ncore, the
+core's own gate line. It carries Iu/4 when the core runs, four times the
+0.24 uA pull-up MP5 at ss_cold, so sense falls and the injector lets go
+once the core runs. The planted dead start-up (the injector's gate on vss)
+was re-taken on the new schematic and drawing. It fails the core's own
+supply-current row in run AI and the wake-up and start-up rows in run AH.
+
+The start-up became faster. Run AH reads 0.292, 0.372 and 0.192 us at tt,
+ss_cold and ff_hot, where run AA read 1.750, 2.156 and 0.656 us. The
+start-up bench was run once more at tt on this commit and on commit
+505d699, with the last unsettled time of each of its conditions printed
+(``signoff sim`` of a copy of benches/startup.sp, not kept). After the
+100 ns supply step the core's branch now passes 0.25 uA 0.19 us after the
+step, where it took 1.58 us, and the injector peaks at 3.9 uA and falls
+under 50 nA after 0.21 us, where it peaked at 0.57 uA and fell under 50 nA
+after 1.15 us. The old sense device, on vbn behind MP3 and MN3, was one
+block away from the core. Why the injector now fires harder was not
+traced further.
+
+The core's supply-current row
+-----------------------------
+
+The block row bias_supply read the whole old bias (18.8 to 34.6 uA in run
+AB) against 15 uA to 45 uA. The core alone draws Iu through MP1 and MP2
+and the pull-up, 5.55 uA at tt, 4.02 uA at ss_cold and 7.36 uA at ff_hot
+(run AI, the extracted core beside the schematic channel's bias). Iu
+follows n UT ln K / R, so it rises with temperature and with the fast
+resistor. The row now holds 3 uA to 10 uA. Half the typical current
+(2.8 uA) and twice it (11.1 uA) fall outside, as do half at ss_cold
+(2.0 uA) and twice at ff_hot (14.7 uA). The corner spread is 1.8 times,
+so no range can also catch twice the current at ss_cold (8.0 uA) or half
+at ff_hot (3.7 uA).
+
+The channel's bias asleep beside a running core
+-----------------------------------------------
+
+benches/blocks/channel_bias.sp runs the core on its own supply and the
+channel's bias with the channel's stages on another, the channel asleep
+for the first 3 us. jerra_channel_bias.toml holds its row sleep_current,
+the channel's own supply current while asleep at 85 C, at most 1 uA. Run
+AI reads the figures below on the extracted channel's bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (85 C)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Channel asleep, its own supply current (uA)
+     - 0.0020
+     - 0.0011
+     - 0.0078
+   * - Core current meanwhile (uA)
+     - 6.45
+     - 5.77
+     - 7.36
+   * - Channel running, its own supply current (uA)
+     - 529
+     - 483
+     - 633
+   * - Lines settled after pd falls (us)
+     - 0.187
+     - 0.216
+     - 0.168
+
+The case D1 of the review, a running channel disturbed by the other's
+wake and sleep, needs the second channel and comes with the dual.
+
+Against the margins work
+------------------------
+
+Run AH against run AA, the margins work's sign-off, at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt AA
+     - tt AH
+     - ss_cold AA
+     - ss_cold AH
+     - ff_hot AA
+     - ff_hot AH
+   * - Unity-gain frequency (MHz)
+     - 29.48
+     - 29.47
+     - 25.95
+     - 25.94
+     - 33.48
+     - 33.46
+   * - Phase margin, vicm 0.3 V (deg)
+     - 87.36
+     - 87.32
+     - 94.27
+     - 94.25
+     - 80.35
+     - 80.25
+   * - Phase margin, mid-supply (deg)
+     - 85.77
+     - 85.72
+     - 89.53
+     - 89.51
+     - 79.94
+     - 79.82
+   * - Phase margin, VDD-0.3 V (deg)
+     - 77.17
+     - 77.13
+     - 82.33
+     - 82.29
+     - 70.39
+     - 70.31
+   * - Supply current, output at mid-supply (mA)
+     - 0.465
+     - 0.464
+     - 0.323
+     - 0.323
+     - 0.642
+     - 0.641
+   * - Supply current of the servo sweep (mA)
+     - 0.525
+     - 0.524
+     - 0.364
+     - 0.364
+     - 0.723
+     - 0.722
+   * - Lowest unity-gain frequency of the sweep (MHz)
+     - 21.04
+     - 21.03
+     - 19.70
+     - 19.69
+     - 19.12
+     - 19.12
+   * - Worst phase margin of the sweep (deg)
+     - 74.77
+     - 74.70
+     - 80.72
+     - 80.67
+     - 66.17
+     - 66.12
+   * - Wake-up (us)
+     - 0.211
+     - 0.226
+     - 0.246
+     - 0.252
+     - 0.192
+     - 0.205
+
+The unity-gain frequency, the phase margin and the supply current lie
+within 0.2% of run AA at every corner, well inside the 2% that the split
+was held to. The channel's lines come from the same devices at the same
+sizes, and MP3S sits in MP3's drain, so it moves no current. Before any
+drawing, ``signoff sim --schematic`` of ac at tt read 29.551 MHz and
+87.47 deg at mid-supply on the split schematic, against 29.538 MHz and
+87.49 deg on commit 505d699. The wake-up is 6 to 15 ns slower, with the
+channel's copy and its drain switch between the core and the lines; no
+other cause was looked for.
+
+The offset sigmas moved: 1.28 mV to 1.34 mV at mid-supply against 1.16 mV
+to 1.24 mV, 1.34 mV to 1.36 mV for the PMOS pair alone against 1.15 mV to
+1.24 mV, and 1.51 mV to 1.58 mV for the NMOS pair alone against 1.57 mV to
+1.65 mV. The joined core is one draw for each device, but the channel's
+bias keeps a draw for each finger, and the flat netlist lists the devices
+in a new order, so every device takes other fixed-seed draws than in run
+AA. The moves lie within about one standard error of a 30-sample sigma
+(13%), and no other cause was looked for.
+
+The drawing
+-----------
+
+The core is redrawn alone, 113 um x 34.3 um where the old bias took
+113 um x 63.6 um. MN1 and MN2 stay common-centroid over two rows. One
+small NMOS row beside them holds the switches MN8 and MN9, the cascodes
+MN1C and MN2C between dummies, MN5 as two core units, the injector MN6 and
+its switch MN7. MP1 and MP2 sit between dummies in one row above with the
+PMOS switches at its ends, the pull-up MP5 runs along the top and R1 along
+the foot. Its farthest N+ point from a tie is 15.65 um (run AI),
+under the 20 um of LU.b. jerra_channel_bias is 51 um x 29.6 um, with MP3
+at the centre of the six MP4 units, the vbn mirror, MN4C and the park
+switches in one NMOS row, R3 and R4 on their side below, and a Metal3
+strap on every signal port; its farthest N+ point is 9.4 um.
+
+layout/jerra.py places the core and the channel's bias side by side on
+one foot above the input and summing stages. The channel's lines drop
+straight down on Metal5 onto the channel's Metal4 tracks, which grew to
+the right to meet them, and pcore runs 46 um on Metal4 between two vss
+shields tied to the core's substrate ring. The macro is 236 um x 142.8 um
+(0.0337 mm2, from 0.0399 mm2).
+
+The first placement shorted vdd to vss in LVS. The lower vss shield of
+pcore ran 0.15 um into the Metal4 pad of the channel's bias's vdd strap
+stack on its n-well ring. pcore and its shields moved 1.5 um up. The macro
+then passed DRC and LVS, and its configuration passed in run AI with both
+layout faults caught, after the two patches of jerra.py were re-taken on
+the moved lines.
+
+31 Crossings after the split
+============================
+
+``make crossings`` ran at commit 132401e (run AJ, 9 min 44 s with four jobs
+side by side, beside other runs), with the whole-amplifier benches on the
+macro's extraction and each block bench in its leaf's own configuration
+with the crossing corners added, the channel's bias among them. Every row
+is met at every crossing, as the next table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Unity-gain frequency (MHz)
+     - 27.77
+     - 37.44
+     - 38.54
+     - 26.13
+   * - Phase margin, three common modes, worst (deg)
+     - 77.3
+     - 67.8
+     - 70.6
+     - 81.1
+   * - Worst phase margin of the sweep (deg)
+     - 76.6
+     - 65.1
+     - 68.8
+     - 77.5
+   * - Lowest unity-gain frequency of the sweep (MHz)
+     - 15.44
+     - 20.13
+     - 26.00
+     - 15.12
+   * - Supply current of the servo sweep (mA)
+     - 0.520
+     - 0.665
+     - 0.450
+     - 0.592
+   * - Open-loop gain (dB)
+     - 87.3
+     - 77.4
+     - 96.8
+     - 76.6
+   * - Offset shift (mV)
+     - 0.050
+     - 0.200
+     - 0.059
+     - 0.352
+   * - Follower settled error (mV)
+     - 0.206
+     - 0.730
+     - 0.065
+     - 1.105
+   * - Wake-up (us)
+     - 0.257
+     - 0.212
+     - 0.204
+     - 0.272
+   * - Bias start-up in the macro (us)
+     - 0.379
+     - 0.329
+     - 0.327
+     - 0.201
+   * - Bias core supply current (uA)
+     - 5.77
+     - 7.18
+     - 5.03
+     - 5.93
+   * - Channel asleep, its own supply current at 85 C (uA)
+     - 0.0011
+     - 0.0049
+     - 0.0011
+     - 0.0078
+   * - Summed pair gm, highest over lowest
+     - 1.138
+     - 1.158
+     - 1.127
+     - 1.082
+   * - Summing stage current (uA)
+     - 143.7
+     - 175.8
+     - 120.0
+     - 145.0
+   * - Output stage quiescent current (uA)
+     - 229.1
+     - 307.5
+     - 204.4
+     - 298.7
+
+Every other figure of the amplifier lies within 1% of run AC's (section
+29), but for two. The bias start-up is faster, as at the sign-off corners
+(section 30). The wake-up is 12 ns to 50 ns slower, the most at the two
+crossings at 85 C and 2.7 V (0.257 us against 0.214 us at ss_hot_low,
+0.212 us against 0.162 us at ff_hot_low), and keeps under an eighth of its
+2 us row; no cause was looked for. The lowest unity-gain frequency of the
+follower sweep is still 15.1 MHz at ff_hot_wcs, and the lowest phase
+margin of any crossing 65.1 deg at ff_hot_low. The core's current keeps
+inside its 3 uA to 10 uA at every crossing.

@@ -462,7 +462,7 @@ them. Run AA is ``signoff run signoff/jerra.toml`` at commit 4c0ece4, run
 AC is ``make crossings`` at commit be2e896 and run AD is ``make
 characterise``, all of 2026-12-25 on the whole macro's extraction. The
 cases D1 and D2 concern the bias shared by the dual and are answered with
-its split.
+its split (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -512,3 +512,51 @@ its split.
        and flicker noise. The contributors at 1 kHz are named by device.
      - Run AD, PSRR from vdd 32.9 dB to 35.6 dB at 1 MHz, and the bottom
        mirror MN5 and MN6 two thirds of the 1 kHz noise at tt.
+
+7 The bias split
+================
+
+The review of the plan for the margins and the dual found two cases in a
+bias shared by two channels (D1, D2), which the split of jerra_bias into a
+shared core and a per-channel jerra_channel_bias answers (design notes,
+section 30). They are listed below with the runs that cover them. Run AH
+is ``signoff run signoff/jerra.toml`` and run AI the leaves' and the
+macro's own configurations, both at commit 132401e of 2026-12-25 on the
+drawn leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A channel asleep on shared bias lines keeps its cascodes MP6 and
+       MN8 in triode with their drains clamped, and at every wake and
+       sleep their channel charge (about 0.22 pC on vbpc, 0.06 pC on
+       vbnc) steps the running channel's cascode gates by 0.3 V to 0.4 V.
+     - critical
+     - The bias distributes a current, not voltages. jerra_bias keeps only
+       the core and its start-up, and sends pcore. Each
+       jerra_channel_bias takes its own copy of Iu, rebuilds vbp, vbpc,
+       vbn and vbnc, and parks them at the rails while its channel
+       sleeps, with its own pdx and pdx_b.
+     - In part. Run AI, jerra_channel_bias.toml: a channel asleep beside
+       a running core draws at most 7.8 nA at 85 C, so every current of
+       it stops. The disturbance row, a running follower while the other
+       channel wakes and sleeps, needs the second channel and is not
+       built yet; it comes with the dual.
+   * - D2
+     - A switch with 20 mV of drop in series with the sources of MPT, MP3
+       and MP4 lowers their gate-source voltage against the vbp diode,
+       cutting the current 8% to 11% and the unity-gain frequency 7% to
+       10%.
+     - major
+     - No switch in a mirror's source. The channel's copy MP3 is switched
+       in its drain by MP3S, where the drop moves no current, and MPT,
+       MP3 and MP4 keep their sources on vdd.
+     - Run AH, ugf 29.47, 25.94 and 33.46 MHz at tt, ss_cold and ff_hot,
+       within 0.1% of run AA's before the split.

@@ -1,6 +1,6 @@
 # Jerra
 
-Jerra is a rail-to-rail input and output operational amplifier hard macro for IHP SG13G2, built from sg13_hv MOS devices only. It runs from 2.7 V to 3.6 V between -40 C and 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply. At each sign-off corner (tt, ss_cold and ff_hot), its unity-gain frequency as a follower stays at or above 19.1 MHz from 0.1 V to VDD-0.1 V, and with the output at mid-supply its supply current stays at or below 0.723 mA from -0.1 V to VDD+0.1 V. At the crossing corners of section 4 the lowest unity-gain frequency of the follower range is 15.1 MHz, at ff_hot_wcs with the output 0.1 V above vss.
+Jerra is a rail-to-rail input and output operational amplifier hard macro for IHP SG13G2, built from sg13_hv MOS devices only. It runs from 2.7 V to 3.6 V between -40 C and 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply. At each sign-off corner (tt, ss_cold and ff_hot), its unity-gain frequency as a follower stays at or above 19.1 MHz from 0.1 V to VDD-0.1 V, and with the output at mid-supply its supply current stays at or below 0.722 mA from -0.1 V to VDD+0.1 V. At the crossing corners of section 4 the lowest unity-gain frequency of the follower range is 15.1 MHz, at ff_hot_wcs with the output 0.1 V above vss.
 
 Two complementary input pairs share one tail current. The tail flows in the PMOS pair until the input common mode comes within about 1.3 V of vdd, where a steering PMOS takes it over and hands it through an NMOS mirror to the NMOS pair. Only one pair is active outside a narrow transition, so the offset moves once and at one place. A folded-cascode stage sums the four drain currents, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors with zero resistors compensate the loop. A weak-inversion beta multiplier with a current-sensing start-up sends its current to a per-channel bias block, which rebuilds the gate voltages of the channel and parks them in power-down. The power-down pin turns every current off and leaves the output high-impedance.
 
@@ -52,16 +52,17 @@ Every leaf is drawn by its own script in layout/, which places the kit's own PCe
 | jerra_input | 73 x 86 | MP1, MP2 and the steering MPS common-centroid over two rows in one n-well at vdd with the tail MPT beside them, MN1 and MN2 common-centroid, MN3, MN4 and MN4c common-centroid over two rows, MPD between MPR1 and MPR2, room for the dual's channel switch beside MPT |
 | jerra_summing | 68 x 68 | the top sources MP3 and MP4 and the mirror MN5 and MN6 common-centroid over two rows each, MND2 and MPD2 inside the MNC and MPC arrays, room for the dual's channel switches beside MP3 and MP4 |
 | jerra_output | 82 x 64 | MPO and MNO as rows of 35 unit fingers with their replicas MPD1 and MND1 at the centre, the two Miller capacitors below with their bottom plates on out |
-| jerra_bias | 113 x 64 | MN1 and MN2 of the K = 8 pair common-centroid over two rows of 36 units, the rppd and rhigh resistors with their markers |
+| jerra_bias | 113 x 34 | MN1 and MN2 of the K = 8 pair common-centroid, 36 units over two rows, the cascodes MN1C and MN2C side by side between dummies, the rppd resistor with its marker |
+| jerra_channel_bias | 51 x 30 | MP3 at the centre of the six MP4 units on one centroid, MN3 between the MN4 units of the vbn mirror, the rhigh resistors R3 and R4 with their markers, a Metal3 strap on every signal port |
 | jerra_powerdown | 22 x 21 | the two inverters in one row each |
 
-The macro jerra, 236 um x 169.1 um (0.0399 mm2), is drawn by layout/jerra.py, which places the five leaf drawings and wires the top nets with straight Metal4 and Metal5 tracks. The input stage sits at the left with inp and inn, the summing stage mirrored top to bottom in the middle, the output stage at the right with out, and the bias and the power-down buffer above them. fp1 and fp2, and fn1 and fn2, run as matched pairs between vss shields, the bias lines run above the summing stage with a vss shield beside each, and every block has its own supply straps down to the vdd and vss pins, two TopMetal1 stripes along the foot. Magic writes the abstract build/lef/jerra.lef (CLASS BLOCK) from the same GDS through layout/lef.tcl. The datasheet, section 8, gives the pins and how to place the macro, and doc/plots/jerra_layout.png its picture.
+The macro jerra, 236 um x 142.8 um (0.0337 mm2), is drawn by layout/jerra.py, which places the six leaf drawings and wires the top nets with straight Metal4 and Metal5 tracks. The input stage sits at the left with inp and inn, the summing stage mirrored top to bottom in the middle, the output stage at the right with out, and the bias core, the channel's bias and the power-down buffer side by side above them. fp1 and fp2, and fn1 and fn2, run as matched pairs between vss shields, the channel's bias lines drop straight onto tracks above the summing stage with a vss shield beside each, pcore runs from the core to the channel's bias between two vss shields, and every block has its own supply straps down to the vdd and vss pins, two TopMetal1 stripes along the foot. Magic writes the abstract build/lef/jerra.lef (CLASS BLOCK) from the same GDS through layout/lef.tcl. The datasheet, section 8, gives the pins and how to place the macro, and doc/plots/jerra_layout.png its picture.
 
-Every figure simulates the extraction of the whole macro, top-level wiring included. The bias's parallel fingers, and only the bias's, are joined into devices by layout/fingers.py, because its 32 single-finger MN2 units defeat ngspice's DC operating point (design notes, section 20); every other finger keeps its own mismatch draw.
+Every figure simulates the extraction of the whole macro, top-level wiring included. The bias core's parallel fingers, and only the core's, are joined into devices by layout/fingers.py, because its 32 single-finger MN2 units defeat ngspice's DC operating point (design notes, section 20); every other finger keeps its own mismatch draw.
 
 ## 3 Results
 
-Every figure below comes from the extraction of the whole drawn macro, top-level wiring included. Run AA is `signoff run signoff/jerra.toml` at commit 4c0ece4 of 2026-12-25 and run AB the five leaves' and the macro's own configurations at commit e61ee88, each with the verdict SIGNOFF PASS, and runs AF and AG, the sign-off of `.ci/run` on clean clones, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes. The runs are listed in the next table.
+Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, with the bias split into a shared core and a channel's bias. Run AH is `signoff run signoff/jerra.toml` at commit 132401e of 2026-12-25 and run AI the six leaves' and the macro's own configurations at the same commit, each with the verdict SIGNOFF PASS, and run AM, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes, and runs AA to AG, of the margins work before the split, in the next table with the later ones.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
@@ -73,48 +74,56 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | L0 to L3 | `signoff sim --schematic` of pmsweep, ac and the offset bench for each step of the margins work (design notes, section 26) | schematic | 2026-12-25 |
 | AF | `.ci/run` on a clean clone of commit c26e001 with an empty HOME, 8 min 34 s, 328 unit tests passed and verdict SIGNOFF PASS for all seven configurations in signoff/, every fault caught, every figure equal to runs AA and AB | whole macro, and each leaf's own extraction | 2026-12-25 |
 | AG | `.ci/run` on a clean clone of commit f6e7b5a (the test cases of the noise contributors rewritten as listings) with HOME set to an absent folder, 10 min 1 s, 328 unit tests passed and verdict SIGNOFF PASS for all seven configurations, every figure equal to runs AA and AB | whole macro, and each leaf's own extraction | 2026-12-25 |
+| AH | `signoff run signoff/jerra.toml` at commit 132401e, after the bias split, 16.5 minutes, verdict SIGNOFF PASS, three faults caught | whole macro, bias core fingers joined | 2026-12-25 |
+| AI | `signoff run` of the six leaf configurations and of signoff/jerra_macro.toml side by side at commit 132401e, verdict SIGNOFF PASS for each, every fault caught | each leaf's own extraction, Magic's own extraction of the whole macro | 2026-12-25 |
+| AJ | `make crossings` at commit 132401e, the four crossing corners, every row met (design notes, section 31) | whole macro, and each leaf's own extraction | 2026-12-25 |
+| AK | `make characterise` at commit 132401e, the datasheet's rejection, swing, step, supply-current and noise figures | whole macro, bias core fingers joined | 2026-12-25 |
+| AL | `make curves`, with `make records`, at commit 132401e, for the datasheet's curves and load table | whole macro, bias core fingers joined | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency | at least 15 MHz | 25.95 MHz | ss_cold | whole macro extracted | met | AA |
-| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 70.4 deg | ff_hot, vicm VDD-0.3 V | whole macro extracted | met | AA |
-| Open-loop gain | at least 70 dB | 76.7 dB | ff_hot | whole macro extracted | met | AA |
-| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.204 mV | ff_hot | whole macro extracted | met | AA |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.24 mV | ss_cold | whole macro extracted | met | AA |
-| Wake-up to 0.1% in a follower | at most 2 us | 0.246 us | ss_cold | whole macro extracted | met | AA |
-| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.465 mA | tt | whole macro extracted | met | AA |
-| Model unity-gain frequency against the transistors | at most 10% | 1.63% | ss_cold | model against the whole macro extracted | met | AA |
-| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.699 mV | ff_hot | whole macro extracted | met | AA |
-| Follower tracking a triangle, power-down cycled | at most 5 mV | 0.96 mV | tt | whole macro extracted | met | AA |
-| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | whole macro extracted | met | AA |
-| Bias start-up, later of a 10 us ramp and a 100 ns step, inside the macro | at most 5 us | 2.16 us | ss_cold | whole macro extracted | met | AA |
-| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | whole macro extracted | met | AA |
-| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0135 uA | ff_hot | whole macro extracted | met | AA |
+| Unity-gain frequency | at least 15 MHz | 25.94 MHz | ss_cold | whole macro extracted | met | AH |
+| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 70.3 deg | ff_hot, vicm VDD-0.3 V | whole macro extracted | met | AH |
+| Open-loop gain | at least 70 dB | 76.7 dB | ff_hot | whole macro extracted | met | AH |
+| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.205 mV | ff_hot | whole macro extracted | met | AH |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.34 mV | tt | whole macro extracted | met | AH |
+| Wake-up to 0.1% in a follower | at most 2 us | 0.252 us | ss_cold | whole macro extracted | met | AH |
+| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.464 mA | tt | whole macro extracted | met | AH |
+| Model unity-gain frequency against the transistors | at most 10% | 1.72% | ss_cold | model against the whole macro extracted | met | AH |
+| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.696 mV | ff_hot | whole macro extracted | met | AH |
+| Follower tracking a triangle, power-down cycled | at most 5 mV | 0.96 mV | tt | whole macro extracted | met | AH |
+| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | whole macro extracted | met | AH |
+| Bias start-up, later of a 10 us ramp and a 100 ns step, inside the macro | at most 5 us | 0.372 us | ss_cold | whole macro extracted | met | AH |
+| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | whole macro extracted | met | AH |
+| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0137 uA | ff_hot | whole macro extracted | met | AH |
 
 The project adds rows of its own, which are listed below.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Highest supply current, vicm -0.1 V to VDD+0.1 V, output held at mid-supply | at most 0.8 mA | 0.723 mA | ff_hot, vicm VDD+0.1 V | whole macro extracted | met | AA |
-| Lowest unity-gain frequency, follower, vicm 0.1 V to VDD-0.1 V | at least 15 MHz | 19.12 MHz | ff_hot, vicm 0.1 V | whole macro extracted | met | AA |
-| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 60 deg | 66.2 deg | ff_hot, vicm 2.3 V | whole macro extracted | met | AA |
-| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.24 mV | ss_cold | whole macro extracted | met | AA |
-| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.65 mV | ss_cold | whole macro extracted | met | AA |
-| Macro follower settled error, each record from power-down | at most 5 mV | 0.699 mV | ff_hot | Magic's own extraction of the macro | met | AB |
-| Macro supply pieces apart from their pin, supply shorts | 0, 0 | 0, 0 | vdd and vss | drawn macro | met | AB |
-| Macro LU.b and wide-metal spacing violations | 0 | 0 | whole macro | drawn macro | met | AB |
-| Macro kit DRC errors, LVS, LEF check | 0, match, pass | 0, match, pass | whole macro | drawn macro | met | AB |
-| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.099 | ff_hot | extracted jerra_input | met | AB |
-| Summing stage current at its pins | 85 to 210 uA | 96.3 to 178.1 uA | ss_cold, ff_hot | extracted jerra_summing | met | AB |
-| Output stage quiescent current at its vdd pin | 130 to 450 uA | 168.9 to 361.5 uA | ss_cold, ff_hot | extracted jerra_output | met | AB |
-| Bias block supply current at its vdd pin | 15 to 45 uA | 18.8 to 34.6 uA | ss_cold, ff_hot | extracted jerra_bias | met | AB |
-| Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met | AB |
-| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 12.2 um | jerra_bias | drawn blocks and macro | met | AB |
-| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met | AB |
+| Highest supply current, vicm -0.1 V to VDD+0.1 V, output held at mid-supply | at most 0.8 mA | 0.722 mA | ff_hot, vicm VDD+0.1 V | whole macro extracted | met | AH |
+| Lowest unity-gain frequency, follower, vicm 0.1 V to VDD-0.1 V | at least 15 MHz | 19.12 MHz | ff_hot, vicm 0.1 V | whole macro extracted | met | AH |
+| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 60 deg | 66.1 deg | ff_hot, vicm 2.3 V | whole macro extracted | met | AH |
+| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.36 mV | tt | whole macro extracted | met | AH |
+| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.58 mV | ss_cold | whole macro extracted | met | AH |
+| Macro follower settled error, each record from power-down | at most 5 mV | 0.696 mV | ff_hot | Magic's own extraction of the macro | met | AI |
+| Macro supply pieces apart from their pin, supply shorts | 0, 0 | 0, 0 | vdd and vss | drawn macro | met | AI |
+| Macro LU.b and wide-metal spacing violations | 0 | 0 | whole macro | drawn macro | met | AI |
+| Macro kit DRC errors, LVS, LEF check | 0, match, pass | 0, match, pass | whole macro | drawn macro | met | AI |
+| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.099 | ff_hot | extracted jerra_input | met | AI |
+| Summing stage current at its pins | 85 to 210 uA | 96.2 to 177.9 uA | ss_cold, ff_hot | extracted jerra_summing | met | AI |
+| Output stage quiescent current at its vdd pin | 130 to 450 uA | 168.8 to 361.2 uA | ss_cold, ff_hot | extracted jerra_output | met | AI |
+| Bias core supply current at its vdd pin | 3 to 10 uA | 4.02 to 7.36 uA | ss_cold, ff_hot | extracted jerra_bias | met | AI |
+| A channel's own supply current asleep beside a running core, 85 C | at most 1 uA | 0.0078 uA | ff_hot | extracted jerra_channel_bias | met | AI |
+| Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met | AI |
+| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 15.65 um | jerra_bias | drawn blocks and macro | met | AI |
+| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met | AI |
 
-The margins work (design notes, sections 26 to 29) cut the supply current of the common-mode sweep at ff_hot from 0.945 mA to 0.723 mA and raised the lowest unity-gain frequency of the follower range from 14.6 MHz to 19.1 MHz, by a return at an eighth of the tail, a 2.7 kOhm zero resistor with 1.4 pF Miller capacitors, and class-AB stacks that set the output quiescent current a third lower. The output stage's quiescent-current range was recomputed for that current, so that it still catches a replica ratio off by a factor of 2. The planned flatter reference current was not built (design notes, section 28). The start-up bench times the bias inside the macro, with pd low and the real stages loading it. The highest unity-gain frequency of the common-mode sweep is 40.4 MHz, at ff_hot with vicm 2.3 V. The supply rejection at 1 MHz reads 32.9 dB to 35.6 dB and the input noise 144 nV/rtHz at 1 kHz at tt (run AD), both left to the later step for supply rejection and flicker noise. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the characterisation, the drawn blocks and the macro, and the model's figures beside the transistors'.
+The margins work (design notes, sections 26 to 29) cut the supply current of the common-mode sweep at ff_hot from 0.945 mA to 0.723 mA and raised the lowest unity-gain frequency of the follower range from 14.6 MHz to 19.1 MHz, by a return at an eighth of the tail, a 2.7 kOhm zero resistor with 1.4 pF Miller capacitors, and class-AB stacks that set the output quiescent current a third lower. The output stage's quiescent-current range was recomputed for that current, so that it still catches a replica ratio off by a factor of 2. The planned flatter reference current was not built (design notes, section 28). The start-up bench times the bias inside the macro, with pd low and the real stages loading it. The highest unity-gain frequency of the common-mode sweep is 40.3 MHz, at ff_hot with vicm 2.3 V. The supply rejection at 1 MHz reads 32.9 dB to 35.6 dB and the input noise 144 nV/rtHz at 1 kHz at tt (run AK), both left to the later step for supply rejection and flicker noise.
+
+The bias split (design notes, section 30) left one beta-multiplier core with its start-up in jerra_bias, which sends only its PMOS gate line pcore, and moved the copy of its current, the level shifts that rebuild vbp, vbpc, vbn and vbnc, and their park switches into jerra_channel_bias, so that one core can serve two channels. The unity-gain frequency, the phase margin and the supply current lie within 0.2% of run AA's at every corner. The bias start-up became faster (0.372 us at worst against 2.16 us), the wake-up 6 ns to 15 ns slower, and the offset sigmas moved by about one standard error of 30 samples as the fixed-seed draws fell on other devices. The core's supply-current row was recomputed for the core alone (3 uA to 10 uA), and a channel asleep beside a running core draws at most 7.8 nA at 85 C. The case of a running channel disturbed by the other's wake and sleep needs the dual and comes with it. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the characterisation, the drawn blocks and the macro, and the model's figures beside the transistors'.
 
 ## 4 Use
 
@@ -123,7 +132,7 @@ On a fresh machine with the tools of section 5, the two commands below install t
     python3 -m pip install pytest numpy gdstk matplotlib
     make test
 
-The default target builds the gm/ID tables into build/gmid/, draws every block and the macro into build/gds/, has Magic write the macro's abstract into build/lef/ and its extraction into build/extracted/, joins the bias's fingers in it, and runs every bench once at the typical corner, the benches side by side (about 3.5 minutes on 8 cores).
+The default target builds the gm/ID tables into build/gmid/, draws every block and the macro into build/gds/, has Magic write the macro's abstract into build/lef/ and its extraction into build/extracted/, joins the bias core's fingers in it, and runs every bench once at the typical corner, the benches side by side (about 3.5 minutes on 8 cores).
 
     make
 
