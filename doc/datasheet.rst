@@ -603,8 +603,8 @@ blocks are listed in the next table.
      - 15.65
    * - jerra_channel_bias
      - 51 x 30
-     - MP3 at the centre of the six MP4 units on one centroid, MN3 between
-       the MN4 units of the vbn mirror
+     - MP3 at the centre of the six MP4 units on one centroid, MN3 among
+       the three MN4 units of the vbn mirror
      - 9.4
    * - jerra_powerdown
      - 22 x 21

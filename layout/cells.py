@@ -165,6 +165,13 @@ def pcells(gdstk, units, block):
     return {name: found[f"{block}_{name}"] for name in units}
 
 
+def turned(box, x, y):
+    """A box of a unit placed at (x, y) after a quarter turn to the left,
+    as resistors lie on their side."""
+    x0, y0, x1, y1 = box
+    return (x - y1, y + x0, x - y0, y + x1)
+
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, heights, mos  # noqa: E402
+from cells import LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, heights, mos, turned  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Devices, drawn by the kit
@@ -134,22 +134,16 @@ PTAP_Y  = (0.0, 32.3)             # bottoms of the outer ring sides
 SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
 
 
-def rotated(box, x, y):
-    """A box of a cell placed at (x, y) after a quarter turn to the left."""
-    x0, y0, x1, y1 = box
-    return (x - y1, y + x0, x - y0, y + x1)
-
-
 def resistor(drawing):
     unit = drawing.units["r1"]
     drawing.place("r1", R1_X, R1_Y, rotation=math.pi / 2)
 
     # marker that Magic drops on its way back to GDS
     for box in unit["boxes"].get(LAYER["EXTBlock"], []):
-        drawing.rect("EXTBlock", *rotated(box, R1_X, R1_Y))
+        drawing.rect("EXTBlock", *turned(box, R1_X, R1_Y))
 
     # ndegen end up to the core's lower ndegen track, vss end down to the ring
-    left, right = sorted(rotated(box, R1_X, R1_Y) for box in unit["boxes"][LAYER["Metal1"]])
+    left, right = sorted(turned(box, R1_X, R1_Y) for box in unit["boxes"][LAYER["Metal1"]])
     ndegen = ROWS[0]["tracks"]["ndegen"]
     drawing.rect("Metal1", left[0], left[1], left[2], ndegen + PAD / 2)
     drawing.via1((left[0] + left[2]) / 2, ndegen)

@@ -8,7 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, mos  # noqa: E402
+from cells import LAYER, NMOS_DUMMY, PAD, PMOS_DUMMY, Drawing, mos, turned  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Devices, drawn by the kit
@@ -100,12 +100,6 @@ PTAP_Y  = (0.0, 27.6)             # bottoms of the outer ring sides
 SUPPLY_X = {"vdd": X_NTAP, "vss": X_PTAP}
 
 
-def rotated(box, x, y):
-    """A box of a cell placed at (x, y) after a quarter turn to the left."""
-    x0, y0, x1, y1 = box
-    return (x - y1, y + x0, x - y0, y + x1)
-
-
 def resistors(drawing):
     for name, x, y, left_net, right_net in RESISTORS:
         unit = drawing.units[name]
@@ -114,10 +108,10 @@ def resistors(drawing):
         # markers that Magic drops on its way back to GDS
         for layer in ("EXTBlock", "nSD"):
             for box in unit["boxes"].get(LAYER[layer], []):
-                drawing.rect(layer, *rotated(box, x, y))
+                drawing.rect(layer, *turned(box, x, y))
 
         # each end up to its track in metal1
-        pads = sorted(rotated(box, x, y) for box in unit["boxes"][LAYER["Metal1"]])
+        pads = sorted(turned(box, x, y) for box in unit["boxes"][LAYER["Metal1"]])
         for (x0, y0, x1, _), net in zip(pads, (left_net, right_net)):
             track = RESISTOR_TRACKS[net]
             drawing.rect("Metal1", x0, y0, x1, track + PAD / 2)

@@ -53,7 +53,7 @@ Every leaf is drawn by its own script in layout/, which places the kit's own PCe
 | jerra_summing | 68 x 68 | the top sources MP3 and MP4 and the mirror MN5 and MN6 common-centroid over two rows each, MND2 and MPD2 inside the MNC and MPC arrays, room for the dual's channel switches beside MP3 and MP4 |
 | jerra_output | 82 x 64 | MPO and MNO as rows of 35 unit fingers with their replicas MPD1 and MND1 at the centre, the two Miller capacitors below with their bottom plates on out |
 | jerra_bias | 113 x 34 | MN1 and MN2 of the K = 8 pair common-centroid, 36 units over two rows, the cascodes MN1C and MN2C side by side between dummies, the rppd resistor with its marker |
-| jerra_channel_bias | 51 x 30 | MP3 at the centre of the six MP4 units on one centroid, MN3 between the MN4 units of the vbn mirror, the rhigh resistors R3 and R4 with their markers, a Metal3 strap on every signal port |
+| jerra_channel_bias | 51 x 30 | MP3 at the centre of the six MP4 units on one centroid, MN3 among the three MN4 units of the vbn mirror, the rhigh resistors R3 and R4 with their markers, a Metal3 strap on every signal port |
 | jerra_powerdown | 22 x 21 | the two inverters in one row each |
 
 The macro jerra, 236 um x 142.8 um (0.0337 mm2), is drawn by layout/jerra.py, which places the six leaf drawings and wires the top nets with straight Metal4 and Metal5 tracks. The input stage sits at the left with inp and inn, the summing stage mirrored top to bottom in the middle, the output stage at the right with out, and the bias core, the channel's bias and the power-down buffer side by side above them. fp1 and fp2, and fn1 and fn2, run as matched pairs between vss shields, the channel's bias lines drop straight onto tracks above the summing stage with a vss shield beside each, pcore runs from the core to the channel's bias between two vss shields, and every block has its own supply straps down to the vdd and vss pins, two TopMetal1 stripes along the foot. Magic writes the abstract build/lef/jerra.lef (CLASS BLOCK) from the same GDS through layout/lef.tcl. The datasheet, section 8, gives the pins and how to place the macro, and doc/plots/jerra_layout.png its picture.
