@@ -41,7 +41,8 @@ on the whole macro's extraction unless stated. For the bias split (section
 30), run AH is ``signoff run signoff/jerra.toml``, run AI the leaves' and
 the macro's own configurations, run AJ ``make crossings``, run AK ``make
 characterise`` and run AL ``make curves`` with ``make records``, all at
-commit 132401e of 2026-12-25. Every other
+commit 132401e of 2026-12-25, and run AM, the sign-off of .ci/run on a
+clean clone of commit 0f59008, repeated every figure of runs AH and AI. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says which blocks were schematics.
 

@@ -79,6 +79,7 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | AJ | `make crossings` at commit 132401e, the four crossing corners, every row met (design notes, section 31) | whole macro, and each leaf's own extraction | 2026-12-25 |
 | AK | `make characterise` at commit 132401e, the datasheet's rejection, swing, step, supply-current and noise figures | whole macro, bias core fingers joined | 2026-12-25 |
 | AL | `make curves`, with `make records`, at commit 132401e, for the datasheet's curves and load table | whole macro, bias core fingers joined | 2026-12-25 |
+| AM | `.ci/run` on a clean clone of commit 0f59008 with an empty HOME, 19 min 22 s, 328 unit tests passed and verdict SIGNOFF PASS for all eight configurations in signoff/, every fault caught, every figure equal to runs AH and AI | whole macro, and each leaf's own extraction | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
