@@ -42,7 +42,10 @@ on the whole macro's extraction unless stated. For the bias split (section
 the macro's own configurations, run AJ ``make crossings``, run AK ``make
 characterise`` and run AL ``make curves`` with ``make records``, all at
 commit 132401e of 2026-12-25, and run AM, the sign-off of .ci/run on a
-clean clone of commit 0f59008, repeated every figure of runs AH and AI. Every other
+clean clone of commit 0f59008, repeated every figure of runs AH and AI.
+Run AN is ``signoff run signoff/jerra_bias.toml`` at commit 1a6191a, with
+the core's start-up row, and run AO the sign-off of .ci/run on a clean
+clone after it. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says which blocks were schematics.
 
@@ -1911,6 +1914,14 @@ core's own gate line. It carries Iu/4 when the core runs, four times the
 once the core runs. The planted dead start-up (the injector's gate on vss)
 was re-taken on the new schematic and drawing. It fails the core's own
 supply-current row in run AI and the wake-up and start-up rows in run AH.
+
+jerra_bias.toml also holds a start-up row of its own, bias_startup, since
+the core now starts alone at every release of pd: the core and the
+channel's lines it feeds within 2% of their running levels, at most the
+specification's 5 us for the bias start-up. A core that never starts
+prints no time, so the row fails. Run AN (``signoff run
+signoff/jerra_bias.toml`` at commit 1a6191a) reads 0.180, 0.190 and
+0.171 us at tt, ss_cold and ff_hot on the extracted core.
 
 The start-up became faster. Run AH reads 0.292, 0.372 and 0.192 us at tt,
 ss_cold and ff_hot, where run AA read 1.750, 2.156 and 0.656 us. The

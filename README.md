@@ -62,7 +62,7 @@ Every figure simulates the extraction of the whole macro, top-level wiring inclu
 
 ## 3 Results
 
-Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, with the bias split into a shared core and a channel's bias. Run AH is `signoff run signoff/jerra.toml` at commit 132401e of 2026-12-25 and run AI the six leaves' and the macro's own configurations at the same commit, each with the verdict SIGNOFF PASS, and run AM, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes, and runs AA to AG, of the margins work before the split, in the next table with the later ones.
+Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, with the bias split into a shared core and a channel's bias. Run AH is `signoff run signoff/jerra.toml` at commit 132401e of 2026-12-25, run AI the six leaves' and the macro's own configurations at the same commit and run AN the bias core's configuration with its start-up row at commit 1a6191a, each with the verdict SIGNOFF PASS, and run AO, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes, and runs AA to AG, of the margins work before the split, in the next table with the later ones.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
@@ -80,6 +80,7 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | AK | `make characterise` at commit 132401e, the datasheet's rejection, swing, step, supply-current and noise figures | whole macro, bias core fingers joined | 2026-12-25 |
 | AL | `make curves`, with `make records`, at commit 132401e, for the datasheet's curves and load table | whole macro, bias core fingers joined | 2026-12-25 |
 | AM | `.ci/run` on a clean clone of commit 0f59008 with an empty HOME, 19 min 22 s, 328 unit tests passed and verdict SIGNOFF PASS for all eight configurations in signoff/, every fault caught, every figure equal to runs AH and AI | whole macro, and each leaf's own extraction | 2026-12-25 |
+| AN | `signoff run signoff/jerra_bias.toml` at commit 1a6191a, with the core's start-up row, verdict SIGNOFF PASS, the dead start-up caught | extracted jerra_bias | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
@@ -117,6 +118,7 @@ The project adds rows of its own, which are listed below.
 | Summing stage current at its pins | 85 to 210 uA | 96.2 to 177.9 uA | ss_cold, ff_hot | extracted jerra_summing | met | AI |
 | Output stage quiescent current at its vdd pin | 130 to 450 uA | 168.8 to 361.2 uA | ss_cold, ff_hot | extracted jerra_output | met | AI |
 | Bias core supply current at its vdd pin | 3 to 10 uA | 4.02 to 7.36 uA | ss_cold, ff_hot | extracted jerra_bias | met | AI |
+| Bias core start-up after the release of pd, the channel's lines within 2% | at most 5 us | 0.190 us | ss_cold | extracted jerra_bias | met | AN |
 | A channel's own supply current asleep beside a running core, 85 C | at most 1 uA | 0.0078 uA | ff_hot | extracted jerra_channel_bias | met | AI |
 | Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met | AI |
 | LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 15.65 um | jerra_bias | drawn blocks and macro | met | AI |
