@@ -44,8 +44,8 @@ characterise`` and run AL ``make curves`` with ``make records``, all at
 commit 132401e of 2026-12-25, and run AM, the sign-off of .ci/run on a
 clean clone of commit 0f59008, repeated every figure of runs AH and AI.
 Run AN is ``signoff run signoff/jerra_bias.toml`` at commit 1a6191a, with
-the core's start-up row, and run AO the sign-off of .ci/run on a clean
-clone after it. Every other
+the core's start-up row, and run AO, the sign-off of .ci/run on a clean
+clone of commit 5acaf14, repeated every figure of runs AH, AI and AN. Every other
 figure names the bench and corner that made it, run with ``signoff sim``,
 and says which blocks were schematics.
 

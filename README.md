@@ -81,6 +81,7 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | AL | `make curves`, with `make records`, at commit 132401e, for the datasheet's curves and load table | whole macro, bias core fingers joined | 2026-12-25 |
 | AM | `.ci/run` on a clean clone of commit 0f59008 with an empty HOME, 19 min 22 s, 328 unit tests passed and verdict SIGNOFF PASS for all eight configurations in signoff/, every fault caught, every figure equal to runs AH and AI | whole macro, and each leaf's own extraction | 2026-12-25 |
 | AN | `signoff run signoff/jerra_bias.toml` at commit 1a6191a, with the core's start-up row, verdict SIGNOFF PASS, the dead start-up caught | extracted jerra_bias | 2026-12-25 |
+| AO | `.ci/run` on a clean clone of commit 5acaf14 with an empty HOME, 19 min 12 s, 328 unit tests passed and verdict SIGNOFF PASS for all eight configurations in signoff/, every fault caught, every figure equal to runs AH, AI and AN | whole macro, and each leaf's own extraction | 2026-12-25 |
 
 The rows of the specification and their figures are given in the next table.
 
