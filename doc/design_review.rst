@@ -410,7 +410,7 @@ and U again.
      - major
      - The Makefile states the chain from the five leaf GDS, jerra.py and
        cells.py to the macro's GDS, its LEF and its extraction, and from
-       ip/*.spice and fingers.py to the joined netlist. Every fault's build
+       ``ip/*.spice`` and fingers.py to the joined netlist. Every fault's build
        remakes the chain with make -B.
      - Run T, dead_startup, dead_startup_step and miller_tenth caught on
        the macro. Run S, output_vss_strap_cut and crossed_folding_tracks
