@@ -158,7 +158,7 @@ LANDINGS = [
     ("pd",    10.5, 116.0,  "Metal3", "Metal4"),
 ]
 
-# Every vss shield is tied to a vss ring side of the input stage.
+# The vss shields of the channel's tracks are tied to a vss ring side of the input stage.
 # The shields of pcore are tied to the bias core's right ring side.
 SHIELD_TIES = [(2.0, 65.2), (2.0, 67.6)] + [(73.0, y) for y in
                                             (45.2, 47.6, 83.2, 85.6, 98.4, 100.0, 101.6, 103.2, 104.8)] \
