@@ -21,8 +21,9 @@ all: tables layout typical
 tables:
 	$(PYTHON) sizing/gmid.py build
 
-# drawn blocks, built from source
-CELLS := jerra_input jerra_summing jerra_output jerra_bias jerra_channel_bias jerra_powerdown
+# drawn blocks, built from source, the dual's power-down join among them
+CELLS := jerra_input jerra_summing jerra_output jerra_bias jerra_channel_bias jerra_powerdown \
+         jerra_pdjoin
 
 layout: build/gds/jerra.gds build/lef/jerra.lef build/extracted/jerra.joined.spice
 

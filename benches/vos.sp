@@ -21,7 +21,11 @@ xdut  vdd 0 inp out out pd jerra
 
 .control
 save v(inp) v(out)
-tran 50n 4u
+* The channel's bias comes up on a 0.5 us ramp, and the summing stage
+* wakes in a few ns somewhere along it. With the default step ngspice
+* stepped over that edge in a few mismatch samples at ss_cold and stopped
+* on a step too small, so the step is held to 20 ns.
+tran 50n 4u 0 20n
 meas tran vout avg v(out) from=3.5u to=4u
 meas tran vin  avg v(inp) from=3.5u to=4u
 let vos_mv = 1e3*(vout - vin)

@@ -21,7 +21,7 @@ from cells import Drawing  # noqa: E402
 # The bias core and the channel's bias stand side by side on one foot above
 # the input stage, the channel's bias over the summing stage's right end,
 # so that its lines drop straight onto the channel's tracks and pcore runs
-# 46 um between them.
+# 30 um between them.
 LEAVES = {
     #           cell                   x       y     mirrored
     "xin":    ("jerra_input",         37.5,   21.8,  False),
@@ -84,9 +84,9 @@ PATHS = [
     ("pdx_b", "Metal4", [(12.0, 96.8), (226.75, 96.8)]),
 
     # the core's pcore into the channel's bias, vss on both sides
-    ("pcore", "Metal4", [(118.0, 126.5), (164.0, 126.5)]),
-    ("vss",   "Metal4", [(117.5, 125.7), (164.5, 125.7)]),
-    ("vss",   "Metal4", [(117.5, 127.3), (164.5, 127.3)]),
+    ("pcore", "Metal4", [(118.0, 131.5), (148.5, 131.5)]),
+    ("vss",   "Metal4", [(117.5, 130.7), (149.5, 130.7)]),
+    ("vss",   "Metal4", [(117.5, 132.3), (149.5, 132.3)]),
 
     # drops from the channel's bias onto the channel's tracks
     ("vbp",   "Metal5", [(165.0, 114.0), (165.0, 99.2)]),
@@ -109,7 +109,7 @@ PATHS = [
 
     # power-down lines up into the bias core and the channel's bias
     ("pdx",   "Metal5", [(89.08, 97.6), (89.08, 126.3)]),
-    ("pdx_b", "Metal5", [(120.0, 96.8), (120.0, 131.0)]),
+    ("pdx_b", "Metal5", [(120.0, 96.8), (120.0, 127.0)]),
     ("pdx",   "Metal5", [(169.0, 97.6), (169.0, 114.0)]),
     ("pdx_b", "Metal5", [(170.0, 96.8), (170.0, 114.0)]),
 
@@ -135,7 +135,7 @@ LANDINGS = [
     ("pd1",  150.0,  68.0,  "Metal4", "Metal5"), ("pd1", 192.9, 68.0, "Metal2", "Metal4"),
     ("nd1",  123.6,  73.5,  "Metal2", "Metal4"), ("nd1", 152.0, 73.5, "Metal4", "Metal5"),
     ("nd1",  152.0,  50.5,  "Metal4", "Metal5"), ("nd1", 192.9, 50.5, "Metal2", "Metal4"),
-    ("pcore", 118.0, 126.5, "Metal3", "Metal4"), ("pcore", 164.0, 126.5, "Metal3", "Metal4"),
+    ("pcore", 118.0, 131.5, "Metal3", "Metal4"), ("pcore", 148.5, 131.5, "Metal3", "Metal4"),
     ("vbp",  165.0, 114.0,  "Metal3", "Metal5"), ("vbp",  165.0, 99.2, "Metal4", "Metal5"),
     ("vbpc", 166.0, 114.0,  "Metal3", "Metal5"), ("vbpc", 166.0, 100.8, "Metal4", "Metal5"),
     ("vbnc", 167.0, 114.0,  "Metal3", "Metal5"), ("vbnc", 167.0, 104.0, "Metal4", "Metal5"),
@@ -150,7 +150,7 @@ LANDINGS = [
     ("pdx",  228.6,  49.9,  "Metal2", "Metal4"),
     ("pdx_b", 226.75, 96.8, "Metal4", "Metal5"), ("pdx_b", 226.75, 64.5, "Metal2", "Metal5"),
     ("pdx",  89.08,  97.6,  "Metal4", "Metal5"), ("pdx",  89.08, 126.3, "Metal2", "Metal5"),
-    ("pdx_b", 120.0, 96.8,  "Metal4", "Metal5"), ("pdx_b", 120.0, 131.0, "Metal3", "Metal5"),
+    ("pdx_b", 120.0, 96.8,  "Metal4", "Metal5"), ("pdx_b", 120.0, 127.0, "Metal3", "Metal5"),
     ("pdx",  169.0,  97.6,  "Metal4", "Metal5"), ("pdx",  169.0, 114.0, "Metal3", "Metal5"),
     ("pdx_b", 170.0, 96.8,  "Metal4", "Metal5"), ("pdx_b", 170.0, 114.0, "Metal3", "Metal5"),
     ("pdx",   13.5, 111.7,  "Metal3", "Metal5"), ("pdx",   13.5, 97.6, "Metal4", "Metal5"),
@@ -162,7 +162,7 @@ LANDINGS = [
 # The shields of pcore are tied to the bias core's right ring side.
 SHIELD_TIES = [(2.0, 65.2), (2.0, 67.6)] + [(73.0, y) for y in
                                             (45.2, 47.6, 83.2, 85.6, 98.4, 100.0, 101.6, 103.2, 104.8)] \
-    + [(138.5, 125.7), (138.5, 127.3)]
+    + [(138.5, 130.7), (138.5, 132.3)]
 
 # ---------------------------------------------------------------------------
 # Supplies
@@ -183,7 +183,7 @@ STRAPS = [
     ("vdd", 77.0, 127.7,  "Metal5"),
     # channel's bias, down over the summing stage's right end
     ("vss", 143.5, 109.5, "Metal5"),
-    ("vdd", 146.5, 123.9, "Metal5"),
+    ("vdd", 146.5, 148.0, "Metal5"),
     # output stage, vdd under its Miller capacitors on Metal4
     ("vss", 170.0, 11.0,  "Metal5"), ("vss", 218.0, 11.0, "Metal5"),
     ("vdd", 202.0, 57.3,  "Metal4"), ("vdd", 210.0, 57.3, "Metal4"),

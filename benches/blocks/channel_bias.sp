@@ -1,6 +1,6 @@
 Jerra channel bias block bench, a channel asleep and waking beside a running core
 * ---------------------------------------------------------------------------
-* channel_bias.sp   sleeping channel current and line wake-up, at its ports
+* channel_bias.sp   sleeping channel current, line wake-up, pcore steps
 * ---------------------------------------------------------------------------
 .include ip/jerra_powerdown.spice
 .include ip/jerra_bias.spice
@@ -16,10 +16,10 @@ vmch   vdd   vddch 0
 vmid   mid   0     {vdd/2}
 
 * ================================================================ power-down
-* The core runs throughout. The channel sleeps until 3 us, 5 ns edge,
-* 100 Ohm source.
+* The core runs throughout. The channel sleeps until 3 us and again from
+* 6 us, 5 ns edges, 100 Ohm source.
 vpdc   pdc   0     0
-vpd    pdin  0     pwl(0 {vdd} 3u {vdd} 3.005u 0)
+vpd    pdin  0     pwl(0 {vdd} 3u {vdd} 3.005u 0 6u 0 6.005u {vdd})
 rpd    pdin  pd    100
 
 xpdc   vdd 0 pdc pdxc pdxc_b jerra_powerdown
@@ -53,7 +53,7 @@ cw8    nd1   0     10f
 .save v(vdd) v(pdx) v(pcore) v(vbp) v(vbpc) v(vbn) v(vbnc) i(vmch) i(vdd)
 
 .control
-tran 1n 8u 0 2n
+tran 1n 7.2u 0 1n
 
 * ================================================================ asleep
 meas tran isleep    avg i(vmch)    from=2.5u to=2.95u
@@ -61,12 +61,12 @@ meas tran itotal    avg i(vdd)     from=2.5u to=2.95u
 meas tran pcore_v   avg v(pcore)   from=2.5u to=2.95u
 
 * ================================================================ running
-meas tran vdd_v     avg v(vdd)     from=7.8u to=8u
-meas tran vbp_v     avg v(vbp)     from=7.8u to=8u
-meas tran vbpc_v    avg v(vbpc)    from=7.8u to=8u
-meas tran vbn_v     avg v(vbn)     from=7.8u to=8u
-meas tran vbnc_v    avg v(vbnc)    from=7.8u to=8u
-meas tran irun      avg i(vmch)    from=7.8u to=8u
+meas tran vdd_v     avg v(vdd)     from=5.8u to=5.99u
+meas tran vbp_v     avg v(vbp)     from=5.8u to=5.99u
+meas tran vbpc_v    avg v(vbpc)    from=5.8u to=5.99u
+meas tran vbn_v     avg v(vbn)     from=5.8u to=5.99u
+meas tran vbnc_v    avg v(vbnc)    from=5.8u to=5.99u
+meas tran irun      avg i(vmch)    from=5.8u to=5.99u
 
 * ================================================================ wake
 * from the 50% point of the channel's pdx, vbp and vbpc judged as their
@@ -79,7 +79,18 @@ let out_pc = abs(v(vdd) - v(vbpc) - vsg_pc) gt 0.02 * vsg_pc
 let out_n  = abs(v(vbn)  - vbn_v)  gt 0.02 * vbn_v
 let out_nc = abs(v(vbnc) - vbnc_v) gt 0.02 * vbnc_v
 let unsettled = (out_p + out_pc + out_n + out_nc) gt 0
-let t_last = vecmax(time * unsettled)
+let t_last = vecmax(time * unsettled * (time lt 5.99u))
+
+* ================================================================ pcore steps
+* The largest excursion of the shared line from its running level through
+* each edge, from 10 ns before the edge to 1 us after it, past the end of
+* the copy's switch ramp.
+meas tran pcore_wake  avg v(pcore) from=2.79u to=2.99u
+meas tran pcore_sleep avg v(pcore) from=5.79u to=5.99u
+let dev_wake  = abs(v(pcore) - pcore_wake)
+let dev_sleep = abs(v(pcore) - pcore_sleep)
+meas tran step_wake  max dev_wake  from=2.99u to=4u
+meas tran step_sleep max dev_sleep from=5.99u to=7u
 
 * ================================================================ figures
 * The core's own current is the total less the channel's, and the sleeping
@@ -99,7 +110,11 @@ else
   let idd_sleep_ua = isleep * 1e6
   echo "idd_sleep_ua = $&idd_sleep_ua"
 end
-if t_last ge 7.8u
+let pcore_step_wake_mv  = step_wake * 1e3
+let pcore_step_sleep_mv = step_sleep * 1e3
+echo "pcore_step_wake_mv = $&pcore_step_wake_mv"
+echo "pcore_step_sleep_mv = $&pcore_step_sleep_mv"
+if t_last ge 5.8u
   echo "channel_bias: lines not settled at the end of the run"
 else
   let t_lines_us = (t_last - t_pdx) * 1e6
