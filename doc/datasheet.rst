@@ -94,10 +94,12 @@ them. Their topologies are given in the next table.
        sends only its PMOS gate line pcore, so that one core can serve more
        than one channel.
    * - jerra_channel_bias
-     - One PMOS copy of the core current on pcore, switched in its drain,
-       NMOS and PMOS diodes with rhigh level shifts that rebuild vbn, vbnc,
-       vbp and vbpc, and switches that park those lines at the rails while
-       the channel sleeps.
+     - One PMOS copy of half the core current on pcore, switched in its
+       drain by a weak switch that turns over on a 0.5 us ramp pulled by a
+       current from the core, so that a wake or a sleep of the channel
+       leaves pcore still, NMOS and PMOS diodes with rhigh level shifts that
+       rebuild vbn, vbnc, vbp and vbpc, and switches that park those lines
+       at the rails while the channel sleeps.
    * - jerra_input
      - PMOS pair with tail MPT and steering PMOS MPS in one n-well at vdd,
        steering level VSTEER from a PMOS diode, 1:1 NMOS steering mirror,
@@ -113,6 +115,11 @@ them. Their topologies are given in the next table.
        resistors, and power-down gate clamps.
    * - jerra_powerdown
      - Two HV inverters that buffer pd into pdx and pdx_b.
+   * - jerra_pdjoin
+     - For Jerra dual, not placed in Jerra. A NAND of both channels'
+       buffered power-down, a starved pull-up on a gate capacitor that lets
+       the shared core sleep only after both channels have slept for at
+       least 20 ns, and two inverters that give the core's pdx and pdx_b.
 
 4 Electrical characteristics
 ============================
@@ -123,11 +130,11 @@ maximum are taken over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs), and the
 typical figure is the one at tt. Every figure comes from the transistors of
 the extraction of the whole drawn macro, top-level wiring included, with
-the bias core's parallel fingers joined into devices. Run AH is ``signoff
-run signoff/jerra.toml`` on that extraction at commit 132401e of
-2026-12-25, with the verdict SIGNOFF PASS. The supply current at every
+the bias core's parallel fingers joined into devices. Run AP is ``signoff
+run signoff/jerra.toml`` on that extraction at commit 9e6c286 of
+2026-12-26, with the verdict SIGNOFF PASS. The supply current at every
 corner is the final supply current of its wake-up bench. The steering
-handover is the model's (run AH, model bench).
+handover is the model's (run AP, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -143,44 +150,44 @@ handover is the model's (run AH, model bench).
      - Run
    * - Unity-gain frequency
      - follower loop gain
-     - 25.94
-     - 29.47
-     - 33.46
+     - 25.75
+     - 29.22
+     - 33.11
      - MHz
      - >= 15
-     - AH
+     - AP
    * - Phase margin
      - vicm 0.3 V, mid-supply, VDD-0.3 V
-     - 70.3
+     - 70.4
      - 85.7
      - 94.2
      - deg
      - >= 55
-     - AH
+     - AP
    * - Phase margin, common-mode sweep
      - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, worst point
-     - 66.1
+     - 66.2
      - 74.7
      - 80.7
      - deg
      - >= 60
-     - AH
+     - AP
    * - Unity-gain frequency, common-mode sweep
      - vicm 0.1 V to VDD-0.1 V in 0.1 V steps, lowest point
-     - 19.12
-     - 21.03
-     - 21.03
+     - 18.99
+     - 20.92
+     - 20.92
      - MHz
      - >= 15
-     - AH
+     - AP
    * - Open-loop gain
      - at 10 Hz
-     - 76.7
+     - 76.8
      - 90.5
      - 98.0
      - dB
      - >= 70
-     - AH
+     - AP
    * - Systematic offset shift
      - vicm -0.1 V to VDD+0.1 V, nominal devices
      - 0.036
@@ -188,63 +195,63 @@ handover is the model's (run AH, model bench).
      - 0.205
      - mV
      - <= 1.5
-     - AH
+     - AP
    * - Offset sigma
      - 30 mismatch samples, mid-supply
-     - 1.28
-     - 1.34
-     - 1.34
+     - 1.14
+     - 1.24
+     - 1.25
      - mV
      - <= 3
-     - AH
+     - AP
    * - Offset sigma, PMOS pair
      - 30 samples, vicm 0.3 V
-     - 1.34
-     - 1.36
-     - 1.36
+     - 1.24
+     - 1.26
+     - 1.27
      - mV
      - <= 3
-     - AH
+     - AP
    * - Offset sigma, NMOS pair
      - 30 samples, vicm VDD-0.3 V
-     - 1.51
-     - 1.54
-     - 1.58
+     - 1.48
+     - 1.48
+     - 1.49
      - mV
      - <= 3
-     - AH
+     - AP
    * - Supply current
      - 3.0 V, 27 C, tt only
      -
-     - 0.464
+     - 0.460
      -
      - mA
      - <= 0.8
-     - AH
+     - AP
    * - Supply current, every corner
      - mid-supply
-     - 0.323
-     - 0.464
-     - 0.641
+     - 0.321
+     - 0.460
+     - 0.635
      - mA
      -
-     - AH
+     - AP
    * - Supply current, common-mode sweep
      - highest from vicm -0.1 V to VDD+0.1 V, output held at mid-supply
-     - 0.364
-     - 0.524
-     - 0.722
+     - 0.361
+     - 0.520
+     - 0.715
      - mA
      - <= 0.8
-     - AH
+     - AP
    * - Follower settled error
      - vicm 0.2 V, mid-supply, VDD-0.2 V
      - 0.048
-     - 0.126
-     - 0.696
+     - 0.125
+     - 0.681
      - mV
      - <= 5
-     - AH
+     - AP
    * - Follower tracking error
      - triangle over the handover, power-down cycled, tt only
      -
@@ -252,15 +259,15 @@ handover is the model's (run AH, model bench).
      -
      - mV
      - <= 5
-     - AH
+     - AP
    * - Steering handover
      - vicm of equal pair currents
-     - 1.451
-     - 1.716
-     - 2.268
+     - 1.452
+     - 1.718
+     - 2.270
      - V
      -
-     - AH
+     - AP
 
 The model's unity-gain frequency is compared with the transistors' at each
 corner in section 9.
@@ -269,8 +276,8 @@ corner in section 9.
 ================
 
 The curves below come from ``make curves`` (benches/curves/) on the
-transistors of the whole macro's extraction (run AL, commit 132401e of
-2026-12-25), at tt unless the legend names the corner, and were drawn by
+transistors of the whole macro's extraction (run AR, commit 9e6c286 of
+2026-12-26), at tt unless the legend names the corner, and were drawn by
 benches/curves/plot.py. The model's offset comes from ``make records`` of
 the same run.
 
@@ -297,7 +304,10 @@ the same run.
 
 The figures and curves of this section come from ``make characterise`` on
 the transistors of the whole macro's extraction (run AK, commit 132401e of
-2026-12-25). Every bench is a unity follower with the load of 10 pF in
+2026-12-25), on the design before the channel's copy was halved and put on
+its switch ramp (design notes, section 32). Its currents were about 1%
+higher and its wake about 0.5 us faster, and the characterisation was not
+run again. Every bench is a unity follower with the load of 10 pF in
 parallel with 10 kOhm to mid-supply. The supply and common-mode rejection
 is given in the next table, with the input at mid-supply unless stated.
 PSRR is the gain from the input to out over the gain from an ac source in
@@ -525,12 +535,12 @@ their rails and the output is high-impedance. The figures are listed below.
      - Run
    * - Wake-up
      - follower at mid-supply, pd release to within 0.1%
-     - 0.205
-     - 0.226
-     - 0.252
+     - 0.690
+     - 0.785
+     - 0.785
      - us
      - <= 2
-     - AH
+     - AP
    * - Output leakage
      - pd high
      - 0.0071
@@ -538,24 +548,24 @@ their rails and the output is high-impedance. The figures are listed below.
      - 5.04
      - nA
      - <= 100
-     - AH
+     - AP
    * - Bias start-up
      - later of a 10 us ramp and a 100 ns supply step, inside the macro
        with pd low
-     - 0.192
-     - 0.292
-     - 0.372
+     - 0.725
+     - 0.952
+     - 1.198
      - us
      - <= 5
-     - AH
+     - AP
    * - Supply current in power-down (stretch)
      - 85 C
-     - 0.0085
-     - 0.0096
-     - 0.0137
+     - 0.0126
+     - 0.0169
+     - 0.0169
      - uA
      - <= 1
-     - AH
+     - AP
 
 .. figure:: plots/jerra_wakeup.png
 
@@ -567,9 +577,9 @@ their rails and the output is high-impedance. The figures are listed below.
 Every leaf is drawn by its own script in layout/ from the kit's PCells,
 with dummies at the ends of every matched row, a substrate ring and an
 n-well ring inside the block, and every port labelled on metal. Each block
-passes the kit's DRC and LVS and its own configuration in run AI (``signoff
-run`` of each leaf's configuration and of the macro's, commit 132401e of
-2026-12-25). The macro that holds them is described in section 8. The
+passes the kit's DRC and LVS and its own configuration in run AQ (``signoff
+run`` of each leaf's configuration and of the macro's, commit 9e6c286 of
+2026-12-26). The macro that holds them is described in section 8. The
 blocks are listed in the next table.
 
 .. list-table::
@@ -602,14 +612,20 @@ blocks are listed in the next table.
        rows, the cascodes MN1C and MN2C side by side between dummies
      - 15.65
    * - jerra_channel_bias
-     - 51 x 30
-     - MP3 at the centre of the six MP4 units on one centroid, MN3 among
-       the three MN4 units of the vbn mirror
-     - 9.4
+     - 71 x 43
+     - MN3's two series units among the three MN4 units of the vbn mirror,
+       MP3 and MPR at the left ends of their rows beside the pcore strap,
+       which runs between two vss straps, the ramp's cap_cmim right of the
+       rings
+     - 18.4
    * - jerra_powerdown
      - 22 x 21
      - none
      - 4.0
+   * - jerra_pdjoin
+     - 23 x 30
+     - none
+     - 4.8
 
 .. figure:: plots/jerra_input_layout.png
 
@@ -635,13 +651,17 @@ blocks are listed in the next table.
 
    The drawn jerra_powerdown.
 
+.. figure:: plots/jerra_pdjoin_layout.png
+
+   The drawn jerra_pdjoin, the power-down join of Jerra dual.
+
 8 Placing the macro
 ===================
 
 The macro jerra is drawn by layout/jerra.py, which places the six leaves
 and wires them on Metal4 and Metal5. Magic writes its abstract,
 build/lef/jerra.lef (CLASS BLOCK), from the same GDS. The outline is
-236 um x 142.8 um (0.0337 mm2), with the origin at its lower left corner.
+236 um x 151.8 um (0.0358 mm2), with the origin at its lower left corner.
 The pins are listed below. Each pin's rated current is its width times
 the DC current density that the kit's technology LEF gives its layer
 (2 mA/um for Metal4 and Metal5, 15 mA/um for TopMetal1). The out pin
@@ -755,7 +775,7 @@ gain, the poles and the Miller zero, the unity-gain frequency and phase
 margin as the crossover of the full transfer function, the input noise and
 the offset sigma. Its parameters come from simulations of the macro's own
 extraction at the same corner (model/bench.py). The model and the
-transistors of run AH are compared in the next table.
+transistors of run AP are compared in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -768,55 +788,57 @@ transistors of run AH are compared in the next table.
      - ff_hot model
      - ff_hot transistors
    * - Unity-gain frequency (MHz)
-     - 29.23
-     - 29.47
-     - 25.49
-     - 25.94
-     - 33.17
-     - 33.46
+     - 29.07
+     - 29.22
+     - 25.40
+     - 25.75
+     - 32.98
+     - 33.11
    * - Phase margin at mid-supply (deg)
-     - 85.0
+     - 84.9
      - 85.7
      - 88.0
      - 89.5
      - 81.1
      - 79.8
    * - Open-loop gain (dB)
-     - 90.42
-     - 90.49
-     - 98.40
-     - 97.96
-     - 75.67
-     - 76.68
+     - 90.44
+     - 90.51
+     - 98.39
+     - 97.95
+     - 75.75
+     - 76.76
    * - Offset shift (mV)
-     - 0.057
+     - 0.058
      - 0.072
      - 0.027
      - 0.036
-     - 0.130
+     - 0.133
      - 0.205
    * - Offset sigma at mid-supply (mV)
      - 1.40
+     - 1.24
      - 1.34
-     - 1.34
-     - 1.28
+     - 1.14
      - 1.40
-     - 1.33
+     - 1.25
    * - Input noise at 100 kHz (nV/rtHz)
-     - 18.20
-     - 18.07
-     - 15.93
-     - 16.13
-     - 19.53
-     - 18.51
+     - 18.23
+     - 18.09
+     - 15.95
+     - 16.16
+     - 19.56
+     - 18.54
 
-The unity-gain frequency agrees within 1.8% at every corner, against the
-10% of the specification. The model's offset shift reads 20% to 37% low
+The unity-gain frequency agrees within 1.4% at every corner, against the
+10% of the specification. The model's offset shift reads 20% to 35% low
 because it weights each pair's offset at mid-supply, while the
 transistors' offset also drifts across each pair's own range. Its offset
-sigma reads 5% high, because the extracted blocks are one instance
+sigma reads 12% to 17% high, because the extracted blocks are one instance
 a finger and average the kit's per-instance width and length offsets,
-which the model's area law leaves out.
+which the model's area law leaves out. A sigma of 30 samples has a
+standard error of about 13%, and the transistors' figure moved by about
+that much with every new order of the fixed-seed draws.
 
 10 Application notes
 ====================
@@ -826,7 +848,7 @@ which the model's area law leaves out.
 
 The model and a spot check on the transistors give the figures below at tt
 and mid-supply against the load capacitance, with 10 kOhm in parallel (run
-AL, ``make records`` on the whole macro's extraction). The phase margin
+AR, ``make records`` on the whole macro's extraction). The phase margin
 falls to 55 deg near 40 pF, so the macro is specified for 10 pF. At 20 pF
 the transistors read 63.3 deg with vicm at VDD-0.3 V.
 
@@ -838,27 +860,27 @@ the transistors read 63.3 deg with vicm at VDD-0.3 V.
      - Phase margin (deg)
      - Source
    * - 10
-     - 29.23
-     - 85.0
+     - 29.07
+     - 84.9
      - model
    * - 20
-     - 25.41
+     - 25.30
      - 69.9
      - model
    * - 20
-     - 25.53
+     - 25.34
      - 70.8
      - transistors, ac with cload 20 pF
    * - 30
-     - 22.38
-     - 60.6
+     - 22.29
+     - 60.5
      - model
    * - 50
-     - 18.43
+     - 18.36
      - 49.4
      - model
    * - 100
-     - 13.63
+     - 13.58
      - 36.4
      - model
 
@@ -876,30 +898,31 @@ of 1.10 (gm_spread of signoff/jerra_input.toml, run AI).
 Near the rails the follower's unity-gain frequency falls, because the
 output device at that rail carries the load current with only 0.1 V across
 it and leaves saturation. Over the follower range from 0.1 V to
-VDD-0.1 V the lowest unity-gain frequency reads 21.0 MHz at tt, 19.7 MHz at
-ss_cold and 19.1 MHz at ff_hot (run AH), and 15.1 MHz at the crossing
-ff_hot_wcs, the lowest of any corner (run AJ, design notes section 31).
+VDD-0.1 V the lowest unity-gain frequency reads 20.9 MHz at tt, 19.6 MHz at
+ss_cold and 19.0 MHz at ff_hot (run AP), and 15.1 MHz at the crossing
+ff_hot_wcs, the lowest of any corner (run AJ, design notes section 31,
+before the copy of section 32 was halved).
 
 10.3 Supply current
 -------------------
 
 The supply current is specified at 3.0 V, 27 C and tt, where it reads
-0.464 mA (run AH). At mid-supply it reads 0.323 mA at ss_cold and
-0.641 mA at ff_hot (run AH, final supply current of the wake-up bench).
+0.460 mA (run AP). At mid-supply it reads 0.321 mA at ss_cold and
+0.635 mA at ff_hot (run AP, final supply current of the wake-up bench).
 
 The current rises where the NMOS pair conducts, because the steered tail
 then also flows in the NMOS pair and in the return to the top folding
 nodes. With the output held at mid-supply by the offset bench's servo, the
 highest supply current over the common-mode sweep from -0.1 V to
-VDD+0.1 V reads 0.524 mA at tt, 0.364 mA at ss_cold and 0.722 mA at
-ff_hot, each at vicm VDD+0.1 V (run AH, the project's row
+VDD+0.1 V reads 0.520 mA at tt, 0.361 mA at ss_cold and 0.715 mA at
+ff_hot, each at vicm VDD+0.1 V (run AP, the project's row
 supply_current_sweep, at most 0.8 mA). A follower draws more than this
 near the rails, since its output then drives the 10 kOhm load.
 
 11 Stretch rows
 ===============
 
-The two stretch rows are met at every corner, as listed below (run AH).
+The two stretch rows are met at every corner, as listed below (run AP).
 
 .. list-table::
    :header-rows: 1
@@ -911,11 +934,11 @@ The two stretch rows are met at every corner, as listed below (run AH).
      - Max
    * - Input noise at 100 kHz
      - 20 nV/rtHz
-     - 16.13
-     - 18.07
-     - 18.51
+     - 16.16
+     - 18.09
+     - 18.54
    * - Power-down supply current at 85 C
      - 1 uA
-     - 0.0085 uA
-     - 0.0096 uA
-     - 0.0137 uA
+     - 0.0126 uA
+     - 0.0169 uA
+     - 0.0169 uA

@@ -2214,3 +2214,378 @@ crossings at 85 C and 2.7 V (0.257 us against 0.214 us at ss_hot_low,
 follower sweep is still 15.1 MHz at ff_hot_wcs, and the lowest phase
 margin of any crossing 65.1 deg at ff_hot_low. The core's current keeps
 inside its 3 uA to 10 uA at every crossing.
+
+32 A quiet shared bias line
+===========================
+
+In the dual, both channels' copies of Iu hang on the core's gate line
+pcore, and one channel may wake or sleep while the other runs (design
+review, section 8, case D6). While its channel slept, the copy MP3 of
+section 30 kept its gate on pcore with MP3S holding its drain at vdd, so it
+rested in triode with its channel formed. When MP3S closed, MP3 entered
+saturation, and the change of its gate charge landed on pcore. The budget
+is 2 mV on pcore at a wake and at a sleep (architecture, section 14), and
+the copy must still stop while its channel sleeps, for the sleeping
+channel's 1 uA row.
+
+benches/blocks/channel_bias.sp now sleeps the channel again at 6 us and
+prints the largest excursion of pcore from its level before each edge,
+from 10 ns before the edge to 1 us after it. That is twice the 500 ns
+first planned, because the new copy switch takes up to 1 us to turn
+over. jerra_channel_bias.toml holds both figures at 2 mV at the three
+corners (rows pcore_step_wake and pcore_step_sleep). On the landed leaf's
+extraction the review read 38, 29 and 49 mV at a wake and 35, 29 and
+44 mV at a sleep at tt, ss_cold and ff_hot (case D6). ``signoff sim`` of
+the bench with the sleep edge on commit 50306ab, tt at 85 C, read 43.5 and
+38.9 mV on the extraction and 52.7 and 42.2 mV on the schematic.
+
+Where the charge comes from
+---------------------------
+
+A deck with MP3 alone, its gate on an ideal 2.0 V source at tt and its
+drain switched from vdd onto a resistor at its running voltage, gives the
+charge that the source delivers at a wake (``ngspice -b``, not kept). It
+grows with the gate area, about 0.43 fC per um2, and hardly with the drain
+swing: 5.2 fC for 6u/2u, 2.7 fC for 3u/2u, 0.9 fC for 1u/2u and 6.5 fC for
+3u/6u. A cascode that held the drain swing to 0.6 V cut the 3u/2u charge
+only from 2.7 fC to 2.2 fC, so the channel charge of the triode to
+saturation change dominates, not the overlap. The step of 52.7 mV from
+5.2 fC puts about 0.1 pF on pcore, and pcore's impedance, the core's
+diode inside its own loop, let the step fall below 5 mV after some 30 ns.
+
+The routes tried
+----------------
+
+Every route was first tried on the schematic, ``signoff sim --schematic``
+of the channel's block bench and of Jerra's wake-up bench, run folders
+under a scratch folder, not kept. The figures are the wake and sleep
+steps at tt and ff_hot and Jerra's wake-up at tt. The added area counts
+the capacitors and resistors only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Step at a wake / sleep, tt (mV)
+     - Step at a wake / sleep, ff_hot (mV)
+     - Wake-up, tt (us)
+     - Added area (um2)
+   * - 1 pF of cap_cmim on pcore, copy as landed
+     - 5.3 / 5.1
+     -
+     -
+     - 670
+   * - Copy halved (3u/2u, MN3 two NU in series, R3 doubled), 2 pF on pcore
+     - 1.44 / 1.40
+     - 1.86 / 1.82
+     -
+     - 1330
+   * - Copy halved, 3 pF on pcore
+     - 0.98 / 0.96
+     - 1.26 / 1.24
+     - 1.78
+     - 2000
+   * - Copy a quarter (1.5u/2u, MN3 0.5u), 1 pF on pcore
+     - 1.42 / 1.36
+     -
+     -
+     - 670
+   * - 1 MOhm of rhigh and 1 pF of cap_cmim at the copy's gate, bypassed
+       while the core sleeps and 0.5 us after it wakes
+     - 0.64 / 0.63
+     -
+     - 1.49 (3.80 at ss_cold)
+     - 1000
+   * - A PMOS dummy on pcore with its source and drain on pdx_b, to cancel
+       the copy's charge
+     - 28 to 38 / 33 to 48
+     -
+     -
+     - 0
+   * - Copy halved, switched on a 0.5 us ramp from the core (built)
+     - 0.63 / 0.08
+     - 0.88 / 0.12
+     - 0.70
+     - 256
+
+Capacitance on pcore slows the core's own start after power-down, since
+every wake of Jerra starts the core: 3 pF took the wake-up from 0.195 us
+to 1.78 us. The quarter copy missed the channel's current by 12%, its
+0.5 um wide NU diode away from the NU units that it mirrors. The isolated
+gate must follow pcore when the core wakes, so its capacitor hangs on
+pcore through the bypass during the core's start, and after every wake
+beside a running core the copy's charge leaves its gate 5 mV off, which
+fades with the 1 us time constant, so the 1% settling of the supply
+current took 1.49 us at tt and 3.80 us at ss_cold. The bypass also needs
+the core's own power-down in every channel's bias. The dummy's charge
+came at the edge of pdx_b, in a nanosecond, where the copy's came over
+tens of ns, so the excursion only changed its sign.
+
+The switch ramp
+---------------
+
+A charge delivered over a time T moves pcore by about Q R / T, where R is
+pcore's resistance of some 110 kOhm, the core's loop included, where a
+fast charge moves it by Q / 0.1 pF. The built copy is one unit of the
+core's MP1 (3u/2u, Iu/2), and its switch MP3S is weak (1u/5u), so that its
+current grows over about 1 V of its gate. That gate, ramp, is pulled down
+at a wake by four times a 0.2 uA reference, which MPR (0.5u/4u, 1/12 of
+MP1) takes from pcore into the diode MNR. MPR and MNR run whenever the
+core runs and never change state with the channel, so they put no charge
+on pcore. The ramp's 0.38 pF cap_cmim sets about 2.5 V/us. At a sleep, the
+long pull-up MPL (0.3u/20u) lifts the ramp at about 1 uA, through MPK, a
+diode matched to MP3S, so that the ramp parks one threshold below vdd,
+where MP3S just stops, and the next wake starts at once. MN3 is two NU
+units in series at Iu/2 and R3 two 21.5 um segments, so vbn and vbnc keep
+their levels. Because the ramp comes from the core's current, it keeps
+its speed over the corners.
+
+The drawing
+-----------
+
+jerra_channel_bias is redrawn at 51 um x 43.3 um with the ramp capacitor
+right of its rings (70.6 um x 43.3 um in all). The first drawing met DRC
+and LVS but its extraction read 1.1 to 3.3 mV at a wake and 9.4 to
+10.5 mV at a sleep (``signoff run`` of jerra_channel_bias.toml). The
+extraction put 0.65 fF between pcore and ramp, where pcore's gate track
+of MPR ran beside ramp's, and 0.34 fF between pcore and vbp, whose metal3
+straps ran side by side 1 um apart over the whole cell, and vbp jumps 1 V
+in a few ns at a sleep. The strap of pcore now stands at the cell's left
+end between two vss straps, with MP3 and MPR at the left ends of their
+rows, so that pcore's gate tracks run over their own gates only, and the
+macro's pcore line lands in the band over the n-well ring, where no
+metal2 track runs. The extraction now puts 0.11 fF from ncopy, 0.03 fF
+from nref and at most 0.02 fF from any other line of the channel on
+pcore.
+
+The macro's pcore line moves to 131.5 um with its vss shields, 30 um long
+where it was 46 um, the drop of the core's pdx_b ends at 127 um under it,
+and the channel's vdd strap lands on the top of its n-well ring. The macro
+grows to 236 um x 151.8 um (0.0358 mm2). The planted cut of the output
+stage's vss straps was taken again on the new top level.
+
+The offset bench
+----------------
+
+The first run of jerra.toml on the new leaf gave no value for 3 of the
+270 offset samples at ss_cold: ngspice stopped on a step too small 0.7 us
+after the release of pd, inside the ramp, where the summing stage wakes
+in a few ns. MPK first hung from a pull-up that was off while the channel
+ran, which left its source floating. With MPK tied to vdd and MPL between
+it and the ramp, one sample of 90 still stopped. benches/vos.sp therefore
+holds its step to 20 ns, and all 270 samples at ss_cold then ran (``signoff
+sim`` of vos at ss_cold). The same sample with the 20 ns step gave
+-0.88 mV.
+
+Results
+-------
+
+Run AP is ``signoff run signoff/jerra.toml`` and run AQ the seven leaves'
+and the macro's own configurations, both by ``make signoff`` at commit
+9e6c286 of 2026-12-26, each with the verdict SIGNOFF PASS and every fault
+caught. Run AQ reads the figures below on the extracted channel's bias,
+the step rows at each corner's own temperature and the rest at 85 C like
+section 30's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Step on pcore at a wake (mV)
+     - 0.61
+     - 0.41
+     - 0.77
+   * - Step on pcore at a sleep (mV)
+     - 0.41
+     - 0.40
+     - 0.44
+   * - Channel asleep, its own supply current, 85 C (uA)
+     - 0.278
+     - 0.249
+     - 0.318
+   * - Channel running, its own supply current, 85 C (uA)
+     - 524
+     - 477
+     - 627
+   * - Lines settled after pd falls, 85 C (us)
+     - 0.850
+     - 1.011
+     - 0.705
+
+The sleeping channel's current is now the ramp's reference, MPR and MNR,
+which runs while the core does, where the landed leaf drew 2 nA to 8 nA.
+The lines settle with the ramp, 0.7 us to 1.0 us at 85 C against 0.17 us
+to 0.22 us. The core's own start-up row in jerra_bias.toml, whose bench
+waits for the channel's lines, reads 0.551 us to 0.625 us against 0.171 us
+to 0.190 us (run AN).
+
+Run AP against run AH at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt AH
+     - tt AP
+     - ss_cold AH
+     - ss_cold AP
+     - ff_hot AH
+     - ff_hot AP
+   * - Unity-gain frequency (MHz)
+     - 29.47
+     - 29.22
+     - 25.94
+     - 25.75
+     - 33.46
+     - 33.11
+   * - Phase margin, vicm 0.3 V (deg)
+     - 87.32
+     - 87.29
+     - 94.25
+     - 94.22
+     - 80.25
+     - 80.27
+   * - Phase margin, mid-supply (deg)
+     - 85.72
+     - 85.69
+     - 89.51
+     - 89.51
+     - 79.82
+     - 79.83
+   * - Phase margin, VDD-0.3 V (deg)
+     - 77.13
+     - 77.15
+     - 82.29
+     - 82.28
+     - 70.31
+     - 70.37
+   * - Supply current, output at mid-supply (mA)
+     - 0.464
+     - 0.460
+     - 0.323
+     - 0.321
+     - 0.641
+     - 0.635
+   * - Supply current of the servo sweep (mA)
+     - 0.524
+     - 0.520
+     - 0.364
+     - 0.361
+     - 0.722
+     - 0.715
+   * - Lowest unity-gain frequency of the sweep (MHz)
+     - 21.03
+     - 20.92
+     - 19.69
+     - 19.61
+     - 19.12
+     - 18.99
+   * - Worst phase margin of the sweep (deg)
+     - 74.70
+     - 74.74
+     - 80.67
+     - 80.70
+     - 66.12
+     - 66.23
+   * - Wake-up (us)
+     - 0.226
+     - 0.785
+     - 0.252
+     - 0.767
+     - 0.205
+     - 0.690
+   * - Bias start-up in the macro (us)
+     - 0.292
+     - 0.952
+     - 0.372
+     - 1.198
+     - 0.192
+     - 0.725
+
+The unity-gain frequency lies 0.7% to 1.0% lower and the supply current
+0.7% to 1.0% lower, within the 2% that the change was held to, and the
+phase margin moves by less than 0.1 deg. Iu/2 in two NU units in series
+sets vbn a little lower than Iu in one, so every NMOS current of the
+channel falls by about 1%. The wake-up and the bias start-up are slower
+by the ramp and keep more than half of their margins (at most 1.13 us and
+2.69 us). The offset sigmas read 1.14 mV to 1.49 mV, against 1.28 mV to
+1.58 mV, as the fixed-seed draws fell on other devices once more.
+
+33 The power-down join
+======================
+
+Jerra dual sleeps its shared core only while both channels sleep, so the
+core's pdx and pdx_b come from both channels' buffered power-down
+(architecture, section 14). When pda falls as pdb rises, both buffered
+inputs can be high together for about half a nanosecond, and a plain NAND
+would pulse the core toward power-down (design review, section 8, case
+D5). jerra_pdjoin is glitch-free by construction. A NAND of pdxa and pdxb
+drives the node run, which stays high while either channel runs. The
+starved pull-up MP3 (0.3u/7u) charges slow and a 5u/4u PMOS gate of about
+90 fF, and MN3 (1u/0.5u) empties it at once when run rises. Two inverters
+then give pdx_b and pdx. The core therefore sleeps some 30 ns to 70 ns
+after both channels have gone to sleep and wakes within a few ns of
+either channel's release. No static path is left, and the join draws
+0.09 nA to 0.22 nA running or asleep.
+
+The figures of this section are run AQ's. benches/blocks/pdjoin.sp drives
+the extracted join from two schematic
+jerra_powerdown buffers, each switching its own channel's schematic
+stages, with 100 Ohm sources and 5 ns edges, into the schematic core and
+estimated wire loads. Both channels run, then b sleeps, and five swap pairs
+follow with pda leading pdb by 2 ns, 1 ns, 0, -1 ns and -2 ns, so that
+both buffered inputs are high together for up to 2.5 ns. The running level
+of the core's pdx is read while both channels run, so a join that sleeps
+the core with one channel shows the whole supply. signoff/jerra_pdjoin.toml
+holds the swap excursion at 0.3 V, the sleep delay from the later buffered
+input at 20 ns or more, and the wake delay from the released pd pin, the
+channel's own buffer included, at 10 ns or less. The extracted join reads
+the figures below, and its area is 675 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Swap excursion of the core's pdx (mV)
+     - 0.23
+     - 0.19
+     - 0.28
+   * - Sleep delay at -40 C (ns)
+     - 36.0
+     - 44.7
+     - 27.8
+   * - Sleep delay at 85 C (ns)
+     - 56.1
+     - 69.1
+     - 43.0
+   * - Wake delay (ns)
+     - 3.04
+     - 3.29
+     - 2.68
+
+The planted fault tests/faults/pdjoin_nor.patch draws the NAND as a NOR in
+both the schematic and the drawing, so that LVS still matches and the core
+sleeps while either channel sleeps. The swap row reads 2.73 V to 3.62 V on
+it and fails.
+
+The first sizing, MP3 0.3u/6u with a 4u/4u gate capacitor, gave 28 ns at
+ff_hot but 18 ns at ff, 3.6 V and -40 C on the schematic. The starved
+PMOS gains more from mobility in the cold than it loses to its threshold,
+so ff at -40 C is the shortest sleep delay. MP3 is now 7 um long with a
+5u/4u capacitor, and the sleep-delay row runs at -40 C and 85 C at each
+corner. DRC first found a 0.35 um metal2 track under the NMOS row (M2.d),
+which ended on its strap 0.06 um from its via. The straps were moved so
+that every short track is at least 0.5 um long. With the fault, the first
+deck found no sleep or wake edge, and the run failed as empty before the
+swap figure was judged. The delay measures are now allowed to find
+nothing and the deck then prints no delay, so that the swap figure always
+catches the fault by its value. The asleep supply current first read
+20 nA at ss and 85 C, in a window that started 145 ns after the sleep,
+while slow still closed its last millivolts to vdd through MP3. The window
+now starts 350 ns after the sleep, where the join draws 0.09 nA.

@@ -560,3 +560,49 @@ drawn leaves.
        MP3 and MP4 keep their sources on vdd.
      - Run AH, ugf 29.47, 25.94 and 33.46 MHz at tt, ss_cold and ff_hot,
        within 0.1% of run AA's before the split.
+
+8 The dual's leaves
+===================
+
+The review of the dual against the built bias split found two cases in the
+leaves that the dual shares (D5, D6). They are listed below with the runs
+that cover them. Run AP is ``signoff run signoff/jerra.toml`` and run AQ
+the leaves' and the macro's own configurations, both by ``make signoff``
+at commit 9e6c286 of 2026-12-26 on the drawn leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D5
+     - In a swap, pda falling as pdb rises, both buffered inputs of the
+       join are high for about 0.6 ns, and a plain NAND pulses the core
+       toward power-down.
+     - major
+     - jerra_pdjoin sleeps the core only after both channels have stayed
+       in power-down for at least 20 ns, through a starved pull-up on a
+       gate capacitor, and wakes it at once (design notes, section 33).
+     - In part. Run AQ, jerra_pdjoin.toml: the core's pdx moves at most
+       0.28 mV through swaps with either edge leading by up to 2 ns, the
+       sleep delay is 27.8 ns at the least (ff at -40 C), the wake delay
+       3.29 ns at the most, and the join drawn as a NOR is caught by the
+       swap row. The core's current through a swap and the running
+       channel's disturbance need the dual and come with it.
+   * - D6
+     - A channel waking or sleeping beside a running core steps pcore by
+       29 mV to 49 mV through the channel charge of its copy MP3, which
+       moves every copy on pcore by about a fifth.
+     - critical
+     - The copy is one unit of MP1 (half the gate), and its drain switch
+       turns over on a 0.5 us ramp pulled by a current from the core, so
+       that its charge reaches pcore slowly. pcore's strap stands between
+       vss straps at the cell's end (design notes, section 32).
+     - In part. Run AQ, jerra_channel_bias.toml: at most 0.77 mV at a
+       wake and 0.44 mV at a sleep over the three corners, on the
+       extraction. The disturbance row and its mismatch samples at
+       ss_cold need the dual and come with it.

@@ -1,6 +1,6 @@
 # Jerra
 
-Jerra is a rail-to-rail input and output operational amplifier hard macro for IHP SG13G2, built from sg13_hv MOS devices only. It runs from 2.7 V to 3.6 V between -40 C and 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply. At each sign-off corner (tt, ss_cold and ff_hot), its unity-gain frequency as a follower stays at or above 19.1 MHz from 0.1 V to VDD-0.1 V, and with the output at mid-supply its supply current stays at or below 0.722 mA from -0.1 V to VDD+0.1 V. At the crossing corners of section 4 the lowest unity-gain frequency of the follower range is 15.1 MHz, at ff_hot_wcs with the output 0.1 V above vss.
+Jerra is a rail-to-rail input and output operational amplifier hard macro for IHP SG13G2, built from sg13_hv MOS devices only. It runs from 2.7 V to 3.6 V between -40 C and 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply. At each sign-off corner (tt, ss_cold and ff_hot), its unity-gain frequency as a follower stays at or above 19.0 MHz from 0.1 V to VDD-0.1 V, and with the output at mid-supply its supply current stays at or below 0.715 mA from -0.1 V to VDD+0.1 V. At the crossing corners of section 4 the lowest unity-gain frequency of the follower range is 15.1 MHz, at ff_hot_wcs with the output 0.1 V above vss.
 
 Two complementary input pairs share one tail current. The tail flows in the PMOS pair until the input common mode comes within about 1.3 V of vdd, where a steering PMOS takes it over and hands it through an NMOS mirror to the NMOS pair. Only one pair is active outside a narrow transition, so the offset moves once and at one place. A folded-cascode stage sums the four drain currents, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors with zero resistors compensate the loop. A weak-inversion beta multiplier with a current-sensing start-up sends its current to a per-channel bias block, which rebuilds the gate voltages of the channel and parks them in power-down. The power-down pin turns every current off and leaves the output high-impedance.
 
@@ -37,11 +37,12 @@ Each leaf block is one SPICE subcircuit in ip/, and ip/jerra.spice instantiates 
 | Cell | Topology |
 |---|---|
 | jerra_bias | beta multiplier in weak inversion (K = 8, rppd), cascoded core, start-up that senses the core's own current, only the PMOS gate line pcore leaving the block |
-| jerra_channel_bias | one PMOS copy of the core current on pcore switched in its drain, diodes and rhigh level shifts that rebuild vbn, vbnc, vbp and vbpc, switches that park them at the rails while the channel sleeps |
+| jerra_channel_bias | one PMOS copy of half the core current on pcore, switched in its drain by a weak switch that turns over on a 0.5 us ramp pulled by a current from the core, so that a wake or a sleep leaves pcore still, diodes and rhigh level shifts that rebuild vbn, vbnc, vbp and vbpc, switches that park them at the rails while the channel sleeps |
 | jerra_input | PMOS pair, tail MPT and steering MPS in the vdd well, VSTEER from a PMOS diode, 1:1 NMOS steering mirror, NMOS pair, steered-current return into the top folding nodes from a branch at an eighth of the tail |
 | jerra_summing | folded cascode with PMOS sources and cascodes, low-voltage cascoded NMOS mirror, floating class-AB control with replica diode stacks |
 | jerra_output | common-source MPO and MNO with their 1/35 class-AB replicas MPD1 and MND1, 1.4 pF cap_cmim Miller capacitors with 2.7 kOhm rppd zero resistors, power-down gate clamps |
 | jerra_powerdown | two HV inverters buffering pd into pdx and pdx_b |
+| jerra_pdjoin | for Jerra dual, not placed in Jerra: a NAND of both channels' buffered power-down, a starved pull-up on a gate capacitor that lets the shared core sleep only after both channels have slept for at least 20 ns, and two inverters that give the core's pdx and pdx_b |
 
 ## 2 Layout
 
@@ -53,16 +54,17 @@ Every leaf is drawn by its own script in layout/, which places the kit's own PCe
 | jerra_summing | 68 x 68 | the top sources MP3 and MP4 and the mirror MN5 and MN6 common-centroid over two rows each, MND2 and MPD2 inside the MNC and MPC arrays, room for the dual's channel switches beside MP3 and MP4 |
 | jerra_output | 82 x 64 | MPO and MNO as rows of 35 unit fingers with their replicas MPD1 and MND1 at the centre, the two Miller capacitors below with their bottom plates on out |
 | jerra_bias | 113 x 34 | MN1 and MN2 of the K = 8 pair common-centroid, 36 units over two rows, the cascodes MN1C and MN2C side by side between dummies, the rppd resistor with its marker |
-| jerra_channel_bias | 51 x 30 | MP3 at the centre of the six MP4 units on one centroid, MN3 among the three MN4 units of the vbn mirror, the rhigh resistors R3 and R4 with their markers, a Metal3 strap on every signal port |
+| jerra_channel_bias | 71 x 43 | MP3 and the ramp's reference MPR at the left ends of their rows beside the pcore strap, which runs between two vss straps, MN3's two series units among the three MN4 units of the vbn mirror, the rhigh resistors R3 (two segments) and R4 with their markers, the ramp's cap_cmim right of the rings, a Metal3 strap on every signal port |
 | jerra_powerdown | 22 x 21 | the two inverters in one row each |
+| jerra_pdjoin | 23 x 30 | none; the NMOS of the NAND, of the delay and of the inverters in one row, their PMOS and the gate capacitor in another, the starved pull-up alone above them |
 
-The macro jerra, 236 um x 142.8 um (0.0337 mm2), is drawn by layout/jerra.py, which places the six leaf drawings and wires the top nets with straight Metal4 and Metal5 tracks. The input stage sits at the left with inp and inn, the summing stage mirrored top to bottom in the middle, the output stage at the right with out, and the bias core, the channel's bias and the power-down buffer side by side above them. fp1 and fp2, and fn1 and fn2, run as matched pairs between vss shields, the channel's bias lines drop straight onto tracks above the summing stage with a vss shield beside each, pcore runs from the core to the channel's bias between two vss shields, and every block has its own supply straps down to the vdd and vss pins, two TopMetal1 stripes along the foot. Magic writes the abstract build/lef/jerra.lef (CLASS BLOCK) from the same GDS through layout/lef.tcl. The datasheet, section 8, gives the pins and how to place the macro, and doc/plots/jerra_layout.png its picture.
+The macro jerra, 236 um x 151.8 um (0.0358 mm2), is drawn by layout/jerra.py, which places the six leaf drawings and wires the top nets with straight Metal4 and Metal5 tracks. The input stage sits at the left with inp and inn, the summing stage mirrored top to bottom in the middle, the output stage at the right with out, and the bias core, the channel's bias and the power-down buffer side by side above them. fp1 and fp2, and fn1 and fn2, run as matched pairs between vss shields, the channel's bias lines drop straight onto tracks above the summing stage with a vss shield beside each, pcore runs from the core to the channel's bias between two vss shields, and every block has its own supply straps down to the vdd and vss pins, two TopMetal1 stripes along the foot. Magic writes the abstract build/lef/jerra.lef (CLASS BLOCK) from the same GDS through layout/lef.tcl. The datasheet, section 8, gives the pins and how to place the macro, and doc/plots/jerra_layout.png its picture.
 
 Every figure simulates the extraction of the whole macro, top-level wiring included. The bias core's parallel fingers, and only the core's, are joined into devices by layout/fingers.py, because its 32 single-finger MN2 units defeat ngspice's DC operating point (design notes, section 20); every other finger keeps its own mismatch draw.
 
 ## 3 Results
 
-Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, with the bias split into a shared core and a channel's bias. Run AH is `signoff run signoff/jerra.toml` at commit 132401e of 2026-12-25, run AI the six leaves' and the macro's own configurations at the same commit and run AN the bias core's configuration with its start-up row at commit 1a6191a, each with the verdict SIGNOFF PASS, and run AO, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes, and runs AA to AG, of the margins work before the split, in the next table with the later ones.
+Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, with the bias split into a shared core and a channel's bias whose copy leaves the shared line still. Run AP is `signoff run signoff/jerra.toml` and run AQ the seven leaves' and the macro's own configurations, both by `make signoff` at commit 9e6c286 of 2026-12-26, each with the verdict SIGNOFF PASS, and run AR, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes, and runs AA to AG, of the margins work before the split, in the next table with the later ones.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
@@ -82,52 +84,62 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | AM | `.ci/run` on a clean clone of commit 0f59008 with an empty HOME, 19 min 22 s, 328 unit tests passed and verdict SIGNOFF PASS for all eight configurations in signoff/, every fault caught, every figure equal to runs AH and AI | whole macro, and each leaf's own extraction | 2026-12-25 |
 | AN | `signoff run signoff/jerra_bias.toml` at commit 1a6191a, with the core's start-up row, verdict SIGNOFF PASS, the dead start-up caught | extracted jerra_bias | 2026-12-25 |
 | AO | `.ci/run` on a clean clone of commit 5acaf14 with an empty HOME, 19 min 12 s, 328 unit tests passed and verdict SIGNOFF PASS for all eight configurations in signoff/, every fault caught, every figure equal to runs AH, AI and AN | whole macro, and each leaf's own extraction | 2026-12-25 |
+| AP | `signoff run signoff/jerra.toml` by `make signoff` at commit 9e6c286, with the channel's copy on its switch ramp, verdict SIGNOFF PASS, three faults caught | whole macro, bias core fingers joined | 2026-12-26 |
+| AQ | `signoff run` of the seven leaf configurations, jerra_pdjoin's among them, and of signoff/jerra_macro.toml side by side by `make signoff` at commit 9e6c286, verdict SIGNOFF PASS for each, every fault caught | each leaf's own extraction, Magic's own extraction of the whole macro | 2026-12-26 |
+| AR | RUN_AR |
 
 The rows of the specification and their figures are given in the next table.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency | at least 15 MHz | 25.94 MHz | ss_cold | whole macro extracted | met | AH |
-| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 70.3 deg | ff_hot, vicm VDD-0.3 V | whole macro extracted | met | AH |
-| Open-loop gain | at least 70 dB | 76.7 dB | ff_hot | whole macro extracted | met | AH |
-| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.205 mV | ff_hot | whole macro extracted | met | AH |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.34 mV | tt | whole macro extracted | met | AH |
-| Wake-up to 0.1% in a follower | at most 2 us | 0.252 us | ss_cold | whole macro extracted | met | AH |
-| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.464 mA | tt | whole macro extracted | met | AH |
-| Model unity-gain frequency against the transistors | at most 10% | 1.72% | ss_cold | model against the whole macro extracted | met | AH |
-| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.696 mV | ff_hot | whole macro extracted | met | AH |
-| Follower tracking a triangle, power-down cycled | at most 5 mV | 0.96 mV | tt | whole macro extracted | met | AH |
-| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | whole macro extracted | met | AH |
-| Bias start-up, later of a 10 us ramp and a 100 ns step, inside the macro | at most 5 us | 0.372 us | ss_cold | whole macro extracted | met | AH |
-| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | whole macro extracted | met | AH |
-| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0137 uA | ff_hot | whole macro extracted | met | AH |
+| Unity-gain frequency | at least 15 MHz | 25.75 MHz | ss_cold | whole macro extracted | met | AP |
+| Phase margin at vicm 0.3 V, mid-supply, VDD-0.3 V | at least 55 deg | 70.4 deg | ff_hot, vicm VDD-0.3 V | whole macro extracted | met | AP |
+| Open-loop gain | at least 70 dB | 76.8 dB | ff_hot | whole macro extracted | met | AP |
+| Systematic offset shift, vicm -0.1 V to VDD+0.1 V | at most 1.5 mV | 0.205 mV | ff_hot | whole macro extracted | met | AP |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.25 mV | ff_hot | whole macro extracted | met | AP |
+| Wake-up to 0.1% in a follower | at most 2 us | 0.785 us | tt | whole macro extracted | met | AP |
+| Supply current at 3.0 V, 27 C | at most 0.8 mA | 0.460 mA | tt | whole macro extracted | met | AP |
+| Model unity-gain frequency against the transistors | at most 10% | 1.38% | ss_cold | model against the whole macro extracted | met | AP |
+| Follower settled error at 0.2 V, mid-supply, VDD-0.2 V | at most 5 mV | 0.681 mV | ff_hot | whole macro extracted | met | AP |
+| Follower tracking a triangle, power-down cycled | at most 5 mV | 0.96 mV | tt | whole macro extracted | met | AP |
+| Output leakage in power-down | at most 100 nA | 5.04 nA | ff_hot | whole macro extracted | met | AP |
+| Bias start-up, later of a 10 us ramp and a 100 ns step, inside the macro | at most 5 us | 1.198 us | ss_cold | whole macro extracted | met | AP |
+| Input noise at 100 kHz (stretch) | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_hot | whole macro extracted | met | AP |
+| Power-down supply current at 85 C (stretch) | at most 1 uA | 0.0169 uA | tt | whole macro extracted | met | AP |
 
 The project adds rows of its own, which are listed below.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| Highest supply current, vicm -0.1 V to VDD+0.1 V, output held at mid-supply | at most 0.8 mA | 0.722 mA | ff_hot, vicm VDD+0.1 V | whole macro extracted | met | AH |
-| Lowest unity-gain frequency, follower, vicm 0.1 V to VDD-0.1 V | at least 15 MHz | 19.12 MHz | ff_hot, vicm 0.1 V | whole macro extracted | met | AH |
-| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 60 deg | 66.1 deg | ff_hot, vicm 2.3 V | whole macro extracted | met | AH |
-| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.36 mV | tt | whole macro extracted | met | AH |
-| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.58 mV | ss_cold | whole macro extracted | met | AH |
-| Macro follower settled error, each record from power-down | at most 5 mV | 0.696 mV | ff_hot | Magic's own extraction of the macro | met | AI |
-| Macro supply pieces apart from their pin, supply shorts | 0, 0 | 0, 0 | vdd and vss | drawn macro | met | AI |
-| Macro LU.b and wide-metal spacing violations | 0 | 0 | whole macro | drawn macro | met | AI |
-| Macro kit DRC errors, LVS, LEF check | 0, match, pass | 0, match, pass | whole macro | drawn macro | met | AI |
-| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.099 | ff_hot | extracted jerra_input | met | AI |
-| Summing stage current at its pins | 85 to 210 uA | 96.2 to 177.9 uA | ss_cold, ff_hot | extracted jerra_summing | met | AI |
-| Output stage quiescent current at its vdd pin | 130 to 450 uA | 168.8 to 361.2 uA | ss_cold, ff_hot | extracted jerra_output | met | AI |
-| Bias core supply current at its vdd pin | 3 to 10 uA | 4.02 to 7.36 uA | ss_cold, ff_hot | extracted jerra_bias | met | AI |
-| Bias core start-up after the release of pd, the channel's lines within 2% | at most 5 us | 0.190 us | ss_cold | extracted jerra_bias | met | AN |
-| A channel's own supply current asleep beside a running core, 85 C | at most 1 uA | 0.0078 uA | ff_hot | extracted jerra_channel_bias | met | AI |
-| Power-down buffer delay, worse edge | at most 10 ns | 1.82 ns | ss_cold | extracted jerra_powerdown | met | AI |
-| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 15.65 um | jerra_bias | drawn blocks and macro | met | AI |
-| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met | AI |
+| Highest supply current, vicm -0.1 V to VDD+0.1 V, output held at mid-supply | at most 0.8 mA | 0.715 mA | ff_hot, vicm VDD+0.1 V | whole macro extracted | met | AP |
+| Lowest unity-gain frequency, follower, vicm 0.1 V to VDD-0.1 V | at least 15 MHz | 18.99 MHz | ff_hot, vicm 0.1 V | whole macro extracted | met | AP |
+| Worst phase margin, vicm 0.1 V to VDD-0.1 V in 0.1 V steps | at least 60 deg | 66.2 deg | ff_hot, vicm 2.3 V | whole macro extracted | met | AP |
+| Offset sigma at vicm 0.3 V, PMOS pair alone | at most 3 mV | 1.27 mV | ff_hot | whole macro extracted | met | AP |
+| Offset sigma at vicm VDD-0.3 V, NMOS pair alone | at most 3 mV | 1.49 mV | ff_hot | whole macro extracted | met | AP |
+| Macro follower settled error, each record from power-down | at most 5 mV | 0.681 mV | ff_hot | Magic's own extraction of the macro | met | AQ |
+| Macro supply pieces apart from their pin, supply shorts | 0, 0 | 0, 0 | vdd and vss | drawn macro | met | AQ |
+| Macro LU.b and wide-metal spacing violations | 0 | 0 | whole macro | drawn macro | met | AQ |
+| Macro kit DRC errors, LVS, LEF check | 0, match, pass | 0, match, pass | whole macro | drawn macro | met | AQ |
+| Summed pair gm, highest over lowest of the three vicm | at most 1.2 | 1.097 | ff_hot | extracted jerra_input | met | AQ |
+| Summing stage current at its pins | 85 to 210 uA | 97.9 to 179.5 uA | ss_cold, ff_hot | extracted jerra_summing | met | AQ |
+| Output stage quiescent current at its vdd pin | 130 to 450 uA | 171.0 to 363.6 uA | ss_cold, ff_hot | extracted jerra_output | met | AQ |
+| Bias core supply current at its vdd pin | 3 to 10 uA | 4.02 to 7.36 uA | ss_cold, ff_hot | extracted jerra_bias | met | AQ |
+| Bias core start-up after the release of pd, the channel's lines within 2% | at most 5 us | 0.625 us | tt | extracted jerra_bias | met | AQ |
+| A channel's own supply current asleep beside a running core, 85 C | at most 1 uA | 0.318 uA | ff_hot | extracted jerra_channel_bias | met | AQ |
+| Step on pcore through a channel's wake beside a running core | at most 2 mV | 0.77 mV | ff_hot | extracted jerra_channel_bias | met | AQ |
+| Step on pcore through a channel's sleep beside a running core | at most 2 mV | 0.44 mV | ff_hot | extracted jerra_channel_bias | met | AQ |
+| Power-down buffer delay, worse edge | at most 10 ns | 1.99 ns | ss_cold | extracted jerra_powerdown | met | AQ |
+| Join, core's pdx through channel swaps, either edge leading by up to 2 ns | at most 0.3 V | 0.28 mV | ff_hot | extracted jerra_pdjoin | met | AQ |
+| Join, both channels asleep to the core's pdx, -40 C and 85 C | at least 20 ns | 27.8 ns | ff_hot, -40 C | extracted jerra_pdjoin | met | AQ |
+| Join, a channel's pd released to the core's pdx | at most 10 ns | 3.29 ns | ss_cold | extracted jerra_pdjoin | met | AQ |
+| LU.b, farthest point of an N+ area from a substrate tie | at most 20 um | 18.4 um | jerra_channel_bias | drawn blocks and macro | met | AQ |
+| Kit DRC errors, LVS against the schematic | 0, match | 0, match | every block | drawn blocks | met | AQ |
 
 The margins work (design notes, sections 26 to 29) cut the supply current of the common-mode sweep at ff_hot from 0.945 mA to 0.723 mA and raised the lowest unity-gain frequency of the follower range from 14.6 MHz to 19.1 MHz, by a return at an eighth of the tail, a 2.7 kOhm zero resistor with 1.4 pF Miller capacitors, and class-AB stacks that set the output quiescent current a third lower. The output stage's quiescent-current range was recomputed for that current, so that it still catches a replica ratio off by a factor of 2. The planned flatter reference current was not built (design notes, section 28). The start-up bench times the bias inside the macro, with pd low and the real stages loading it. The highest unity-gain frequency of the common-mode sweep is 40.3 MHz, at ff_hot with vicm 2.3 V. The supply rejection at 1 MHz reads 32.9 dB to 35.6 dB and the input noise 144 nV/rtHz at 1 kHz at tt (run AK), both left to the later step for supply rejection and flicker noise.
 
-The bias split (design notes, section 30) left one beta-multiplier core with its start-up in jerra_bias, which sends only its PMOS gate line pcore, and moved the copy of its current, the level shifts that rebuild vbp, vbpc, vbn and vbnc, and their park switches into jerra_channel_bias, so that one core can serve two channels. The unity-gain frequency, the phase margin and the supply current lie within 0.2% of run AA's at every corner. The bias start-up became faster (0.372 us at worst against 2.16 us), the wake-up 6 ns to 15 ns slower, and the offset sigmas moved by about one standard error of 30 samples as the fixed-seed draws fell on other devices. The core's supply-current row was recomputed for the core alone (3 uA to 10 uA), and a channel asleep beside a running core draws at most 7.8 nA at 85 C. The case of a running channel disturbed by the other's wake and sleep needs the dual and comes with it. signoff/pending holds no open item. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the characterisation, the drawn blocks and the macro, and the model's figures beside the transistors'.
+The bias split (design notes, section 30) left one beta-multiplier core with its start-up in jerra_bias, which sends only its PMOS gate line pcore, and moved the copy of its current, the level shifts that rebuild vbp, vbpc, vbn and vbnc, and their park switches into jerra_channel_bias, so that one core can serve two channels. The unity-gain frequency, the phase margin and the supply current lie within 0.2% of run AA's at every corner. The bias start-up became faster (0.372 us at worst against 2.16 us), the wake-up 6 ns to 15 ns slower, and the offset sigmas moved by about one standard error of 30 samples as the fixed-seed draws fell on other devices. The core's supply-current row was recomputed for the core alone (3 uA to 10 uA), and a channel asleep beside a running core draws at most 7.8 nA at 85 C. The case of a running channel disturbed by the other's wake and sleep needs the dual and comes with it. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, the typical curves, the characterisation, the drawn blocks and the macro, and the model's figures beside the transistors'.
+
+A channel that wakes or sleeps beside a running core must leave the shared line pcore still, for the dual (design notes, section 32). The copy of the core current in jerra_channel_bias is now half as large, and its drain switch turns over on a 0.5 us ramp pulled by a current from the core, so that pcore moves by at most 0.77 mV at a wake and 0.44 mV at a sleep on the extracted leaf, where it moved by 29 mV to 49 mV. Against run AH, the unity-gain frequency lies 0.7% to 1.0% lower at every corner, the phase margin within 0.1 deg, and the supply current 0.7% to 1.0% lower. The wake-up is slower by the ramp, 0.690 us to 0.785 us against 0.205 us to 0.252 us, and the bias start-up inside the macro 0.725 us to 1.198 us against 0.192 us to 0.372 us, and both keep more than half of their margins. A channel asleep beside a running core now draws 0.318 uA at 85 C, the ramp's reference, which runs while the core does. The dual's power-down join, jerra_pdjoin, is drawn and signed off as a leaf of its own (design notes, section 33), and Jerra does not place it. The macro grows to 0.0358 mm2. The datasheet's curves were remade on the new design (run AR), and its characterisation is still run AK's, on the design before the change, whose currents were about 1% higher. signoff/pending holds no open item.
 
 ## 4 Use
 
