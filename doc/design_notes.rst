@@ -2273,12 +2273,12 @@ the capacitors and resistors only.
    * - 1 pF of cap_cmim on pcore, copy as landed
      - 5.3 / 5.1
      -
-     -
+     - 0.72
      - 670
    * - Copy halved (3u/2u, MN3 two NU in series, R3 doubled), 2 pF on pcore
      - 1.44 / 1.40
      - 1.86 / 1.82
-     -
+     - 1.27
      - 1330
    * - Copy halved, 3 pF on pcore
      - 0.98 / 0.96
@@ -2288,7 +2288,7 @@ the capacitors and resistors only.
    * - Copy a quarter (1.5u/2u, MN3 0.5u), 1 pF on pcore
      - 1.42 / 1.36
      -
-     -
+     - 0.76
      - 670
    * - 1 MOhm of rhigh and 1 pF of cap_cmim at the copy's gate, bypassed
        while the core sleeps and 0.5 us after it wakes
@@ -2300,7 +2300,7 @@ the capacitors and resistors only.
        the copy's charge
      - 28 to 38 / 33 to 48
      -
-     -
+     - 0.20
      - 0
    * - Copy halved, switched on a 0.5 us ramp from the core (built)
      - 0.63 / 0.08
@@ -2309,8 +2309,8 @@ the capacitors and resistors only.
      - 256
 
 Capacitance on pcore slows the core's own start after power-down, since
-every wake of Jerra starts the core: 3 pF took the wake-up from 0.195 us
-to 1.78 us. The quarter copy missed the channel's current by 12%, its
+every wake of Jerra starts the core: 1 pF took the wake-up at tt from
+0.195 us to 0.72 us, 2 pF to 1.27 us and 3 pF to 1.78 us. The quarter copy missed the channel's current by 12%, its
 0.5 um wide NU diode away from the NU units that it mirrors. The isolated
 gate must follow pcore when the core wakes, so its capacitor hangs on
 pcore through the bypass during the core's start, and after every wake
