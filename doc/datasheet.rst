@@ -276,7 +276,7 @@ corner in section 9.
 ================
 
 The curves below come from ``make curves`` (benches/curves/) on the
-transistors of the whole macro's extraction (run AR, commit 9e6c286 of
+transistors of the whole macro's extraction (run AR, commit a9f4a42 of
 2026-12-26), at tt unless the legend names the corner, and were drawn by
 benches/curves/plot.py. The model's offset comes from ``make records`` of
 the same run.

@@ -2511,7 +2511,10 @@ phase margin moves by less than 0.1 deg. Iu/2 in two NU units in series
 sets vbn a little lower than Iu in one, so every NMOS current of the
 channel falls by about 1%. The wake-up and the bias start-up are slower
 by the ramp and keep more than half of their margins (at most 1.13 us and
-2.69 us). The offset sigmas read 1.14 mV to 1.49 mV, against 1.28 mV to
+2.69 us). The wake is gentler as well. In the wake-up curve at tt (run AR,
+``make curves`` at commit a9f4a42) the supply current peaks at 0.57 mA
+and the output dips by 158 mV, where they reached 1.9 mA and about 200 mV
+in run AL. The offset sigmas read 1.14 mV to 1.49 mV, against 1.28 mV to
 1.58 mV, as the fixed-seed draws fell on other devices once more.
 
 33 The power-down join

@@ -64,7 +64,7 @@ Every figure simulates the extraction of the whole macro, top-level wiring inclu
 
 ## 3 Results
 
-Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, with the bias split into a shared core and a channel's bias whose copy leaves the shared line still. Run AP is `signoff run signoff/jerra.toml` and run AQ the seven leaves' and the macro's own configurations, both by `make signoff` at commit 9e6c286 of 2026-12-26, each with the verdict SIGNOFF PASS, and run AR, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes, and runs AA to AG, of the margins work before the split, in the next table with the later ones.
+Every figure below comes from the extraction of the whole drawn macro, top-level wiring included, with the bias split into a shared core and a channel's bias whose copy leaves the shared line still. Run AP is `signoff run signoff/jerra.toml` and run AQ the seven leaves' and the macro's own configurations, both by `make signoff` at commit 9e6c286 of 2026-12-26, each with the verdict SIGNOFF PASS, and run AS, the sign-off of `.ci/run` on a clean clone, gave every figure again. Each figure is the worst over the corners tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs). The earlier runs A to Y, up to the macro before the margins work, are described in the design notes, and runs AA to AG, of the margins work before the split, in the next table with the later ones.
 
 | Run | Command | Netlist | Date |
 |---|---|---|---|
@@ -86,7 +86,8 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | AO | `.ci/run` on a clean clone of commit 5acaf14 with an empty HOME, 19 min 12 s, 328 unit tests passed and verdict SIGNOFF PASS for all eight configurations in signoff/, every fault caught, every figure equal to runs AH, AI and AN | whole macro, and each leaf's own extraction | 2026-12-25 |
 | AP | `signoff run signoff/jerra.toml` by `make signoff` at commit 9e6c286, with the channel's copy on its switch ramp, verdict SIGNOFF PASS, three faults caught | whole macro, bias core fingers joined | 2026-12-26 |
 | AQ | `signoff run` of the seven leaf configurations, jerra_pdjoin's among them, and of signoff/jerra_macro.toml side by side by `make signoff` at commit 9e6c286, verdict SIGNOFF PASS for each, every fault caught | each leaf's own extraction, Magic's own extraction of the whole macro | 2026-12-26 |
-| AR | RUN_AR |
+| AR | `make curves`, with `make records`, at commit a9f4a42, for the datasheet's curves and load table | whole macro, bias core fingers joined | 2026-12-26 |
+| AS | RUN_AS |
 
 The rows of the specification and their figures are given in the next table.
 
