@@ -87,7 +87,7 @@ Every figure below comes from the extraction of the whole drawn macro, top-level
 | AP | `signoff run signoff/jerra.toml` by `make signoff` at commit 9e6c286, with the channel's copy on its switch ramp, verdict SIGNOFF PASS, three faults caught | whole macro, bias core fingers joined | 2026-12-26 |
 | AQ | `signoff run` of the seven leaf configurations, jerra_pdjoin's among them, and of signoff/jerra_macro.toml side by side by `make signoff` at commit 9e6c286, verdict SIGNOFF PASS for each, every fault caught | each leaf's own extraction, Magic's own extraction of the whole macro | 2026-12-26 |
 | AR | `make curves`, with `make records`, at commit a9f4a42, for the datasheet's curves and load table | whole macro, bias core fingers joined | 2026-12-26 |
-| AS | RUN_AS |
+| AS | `.ci/run` on a clean clone of commit 5573508 with an empty HOME, 19 min 12 s, 328 unit tests passed and verdict SIGNOFF PASS for all nine configurations in signoff/, every fault caught, every figure equal to runs AP and AQ | whole macro, and each leaf's own extraction | 2026-12-26 |
 
 The rows of the specification and their figures are given in the next table.
 
