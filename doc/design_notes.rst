@@ -2332,7 +2332,7 @@ current grows over about 1 V of its gate. That gate, ramp, is pulled down
 at a wake by four times a 0.2 uA reference, which MPR (0.5u/4u, 1/12 of
 MP1) takes from pcore into the diode MNR. MPR and MNR run whenever the
 core runs and never change state with the channel, so they put no charge
-on pcore. The ramp's 0.38 pF cap_cmim sets about 2.5 V/us. At a sleep, the
+on pcore. The ramp's 0.38 pF cap_cmim sets about 2 V/us. At a sleep, the
 long pull-up MPL (0.3u/20u) lifts the ramp at about 1 uA, through MPK, a
 diode matched to MP3S, so that the ramp parks one threshold below vdd,
 where MP3S just stops, and the next wake starts at once. MN3 is two NU

@@ -8,7 +8,7 @@
 * The copy is switched in its drain. A switch in its source would take its
 * drop off the gate-source voltage and lower the channel's currents.
 * Between triode at zero current and saturation the copy's gate charge moves
-* by about 0.45 fC per um2 of gate. That charge lands on pcore, which the
+* by about 0.43 fC per um2 of gate. That charge lands on pcore, which the
 * other channel shares, so the copy is small and its switch turns over about
 * half a microsecond on a current ramp from the core.
 
@@ -54,7 +54,7 @@ xmns  nramp pdx_b  vss    vss sg13_hv_nmos w=1u   l=0.5u     as=0.34p  ad=0.34p 
 xmpk  npark npark  vdd    vdd sg13_hv_pmos w=1u   l=5u       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 * weak pull-up for the sleep edge, about 1 uA
 xmpl  ramp  pdx_b  npark  vdd sg13_hv_pmos w=0.3u l=20u      as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-* 0.38 pF, about 2.5 V/us at the wake
+* 0.38 pF, 0.8 uA into it is about 2 V/us at the wake
 xcr   ramp  vdd    cap_cmim w=16u l=16u
 
 * ================================================================ power-down

@@ -129,8 +129,9 @@ ROWS = [
          gates={"pcore": 36.5, "npark": 37.1, "pdx_b": 37.7}, riser=0.5),
 ]
 
-# Every signal port has a vertical metal3 strap over the whole cell, joining
-# its tracks, where the macro can land at any height. pcore is shared with
+# Every signal port but pcore has a vertical metal3 strap over the whole
+# cell, joining its tracks, where the macro can land at any height, and so
+# do the inner nets whose tracks lie in more than one row. pcore is shared with
 # the other channel, which may be running while this one wakes. Every line
 # of the channel steps at a wake or a sleep, and 0.1 fF from a line that
 # steps 1 V moves pcore by 1 mV, so pcore's strap stands at the left end,
