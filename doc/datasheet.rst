@@ -10,9 +10,11 @@ for IHP SG13G2, built from sg13_hv MOS devices, cap_cmim capacitors and
 rppd and rhigh resistors only. It runs from 2.7 V to 3.6 V between -40 C and
 85 C and drives 10 pF in parallel with 10 kOhm returned to mid-supply, with
 a unity-gain frequency of 29 MHz and 0.46 mA of supply current at the typical
-corner. At every corner its unity-gain frequency as a follower stays at or
-above 19 MHz from 0.1 V to VDD-0.1 V, and with the output at mid-supply its
-supply current stays at or below 0.73 mA from -0.1 V to VDD+0.1 V.
+corner. At the three sign-off corners its unity-gain frequency as a follower
+stays at or above 19 MHz from 0.1 V to VDD-0.1 V, and with the output at
+mid-supply its supply current stays at or below 0.73 mA from -0.1 V to
+VDD+0.1 V. The lowest follower figure of the crossing corners is 15.1 MHz
+(section 10.2).
 
 Two complementary input pairs share one tail current. The tail flows in the
 PMOS pair until the input common mode comes within about 1.3 V of vdd. A
@@ -890,10 +892,12 @@ the transistors read 63.3 deg with vicm at VDD-0.3 V.
 The inputs work from -0.1 V to VDD+0.1 V. The PMOS pair holds the tail
 below the handover and the NMOS pair above it. The handover sits near
 VDD-1.3 V and moves with the process (1.45 V at ss_cold and 2.27 V at
-ff_hot), so mid-supply lies in the PMOS region at every corner. Across the
-handover the offset steps by 0.04 mV to 0.20 mV. The summed pair
-transconductance at 0.3 V, mid-supply and VDD-0.3 V stays within a factor
-of 1.10 (gm_spread of signoff/jerra_input.toml, run AI).
+ff_hot), so mid-supply lies in the PMOS region at the three sign-off
+corners, while at 2.7 V and 85 C the handover comes to mid-supply (1.337 V
+at ss_hot_low, run L, design notes section 22). Across the handover the
+offset steps by 0.04 mV to 0.20 mV. The summed pair transconductance at
+0.3 V, mid-supply and VDD-0.3 V stays within a factor of 1.10 (gm_spread
+of signoff/jerra_input.toml, run AI).
 
 Near the rails the follower's unity-gain frequency falls, because the
 output device at that rail carries the load current with only 0.1 V across

@@ -455,14 +455,14 @@ and U again.
 6 Review of the macro and of the plan for the margins
 =====================================================
 
-The review of the drawn macro left two repairs (R-i, R-j), and the review
-of the plan for the margins and the dual found two cases that the margins
-work must answer (D3, D4). They are listed below with the runs that cover
-them. Run AA is ``signoff run signoff/jerra.toml`` at commit 4c0ece4, run
-AC is ``make crossings`` at commit be2e896 and run AD is ``make
-characterise``, all of 2026-12-25 on the whole macro's extraction. The
-cases D1 and D2 concern the bias shared by the dual and are answered with
-its split (section 7).
+The review of the drawn macro left two repairs (R-i, R-j), a later reading
+of the datasheet a third (R-k), and the review of the plan for the margins
+and the dual found two cases that the margins work must answer (D3, D4).
+They are listed below with the runs that cover them. Run AA is ``signoff run
+signoff/jerra.toml`` at commit 4c0ece4, run AC is ``make crossings`` at
+commit be2e896 and run AD is ``make characterise``, all of 2026-12-25 on the
+whole macro's extraction. The cases D1 and D2 concern the bias shared by the
+dual and are answered with its split (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -490,6 +490,12 @@ its split (section 7).
      - Both now hold at every sign-off corner and every input common mode,
        and the opening states the figures that hold and where.
      - Run AA, rows supply_current_sweep and ugf_sweep.
+   * - R-k
+     - The datasheet held the 19 MHz follower range and mid-supply in the
+       PMOS region at every corner, true at the sign-off corners only.
+     - minor
+     - Both now name the sign-off corners and the crossings' figures.
+     - Runs AP, AJ and L.
    * - D3
      - Levers 1 and 2 stop near 0.84 mA at ff_hot, lever 3 costs about
        4 deg of a phase margin that is then below 60 deg, and a follower
