@@ -894,10 +894,11 @@ below the handover and the NMOS pair above it. The handover sits near
 VDD-1.3 V and moves with the process (1.45 V at ss_cold and 2.27 V at
 ff_hot), so mid-supply lies in the PMOS region at the three sign-off
 corners, while at 2.7 V and 85 C the handover comes to mid-supply (1.337 V
-at ss_hot_low, run L, design notes section 22). Across the handover the
-offset steps by 0.04 mV to 0.20 mV. The summed pair transconductance at
-0.3 V, mid-supply and VDD-0.3 V stays within a factor of 1.10 (gm_spread
-of signoff/jerra_input.toml, run AI).
+at ss_hot_low, run L, design notes section 22, on the five extracted
+blocks before the macro was assembled). Across the handover the offset
+steps by 0.04 mV to 0.20 mV. The summed pair transconductance at 0.3 V,
+mid-supply and VDD-0.3 V stays within a factor of 1.10 (gm_spread of
+signoff/jerra_input.toml, run AI).
 
 Near the rails the follower's unity-gain frequency falls, because the
 output device at that rail carries the load current with only 0.1 V across
